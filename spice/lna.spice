@@ -31,4 +31,15 @@ xcd_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
 xcore gp gn sp sn dp dn vcas vss lna_core
 xtune dp dn b0 b1 b2 vdd vss tune_array
 
+* wire loads outside the drawn core and array, estimated
+* tank runs from core and array to Ld, the mixer and the detector
+cwd_p dp vss 10f
+cwd_n dn vss 10f
+* gate runs to Lg and the bias resistor
+cwg_p gp vss 10f
+cwg_n gn vss 10f
+* source runs to Ls
+cws_p sp vss 5f
+cws_n sn vss 5f
+
 .ends lna

@@ -8,7 +8,6 @@ T {LNA core, one half a side} -300 -260 0 0 0.4 0.4 {}
 T {M1: 150 um in 5 um fingers at 2.3 mA, for gm and a Cgs that sets the input Q near 1.5} 140 90 0 0 0.2 0.2 {}
 T {M2: cascode at two thirds of M1, cuts Cgd feedback and shields the input from the tank} 140 -30 0 0 0.2 0.2 {}
 T {Cex: 0.34 pF MIM across gate and source, Ct near 0.45 pF with Lg 9 nH and Ls 0.8 nH; a larger Ct lowers the input Q and raises NF} -150 190 0 0 0.2 0.2 {}
-T {wire loads, estimated: 15 fF on each tank net, 10 fF on each gate net} 220 -140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=gp}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=sp}
@@ -27,15 +26,9 @@ C {devices/lab_pin.sym} 120 -50 0 0 {name=l5 lab=dp}
 C {devices/lab_pin.sym} 80 -20 0 0 {name=l6 lab=vcas}
 C {devices/lab_pin.sym} 120 10 0 0 {name=l7 lab=xp}
 C {devices/lab_pin.sym} 120 -20 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CEXP W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=CEXP W=12.2 L=12.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l9 lab=gp}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l10 lab=sp}
-C {devices/capa.sym} 200 -80 0 0 {name=CWDP value=15f m=1}
-C {devices/lab_pin.sym} 200 -110 0 0 {name=l11 lab=dp}
-C {devices/lab_pin.sym} 200 -50 0 0 {name=l12 lab=vss}
-C {devices/capa.sym} 200 170 0 0 {name=CWGP value=10f m=1}
-C {devices/lab_pin.sym} 200 140 0 0 {name=l13 lab=gp}
-C {devices/lab_pin.sym} 200 200 0 0 {name=l14 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M1N W=150 L=0.15 nf=30 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l21 lab=xn}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l22 lab=gn}
@@ -46,12 +39,6 @@ C {devices/lab_pin.sym} 520 -50 0 0 {name=l25 lab=dn}
 C {devices/lab_pin.sym} 480 -20 0 0 {name=l26 lab=vcas}
 C {devices/lab_pin.sym} 520 10 0 0 {name=l27 lab=xn}
 C {devices/lab_pin.sym} 520 -20 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CEXN W=12.6 L=12.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=CEXN W=12.2 L=12.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 120 0 0 {name=l29 lab=gn}
 C {devices/lab_pin.sym} 400 180 0 0 {name=l30 lab=sn}
-C {devices/capa.sym} 600 -80 0 0 {name=CWDN value=15f m=1}
-C {devices/lab_pin.sym} 600 -110 0 0 {name=l31 lab=dn}
-C {devices/lab_pin.sym} 600 -50 0 0 {name=l32 lab=vss}
-C {devices/capa.sym} 600 170 0 0 {name=CWGN value=10f m=1}
-C {devices/lab_pin.sym} 600 140 0 0 {name=l33 lab=gn}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l34 lab=vss}
