@@ -75,12 +75,55 @@ proc judge {deck} {
     return [list 1 "as expected"]
 }
 
+# judge one finger-merge case against its expected netlist
+source [file join $here .. layout merge_fingers.tcl]
+proc judge_pex {raw} {
+    set handle [open $raw]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\*\s*ports:\s*(.+)$} $text -> ports]} {
+        return [list 0 "the case names no ports"]
+    }
+    set fails [regexp -line {^\*\s*expect\s+fail\s*$} $text]
+    set status [catch {merge_fingers $text cell [regexp -all -inline {\S+} $ports]} merged]
+    if {$fails} {
+        if {$status} {
+            return [list 1 "failed as it must: $merged"]
+        }
+        return [list 0 "merged a bad netlist without an error"]
+    }
+    if {$status} {
+        return [list 0 "merge failed: $merged"]
+    }
+    set expected [file rootname $raw].expected
+    if {![file exists $expected]} {
+        return [list 0 "no expected netlist"]
+    }
+    set handle [open $expected]
+    set want [read $handle]
+    close $handle
+    if {[string trim $merged] ne [string trim $want]} {
+        return [list 0 "merged netlist differs:\n$merged"]
+    }
+    return [list 1 "as expected"]
+}
+
+set pex_cases [lsort [glob -nocomplain -directory [file join $here cases pex] *.raw]]
+if {[llength $pex_cases] == 0} {
+    puts "no finger-merge cases found"
+    exit 1
+}
+
 set passed 0
 set failed 0
 set missed 0
-foreach deck $cases {
+foreach deck [concat $cases $pex_cases] {
     set name [file rootname [file tail $deck]]
-    lassign [judge $deck] good message
+    if {[file extension $deck] eq ".raw"} {
+        lassign [judge_pex $deck] good message
+    } else {
+        lassign [judge $deck] good message
+    }
     if {$good} {
         incr passed
         puts "pass  $name: $message"
