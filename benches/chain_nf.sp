@@ -48,9 +48,10 @@ iinj_mq1 m_p xmix.xp dc 0 ac 0
 iinj_mq2 m_n xmix.xp dc 0 ac 0
 iinj_mq3 m_p xmix.xn dc 0 ac 0
 iinj_mq4 m_n xmix.xn dc 0 ac 0
-iinj_m1p xmix.xp xmix.tail dc 0 ac 0
-iinj_m1n xmix.xn xmix.tail dc 0 ac 0
-iinj_mt xmix.tail vss dc 0 ac 0
+iinj_m1p xmix.xp xmix.tail_p dc 0 ac 0
+iinj_m1n xmix.xn xmix.tail_n dc 0 ac 0
+iinj_mtp xmix.tail_p vss dc 0 ac 0
+iinj_mtn xmix.tail_n vss dc 0 ac 0
 iinj_mfp xmix.xp vdd dc 0 ac 0
 iinj_mfn xmix.xn vdd dc 0 ac 0
 iinj_mbr xmix.vgm vdd dc 0 ac 0
@@ -67,7 +68,6 @@ let lo_ramp = 62.5e-12
 let lo_amplitude = 0.6
 let rsource = 100
 let tref = 290
-let kboltz = 1.380649e-23
 
 * phase grid, 16 points on each edge and 4 on each plateau
 let nramp = 16
@@ -152,9 +152,9 @@ let pins = mag({$last}.v(rf_p) - {$last}.v(rf_n))
 destroy all
 
 * flicker vectors of the mixer devices, in the order of the injections
-set mixer_devices = ( mq1 mq2 mq3 mq4 m1p m1n mt mfp mfn mbr mgr )
-set mixer_flicker = ( onoise.m.xmix.xmq1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq3.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq4.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xm1p.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xm1n.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmt.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmfp.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmfn.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmbr.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmgr.msky130_fd_pr__nfet_01v8.1overf )
-let nmixer = 11
+set mixer_devices = ( mq1 mq2 mq3 mq4 m1p m1n mtp mtn mfp mfn mbr mgr )
+set mixer_flicker = ( onoise.m.xmix.xmq1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq3.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq4.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xm1p.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xm1n.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmtp.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmtn.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmfp.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmfn.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmbr.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmgr.msky130_fd_pr__nfet_01v8.1overf )
+let nmixer = 12
 
 * flicker vectors of the PMA devices
 * The PMA follows the quad, so each of its devices reaches the IF with one
@@ -162,17 +162,24 @@ let nmixer = 11
 set pma_flicker = ( onoise.m.xpma.xm1p.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm1n.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm3p.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm3n.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm5.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm6p.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm6n.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm8p.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm8n.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xme1.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xme2.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xml1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xml2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xmet.msky130_fd_pr__nfet_01v8.1overf )
 let npma = 14
 
-* accumulators
-let c1_re = 0
-let c1_im = 0
-let white = 0
-let flicker_power_average = 0
+* per-phase records for the reduction
+* A complex value written into one element of a real vector becomes zero
+* without a warning, so the transfers are kept as real and imaginary parts.
 let quad_min = 1e3
-let mixer_re = vector(nmixer) * 0
-let mixer_im = vector(nmixer) * 0
-let mixer_sign_re = vector(nmixer) * 0
-let mixer_sign_im = vector(nmixer) * 0
-let pma_sum = vector(npma) * 0
+let phase_weight = vector(nphase) * 0
+let phase_angle = vector(nphase) * 0
+let rf_transfer_re = vector(nphase) * 0
+let rf_transfer_im = vector(nphase) * 0
+let if_transfer_re = vector(nphase) * 0
+let if_transfer_im = vector(nphase) * 0
+let output_noise = vector(nphase) * 0
+let rf_noise = vector(nphase) * 0
+let mixer_noise = vector(nphase * nmixer) * 0
+let mixer_transfer_re = vector(nphase * nmixer) * 0
+let mixer_transfer_im = vector(nphase * nmixer) * 0
+let pma_noise = vector(nphase * npma) * 0
+let mixer_count = nmixer
+let pma_count = npma
 
 * step through one LO period, lo_p rising first
 let k = 0
@@ -198,7 +205,8 @@ while k lt nphase
       end
     end
   end
-  let theta = 2 * pi * t / lo_period
+  let phase_weight[k] = w
+  let phase_angle[k] = 2 * pi * t / lo_period
   alter vgate_p dc = vb_lo + lo_coupling * lo
   alter vgate_n dc = vb_lo - lo_coupling * lo
 
@@ -224,6 +232,8 @@ while k lt nphase
   set last = $curplot
   setplot const
   let ax = {$last}.v(xmix.xp) - {$last}.v(xmix.xn)
+  let rf_transfer_re[k] = real(ax)
+  let rf_transfer_im[k] = imag(ax)
   destroy all
 
   * IF transfer from the quad sources
@@ -234,15 +244,12 @@ while k lt nphase
   set last = $curplot
   setplot const
   let gv = ({$last}.v(if_p) - {$last}.v(if_n)) / ({$last}.v(xmix.xp) - {$last}.v(xmix.xn))
+  let if_transfer_re[k] = real(gv)
+  let if_transfer_im[k] = imag(gv)
   destroy all
   alter iinj_x acmag = 0
 
-  * add this phase to the first LO harmonic of the conversion
-  let product = ax * gv * exp(j(-theta))
-  let c1_re = c1_re + w * real(product)
-  let c1_im = c1_im + w * imag(product)
-
-  * find the sign of each mixer device's transfer to the IF
+  * record each mixer device's transfer to the IF
   let i = 0
   foreach dev $mixer_devices
     alter iinj_$dev acmag = 1
@@ -250,8 +257,8 @@ while k lt nphase
     set last = $curplot
     setplot const
     let h = {$last}.v(if_p) - {$last}.v(if_n)
-    let mixer_sign_re[i] = real(h) / (mag(h) + 1e-30)
-    let mixer_sign_im[i] = imag(h) / (mag(h) + 1e-30)
+    let mixer_transfer_re[k * nmixer + i] = real(h)
+    let mixer_transfer_im[k * nmixer + i] = imag(h)
     destroy all
     alter iinj_$dev acmag = 0
     let i = i + 1
@@ -259,54 +266,38 @@ while k lt nphase
   alter vsp ac = 0.5
   alter vsn ac = -0.5
 
-  * split the 1 MHz output noise into white and flicker parts
+  * record the 1 MHz output noise and its flicker parts
   * The source and the Gm gate resistors are left out here because they
   * act at RF, where the RF-side factor above counts them.
   noise v(if_p, if_n) vsp lin 1 1meg 1meg 1
   set last = $curplot
   setplot const
-  let total = {$last}.onoise_spectrum^2
+  let output_noise[k] = {$last}.onoise_spectrum^2
   let rf_side = {$last}.onoise_rsp^2 + {$last}.onoise_rsn^2
   let rf_side = rf_side + {$last}.onoise_r.xmix.xrbp.rbody^2 + {$last}.onoise_r.xmix.xrbp.rhead^2
   let rf_side = rf_side + {$last}.onoise_r.xmix.xrbn.rbody^2 + {$last}.onoise_r.xmix.xrbn.rhead^2
-  let device_flicker = 0
+  let rf_noise[k] = rf_side
   let i = 0
   foreach name $mixer_flicker
-    let fv = {$last}.$name
-    let device_flicker = device_flicker + fv^2
-    let flicker_power_average = flicker_power_average + w * fv^2
-    let mixer_re[i] = mixer_re[i] + w * mixer_sign_re[i] * fv
-    let mixer_im[i] = mixer_im[i] + w * mixer_sign_im[i] * fv
+    let mixer_noise[k * nmixer + i] = {$last}.$name
     let i = i + 1
   end
   let i = 0
   foreach name $pma_flicker
-    let fv = {$last}.$name
-    let device_flicker = device_flicker + fv^2
-    let pma_sum[i] = pma_sum[i] + w * fv
+    let pma_noise[k * npma + i] = {$last}.$name
     let i = i + 1
   end
-  let white = white + w * (total - rf_side - device_flicker)
   destroy all
 
   let k = k + 1
 end
 
-* weight each flicker source by its phase-averaged transfer
-let mixer_flicker = mean(mixer_re^2 + mixer_im^2) * nmixer
-let pma_flicker = mean(pma_sum^2) * npma
-let flicker = mixer_flicker + pma_flicker
-
-* combine, with both sidebands of the source at 290 K as reference
-let gain_emf = sqrt(c1_re^2 + c1_im^2)
-let source_out = 2 * gain_emf^2 * 4 * kboltz * tref * rsource
-let rf_out = f_rf * source_out
-let total_out = rf_out + white + flicker
-let nf_dsb_db = 10 * log10(total_out / source_out)
-let nf_white_db = 10 * log10((rf_out + white) / source_out)
-let nf_flicker_db = 10 * log10((source_out + flicker) / source_out)
+* reduce the phases, with both sidebands of the source at 290 K as reference
+let rf_noise_factor = f_rf
+let source_ohm = rsource
+.include measure/frozen_phase_noise.inc
 let nf_rf_db = 10 * log10(f_rf)
-let conv_gain_db = db(gain_emf / pins)
+let conv_gain_db = db(c1_mag / pins)
 let quad_min_ma = quad_min
 let vb_lo_v = vb_lo
 let noise_source_nv = sqrt(source_out) * 1e9
@@ -315,7 +306,7 @@ let noise_white_nv = sqrt(white) * 1e9
 let noise_flicker_nv = sqrt(flicker) * 1e9
 let noise_flicker_mixer_nv = sqrt(mixer_flicker) * 1e9
 let noise_flicker_pma_nv = sqrt(pma_flicker) * 1e9
-let noise_flicker_power_average_nv = sqrt(flicker_power_average) * 1e9
+let noise_flicker_power_average_nv = sqrt(mixer_flicker_average) * 1e9
 
 echo "chain_nf: estimates from .noise at frozen LO phases on the schematic mixer"
 print nf_dsb_db nf_white_db nf_flicker_db nf_rf_db conv_gain_db best_code quad_min_ma vb_lo_v lo_coupling

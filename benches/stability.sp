@@ -34,8 +34,8 @@ cif_n if_n 0 1p
 * control block opens that resistor and this copy, of the same size, carries
 * its current, so the operating point is unchanged. Resize the copies with
 * R2 and RS4 in the schematic.
-xr2p_copy xpma.sum_p fb_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5 mult=1
-xr2n_copy xpma.sum_n fb_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5 mult=1
+xr2p_copy xpma.sum_p fb_p vss sky130_fd_pr__res_high_po w=1.41 l=24.6 mult=1
+xr2n_copy xpma.sum_n fb_n vss sky130_fd_pr__res_high_po w=1.41 l=24.6 mult=1
 xrs4p_copy cms_drive xpma.sp3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 mult=1
 xrs4n_copy cms_drive xpma.sn3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 mult=1
 
@@ -92,16 +92,22 @@ alter ibreak_cm acmag = 1
 ac dec 20 1k 10g
 alter ibreak_cm acmag = 0
 
-* combine the two injections (Tian)
-let t_v = -(ac1.v(if_p) - ac1.v(if_n)) / (ac1.v(fb_p) - ac1.v(fb_n))
-let i_ret = -(ac2.vbreak_p#branch - ac2.vbreak_n#branch)
-let t_i = -i_ret / (i_ret + 2)
-let loop_diff = (t_v * t_i - 1) / (t_v + t_i + 2)
+* combine the two injections at the differential break
+let break_forward = ac1.v(fb_p) - ac1.v(fb_n)
+let break_return = ac1.v(if_p) - ac1.v(if_n)
+let break_current = ac2.vbreak_p#branch - ac2.vbreak_n#branch
+let break_injection = 2
+.include measure/loop_break.inc
+let loop_diff = loop
 let beta = (ac1.v(xpma.sum_p) - ac1.v(xpma.sum_n)) / (ac1.v(fb_p) - ac1.v(fb_n))
-let t_v = -ac3.v(cms_drive) / ac3.v(xpma.cms)
-let i_ret = -ac4.vbreak_cm#branch
-let t_i = -i_ret / (i_ret + 1)
-let loop_cm = (t_v * t_i - 1) / (t_v + t_i + 2)
+
+* combine the two injections at the common-mode break
+let break_forward = ac3.v(xpma.cms)
+let break_return = ac3.v(cms_drive)
+let break_current = ac4.vbreak_cm#branch
+let break_injection = 1
+.include measure/loop_break.inc
+let loop_cm = loop
 
 * find the crossings
 let loop = loop_diff / beta
