@@ -15,7 +15,8 @@ T {RSH: 6.2 kohm, lifts the tail node ~0.25 V} 580 -300 0 0 0.2 0.2 {}
 T {CGM: 0.8 pF bias filter} 690 -380 0 0 0.2 0.2 {}
 T {Gm pair and tail} -150 -200 0 0 0.3 0.3 {}
 T {M1P/M1N: 1.5 mA each, 100 um for about 19 mS at the tt operating point} -100 -160 0 0 0.2 0.2 {}
-T {MT: 3 mA, 75x the vb_gm diode} 10 50 0 0 0.2 0.2 {}
+T {MTP/MTN: 1.5 mA each, 37.5x the vb_gm diode, one tail a side so that RDEG carries no DC} 10 50 0 0 0.2 0.2 {}
+T {RDEG: 50 ohm across the sources, gm*R near 0.5 a side, trades 3 dB of gain for about 4 dB of mixer IIP3} 10 70 0 0 0.2 0.2 {}
 T {Folding sources} 400 -200 0 0 0.3 0.3 {}
 T {MFP/MFN: 2.45 mA, 61x the vbp_mix diode} 400 -40 0 0 0.2 0.2 {}
 T {Switching quad} -150 120 0 0 0.3 0.3 {}
@@ -73,16 +74,16 @@ C {devices/lab_pin.sym} 660 -410 0 0 {name=l22 lab=vgm}
 C {devices/lab_pin.sym} 660 -350 0 0 {name=l23 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -120 -100 0 0 {name=M1P W=100 L=0.15 nf=20 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -130 0 0 {name=l24 lab=xp}
-C {devices/lab_pin.sym} -100 -70 0 0 {name=l25 lab=tail}
+C {devices/lab_pin.sym} -100 -70 0 0 {name=l25 lab=tail_p}
 C {devices/lab_pin.sym} -140 -100 0 0 {name=l26 lab=gp}
 C {devices/lab_pin.sym} -100 -100 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -100 0 0 {name=M1N W=100 L=0.15 nf=20 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l28 lab=xn}
-C {devices/lab_pin.sym} 100 -70 0 0 {name=l29 lab=tail}
+C {devices/lab_pin.sym} 100 -70 0 0 {name=l29 lab=tail_n}
 C {devices/lab_pin.sym} 60 -100 0 0 {name=l30 lab=gn}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l31 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -20 20 0 0 {name=MT W=300 L=0.5 nf=30 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -10 0 0 {name=l32 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} -20 20 0 0 {name=MTP W=150 L=0.5 nf=15 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -10 0 0 {name=l32 lab=tail_p}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} -40 20 0 0 {name=l34 lab=vb_gm}
 C {devices/lab_pin.sym} 0 20 0 0 {name=l35 lab=vss}
@@ -162,3 +163,11 @@ C {devices/lab_pin.sym} 940 470 0 0 {name=l89 lab=vss}
 C {devices/capa.sym} 1020 440 0 0 {name=CWGN value=10f m=1}
 C {devices/lab_pin.sym} 1020 410 0 0 {name=l90 lab=gn}
 C {devices/lab_pin.sym} 1020 470 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -620 20 0 0 {name=MTN W=150 L=0.5 nf=15 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} -600 -10 0 0 {name=l92 lab=tail_n}
+C {devices/lab_pin.sym} -600 50 0 0 {name=l93 lab=vss}
+C {devices/lab_pin.sym} -640 20 0 0 {name=l94 lab=vb_gm}
+C {devices/lab_pin.sym} -600 20 0 0 {name=l95 lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} -480 20 0 0 {name=RDEG W=4 L=4.08 model=res_generic_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -480 -10 0 0 {name=l96 lab=tail_p}
+C {devices/lab_pin.sym} -480 50 0 0 {name=l97 lab=tail_n}

@@ -109,12 +109,12 @@ C {sky130_fd_pr/res_high_po.sym} -620 -400 0 0 {name=R1N W=1.41 L=7.5 model=res_
 C {devices/lab_pin.sym} -620 -430 0 0 {name=l60 lab=m_n}
 C {devices/lab_pin.sym} -620 -370 0 0 {name=l61 lab=sum_n}
 C {devices/lab_pin.sym} -640 -400 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -700 -280 0 0 {name=R2P W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -700 -280 0 0 {name=R2P W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -700 -310 0 0 {name=l63 lab=if_p}
 C {devices/lab_pin.sym} -700 -250 0 0 {name=l64 lab=sum_p}
 C {devices/lab_pin.sym} -720 -280 0 0 {name=l65 lab=vss}
-T {5k unit, also the sense unit} -660 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -620 -280 0 0 {name=R2N W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
+T {6k, takes back the gain that the mixer's degeneration gives up} -660 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -620 -280 0 0 {name=R2N W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -620 -310 0 0 {name=l66 lab=if_n}
 C {devices/lab_pin.sym} -620 -250 0 0 {name=l67 lab=sum_n}
 C {devices/lab_pin.sym} -640 -280 0 0 {name=l68 lab=vss}
@@ -122,7 +122,7 @@ C {sky130_fd_pr/res_high_po.sym} -700 -140 0 0 {name=RS1P W=1.41 L=20.5 model=re
 C {devices/lab_pin.sym} -700 -170 0 0 {name=l69 lab=if_p}
 C {devices/lab_pin.sym} -700 -110 0 0 {name=l70 lab=sp1}
 C {devices/lab_pin.sym} -720 -140 0 0 {name=l71 lab=vss}
-T {20k sense a side from four R2 units} -660 -160 0 0 0.2 0.2 {}
+T {20k sense a side from four 5k units} -660 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -620 -140 0 0 {name=RS1N W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -620 -170 0 0 {name=l72 lab=if_n}
 C {devices/lab_pin.sym} -620 -110 0 0 {name=l73 lab=sn1}
@@ -163,13 +163,13 @@ C {devices/lab_pin.sym} 920 -190 0 0 {name=l98 lab=etail}
 C {devices/lab_pin.sym} 880 -220 0 0 {name=l99 lab=vcm}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l100 lab=vss}
 T {vcm drives only this gate, no DC load on the divider} 960 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=ML1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -380 0 0 {name=ML1 W=8 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 620 -350 0 0 {name=l101 lab=ed}
 C {devices/lab_pin.sym} 620 -410 0 0 {name=l102 lab=vdd}
 C {devices/lab_pin.sym} 580 -380 0 0 {name=l103 lab=ed}
 C {devices/lab_pin.sym} 620 -380 0 0 {name=l104 lab=vdd}
-T {mirror load at 1/160 of M8 in W/L so cmfb sits near ed, L 1 for gain} 660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -380 0 0 {name=ML2 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+T {mirror load at 1/160 of M8 in W/L so cmfb sits near ed; 32 um2 a device keeps its share of the CM error near 1 mV (one sigma)} 660 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -380 0 0 {name=ML2 W=8 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 920 -350 0 0 {name=l105 lab=cmfb}
 C {devices/lab_pin.sym} 920 -410 0 0 {name=l106 lab=vdd}
 C {devices/lab_pin.sym} 880 -380 0 0 {name=l107 lab=ed}
@@ -180,11 +180,11 @@ C {devices/lab_pin.sym} 770 -50 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 730 -80 0 0 {name=l111 lab=vbn_pma}
 C {devices/lab_pin.sym} 770 -80 0 0 {name=l112 lab=vss}
 T {about 7 uA, narrow W 1 runs below a quarter of the W 4 vbn_pma diode} 810 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -220 0 0 {name=CMP W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -220 0 0 {name=CMP W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -250 0 0 {name=l113 lab=if_p}
 C {devices/lab_pin.sym} 1100 -190 0 0 {name=l114 lab=cmfb}
-T {CM Miller 0.4 pF a side, cancels for DM, holds the CM crossing near 15 MHz} 1140 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -220 0 0 {name=CMN W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {CM Miller 0.8 pF a side, cancels for DM, holds the CM crossing near 7 MHz, under the pole of the larger ML gates} 1140 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -220 0 0 {name=CMN W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l115 lab=if_n}
 C {devices/lab_pin.sym} 1180 -190 0 0 {name=l116 lab=cmfb}
 T {wire loads, estimated: 20 fF on each output and on cmfb, 10 fF on the summing and first-stage nets} 1000 0 0 0 0.2 0.2 {}

@@ -1,0 +1,313 @@
+#!/usr/bin/env tclsh
+# bentune twotone: input IP3 of the transistor chain
+
+# read the corner that signoff sets
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts stderr "twotone: $name is not set"
+        exit 1
+    }
+}
+set root [pwd]
+set work $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set corner $env(SIGNOFF_CORNER)
+set measure [file join $root benches measure]
+
+# Chain tones 1 MHz apart above the LO, at two levels 5 dB apart, so that the
+# IM3 products rise 15 dB between them where the chain is weakly nonlinear.
+set lo_hz 2350e6
+set chain_tones {2360e6 2361e6}
+set chain_levels {-50 -45}
+
+# The LNA alone is read 10 dB higher, where its IM3 products stand clear of
+# the simulator's tolerances, with tones 5 MHz apart for a 200 ns window.
+set lna_tones {2360e6 2365e6}
+set lna_levels {-40 -35}
+
+# run one ngspice deck and return its output
+proc simulate {name text} {
+    global work
+    set deck [file join $work $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set log [file join $work $name.log]
+    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$status} {
+        puts stderr "twotone: ngspice failed on $name: $message"
+        exit 1
+    }
+    if {[regexp -line {^.*(Error|error:|Fatal|Unable to open|no such|not available).*$} $output line]} {
+        puts stderr "twotone: $name: $line"
+        exit 1
+    }
+    return $output
+}
+
+# read one printed figure
+proc figure {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        puts stderr "twotone: no value for $name"
+        exit 1
+    }
+    return $value
+}
+
+# differential EMF of one tone of the given available power from 100 ohm
+proc emf {dbm} {
+    return [expr {sqrt(8*100*1e-3*pow(10, $dbm/10.0))}]
+}
+
+# write the envelope of the tone levels, a step between windows
+proc envelope {levels settle window} {
+    set text "0 [emf [lindex $levels 0]]"
+    set start 0
+    foreach level $levels {
+        if {$start > 0} {
+            append text " $start [emf $previous] [expr {$start + 1e-9}] [emf $level]"
+        }
+        set previous $level
+        set start [expr {$start + $settle + $window}]
+    }
+    append text " $start [emf [lindex $levels end]]"
+    return $text
+}
+
+# write the .control lines that read every tone at each stage, level by level
+proc readings {levels tones settle window stages} {
+    global measure
+    lassign $tones low high
+    set text "let source_ohm = 100\n"
+    set index 0
+    foreach level $levels {
+        set from [expr {$index*($settle + $window) + $settle}]
+        append text "\n* level $index, $level dBm a tone\n"
+        append text "let window_from = $from\nlet window_to = [expr {$from + $window}]\nlet tone_emf = [emf $level]\n"
+        append text "let wave = v(rf_p) - v(rf_n)\nlet tone_hz = $low\n.include $measure/tone_amplitude.inc\nlet pin_low = tone_amp\n"
+        foreach {stage expression offset} $stages {
+            append text "let wave = $expression\n"
+            foreach {name hz} [list fund_lo $low fund_hi $high im3_lo [expr {2*$low - $high}] im3_hi [expr {2*$high - $low}]] {
+                append text "let tone_hz = [expr {$hz - $offset}]\n.include $measure/tone_amplitude.inc\nlet $name = tone_amp\n"
+            }
+            append text ".include $measure/two_tone.inc\n"
+            append text "let ${stage}_iip3_$index = iip3_dbm\nlet ${stage}_fund_$index = (fund_lo + fund_hi)/2\n"
+            append text "let ${stage}_im3_$index = (im3_lo + im3_hi)/2\nlet ${stage}_gain_$index = 20*log10(fund_lo/pin_low)\n"
+            append text "print ${stage}_iip3_$index ${stage}_fund_$index ${stage}_im3_$index ${stage}_gain_$index\n"
+        }
+        append text "let tone_dbm_$index = tone_dbm\nprint tone_dbm_$index\n"
+        incr index
+    }
+    return $text
+}
+
+# fill a deck template
+proc deck {template args} {
+    global work env root vdd measure
+    return [string map [concat [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @VDD@ $vdd @MEASURE@ $measure] $args] $template]
+}
+
+# LNA, mixer in its test-mode state, PMA and bias, tank code from bench levels
+set front_end {
+.include @HEADER@
+.include @NETLIST@
+.include @WORK@/lna.spice
+
+xlna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lna
+xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
+
+vdd vdd 0 @VDD@
+vss vss 0 0
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+vten test_en_src 0 @VDD@
+rten test_en_src test_en 100
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+
+vb0 b0_src 0 @B0@
+vb1 b1_src 0 @B1@
+vb2 b2_src 0 @B2@
+rb0 b0_src b0 100
+rb1 b1_src b1 100
+rb2 b2_src b2 100
+}
+
+# copy the upper levels beside the decks, with the register's path filled in
+foreach name {bentune_rx.spice lna.spice ind_q8.spice} {
+    set handle [open [file join $root spice $name]]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $work $name] w]
+    puts -nonewline $handle [string map [list {$ROOT} $root] $text]
+    close $handle
+}
+
+# find the code with the highest tank gain at 2350 MHz
+puts stderr "twotone: $corner, searching the tank code"
+set search [simulate code_search [deck "bentune twotone: tank code search\n$front_end
+vrf_p rf_src_p 0 dc 0 ac 0.5
+vrf_n rf_src_n 0 dc 0 ac 0.5 180
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+.control
+save v(dp) v(dn)
+let supply = @VDD@
+let gains = 0*vector(8)
+let code = 0
+while code < 8
+  let level2 = floor(code/4)*supply
+  let level1 = (floor(code/2) - 2*floor(code/4))*supply
+  let level0 = (code - 2*floor(code/2))*supply
+  alter vb2 dc = \$&level2
+  alter vb1 dc = \$&level1
+  alter vb0 dc = \$&level0
+  ac lin 1 2350meg 2350meg
+  let gains\[code\] = mag(v(dp) - v(dn))
+  destroy
+  let code = code + 1
+end
+compose codes values 0 1 2 3 4 5 6 7
+let reads = gains
+.include @MEASURE@/pick_code.inc
+print gains
+print picked_code
+.endc
+.end
+" @B0@ 0 @B1@ 0 @B2@ 0]]
+set code [figure $search picked_code]
+if {$code != int($code) || $code < 0 || $code > 7} {
+    puts stderr "twotone: picked code $code is not a code"
+    exit 1
+}
+set code [expr {int($code)}]
+set bits [list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+lassign $bits bit2 bit1 bit0
+
+# LNA alone, at the tank
+# The tank's RF products need tight tolerances: at the default reltol of
+# 1e-3 each node carries about a microvolt of error, as large as the IM3.
+puts stderr "twotone: $corner, code $code, LNA alone at [join $lna_levels { and }] dBm each"
+set settle 100e-9
+set window 200e-9
+lassign $lna_tones low high
+set lna [simulate lna_two_tone [deck "bentune twotone: two tones through the LNA\n$front_end
+venv env 0 pwl(@ENVELOPE@)
+brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
+brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+.options reltol=1e-5 vntol=1e-9
+
+.control
+save v(rf_p) v(rf_n) v(dp) v(dn)
+tran 20p @STOP@ 0 20p
+@READINGS@
+.endc
+.end
+" @B0@ [expr {$bit0*$vdd}] @B1@ [expr {$bit1*$vdd}] @B2@ [expr {$bit2*$vdd}] \
+    @ENVELOPE@ [envelope $lna_levels $settle $window] @LOW@ $low @HIGH@ $high \
+    @STOP@ [expr {[llength $lna_levels]*($settle + $window)}] \
+    @READINGS@ [readings $lna_levels $lna_tones $settle $window {tank {v(dp) - v(dn)} 0}]]]
+
+# whole channel, code on the fuse pins and no frame after reset
+# Each level gets 400 ns to settle from the level step (or from the start,
+# where the LO edges first reach the mixer), then a 1 us window that holds a
+# whole number of periods of every tone, LO harmonic and product.
+puts stderr "twotone: $corner, code $code on the fuse pins, chain at [join $chain_levels { and }] dBm each"
+set settle 400e-9
+set window 1e-6
+lassign $chain_tones low high
+set chain [simulate chain_two_tone [deck {bentune twotone: two tones through the whole channel
+.include @HEADER@
+.include @NETLIST@
+.include @WORK@/bentune_rx.spice
+
+xrx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
+
+* supply and bias current
+vdd vdd 0 @VDD@
+vss vss 0 0
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+
+* corner's code on the fuse pins, no frame after reset
+vfuse2 fuse2_src 0 @F2@
+vfuse1 fuse1_src 0 @F1@
+vfuse0 fuse0_src 0 @F0@
+rfuse2 fuse2_src fuse2 50
+rfuse1 fuse1_src fuse1 50
+rfuse0 fuse0_src fuse0 50
+vrst rst_src 0 pwl(0 0 20n 0 21n @VDD@)
+rrst rst_src rst_n 50
+vcsb csb_src 0 @VDD@
+rcsb csb_src csb 50
+vsck sck_src 0 0
+rsck sck_src sck 50
+vsdi sdi_src 0 0
+rsdi sdi_src sdi 50
+
+* loads: next filter, tester, read-back
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+ctest test_out 0 10p
+csdo sdo 0 1p
+
+* two tones, each its level's EMF, 100 ohm differential
+venv env 0 pwl(@ENVELOPE@)
+brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
+brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+* LO at its exact period, 1.2 V peak-to-peak a side, 50 ps edges
+.param lo_rise = 62.5p
+vlo_p lo_src_p 0 pulse(-0.6 0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
+vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+.control
+save v(rf_p) v(rf_n) v(xrx.m_p) v(xrx.m_n) v(if_p) v(if_n)
+tran 20p @STOP@ 0 20p
+@READINGS@
+.endc
+.end
+} @F2@ [expr {$bit2*$vdd}] @F1@ [expr {$bit1*$vdd}] @F0@ [expr {$bit0*$vdd}] \
+    @ENVELOPE@ [envelope $chain_levels $settle $window] @LOW@ $low @HIGH@ $high @LO@ $lo_hz \
+    @STOP@ [expr {[llength $chain_levels]*($settle + $window)}] \
+    @READINGS@ [readings $chain_levels $chain_tones $settle $window \
+        [list mixer {v(xrx.m_p) - v(xrx.m_n)} $lo_hz if {v(if_p) - v(if_n)} $lo_hz]]]]
+
+# slope of the IM3 products against the tones, per dB of input
+proc slope {output stage} {
+    set step [expr {[figure $output tone_dbm_1] - [figure $output tone_dbm_0]}]
+    return [expr {20*log10([figure $output ${stage}_im3_1]/[figure $output ${stage}_im3_0])/$step}]
+}
+proc mean {output name} {
+    return [expr {([figure $output ${name}_0] + [figure $output ${name}_1])/2}]
+}
+
+puts "best_code = $code"
+puts "lna_iip3_dbm = [format %.3f [mean $lna tank_iip3]]"
+puts "lna_im3_slope = [format %.3f [slope $lna tank]]"
+puts "lna_gain_db = [format %.3f [figure $lna tank_gain_0]]"
+puts "mixer_iip3_dbm = [format %.3f [mean $chain mixer_iip3]]"
+foreach index {0 1} tag {low high} {
+    puts "tone_${tag}_dbm = [format %.2f [figure $chain tone_dbm_$index]]"
+    puts "fund_${tag}_v = [format %.5g [figure $chain if_fund_$index]]"
+    puts "im3_${tag}_v = [format %.5g [figure $chain if_im3_$index]]"
+    puts "iip3_${tag}_dbm = [format %.3f [figure $chain if_iip3_$index]]"
+}
+puts "im3_slope = [format %.3f [slope $chain if]]"
+puts "gain_db = [format %.3f [figure $chain if_gain_0]]"
+puts "iip3_dbm = [format %.3f [mean $chain if_iip3]]"
