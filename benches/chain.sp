@@ -35,8 +35,9 @@ rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
 * LO, held off until normal mode, 1.2 V peak-to-peak a side, 50 ps edges
-vlo_p lo_src_p 0 pulse(-0.6 0.6 2400n 62.5p 62.5p 150.27p 425.53p)
-vlo_n lo_src_n 0 pulse(0.6 -0.6 2400n 62.5p 62.5p 150.27p 425.53p)
+.param lo_rise = 62.5p
+vlo_p lo_src_p 0 pulse(-0.6 0.6 2400n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
+vlo_n lo_src_n 0 pulse(0.6 -0.6 2400n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 

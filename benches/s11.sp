@@ -63,6 +63,27 @@ let reads = gains
 let best = picked_code
 let top = picked_read
 
+* find the tank gain peak at each code, 5 MHz steps
+let peak_mhz = 0*vector(8)
+let code = 0
+while code < 8
+  let level2 = floor(code/4)*supply
+  let level1 = (floor(code/2) - 2*floor(code/4))*supply
+  let level0 = (code - 2*floor(code/2))*supply
+  alter vb2 dc = $&level2
+  alter vb1 dc = $&level1
+  alter vb0 dc = $&level0
+  ac lin 221 1900meg 3000meg
+  let tank = mag(v(dp) - v(dn))
+  meas ac tank_peak_hz max_at tank from=1900meg to=3000meg
+  if tank_peak_hz <= 1900meg or tank_peak_hz >= 3000meg
+    echo "Error: s11: the tank peak lies outside the sweep"
+  end
+  let peak_mhz[code] = tank_peak_hz/1e6
+  destroy
+  let code = code + 1
+end
+
 * sweep the band at that code
 let bit2 = floor(best/4)
 let bit1 = floor(best/2) - 2*bit2
@@ -79,9 +100,15 @@ let s11_db = db(s11)
 meas ac s11_max_db max s11_db from=2300meg to=2400meg
 meas ac s11_2350_db find s11_db at=2350meg
 let best_code = best
+
+* shifts of every peak that codes 0 and 7 can still bring back to 2350 MHz
+let shift_down_mhz = peak_mhz[0] - 2350
+let shift_up_mhz = 2350 - peak_mhz[7]
 echo "tank gain per code at 2350 MHz, V/V (0 up to 7):"
 print gains
-print best_code s11_max_db s11_2350_db
+echo "tank gain peak per code, MHz (0 up to 7):"
+print peak_mhz
+print best_code s11_max_db s11_2350_db shift_down_mhz shift_up_mhz
 .endc
 
 .end

@@ -32,8 +32,9 @@ rrf_n rf_n 0 50
 * 1.2 V peak-to-peak a side, 50 ps edges
 * Starting the LO late keeps the 2350 MHz edges to the last 0.5 us, which is
 * where nearly all the time steps go.
-vlo_p lo_src_p 0 pulse(-0.6 0.6 4.5u 62.5p 62.5p 150.27p 425.53p)
-vlo_n lo_src_n 0 pulse(0.6 -0.6 4.5u 62.5p 62.5p 150.27p 425.53p)
+.param lo_rise = 62.5p
+vlo_p lo_src_p 0 pulse(-0.6 0.6 4.5u {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
+vlo_n lo_src_n 0 pulse(0.6 -0.6 4.5u {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
@@ -61,7 +62,12 @@ let cm_error_v = out_cm_v - vcm_v
 let cm_error_held_v = out_cm_held_v - vcm_v
 meas tran out_cm_min_v min out_cm from=4.8u to=5u
 meas tran out_cm_max_v max out_cm from=4.8u to=5u
-print out_cm_v vcm_v cm_error_v out_cm_held_v cm_error_held_v out_cm_min_v out_cm_max_v
+
+* differential offset at the IF pins, LO running
+let out_diff = v(if_p) - v(if_n)
+meas tran out_diff_v avg out_diff from=4.8u to=5u
+let if_offset_mv = out_diff_v*1000
+print out_cm_v vcm_v cm_error_v out_cm_held_v cm_error_held_v out_cm_min_v out_cm_max_v if_offset_mv
 
 * tank code after reset with no frame sent, expected to be the fused 2
 meas tran code2_v find v(xrx.code2) at=4.9u

@@ -197,12 +197,12 @@ C {devices/lab_pin.sym} 940 400 0 0 {name=l124 lab=vbp_pma}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l125 lab=vdd}
 T {vbp_pma: 40 uA reference of the PMA} 940 450 0 0 0.15 0.15 {}
 T {Common-mode reference: matched 60 kohm halves} 1120 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 400 0 0 {name=RCM1 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 400 0 0 {name=RCM1 W=1.41 L=260 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 370 0 0 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 1280 430 0 0 {name=l127 lab=vcm}
 C {devices/lab_pin.sym} 1260 400 0 0 {name=l128 lab=vss}
-T {60 kohm} 1260 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1440 400 0 0 {name=RCM2 W=0.35 L=65 model=res_high_po spiceprefix=X mult=1}
+T {60 kohm, W 1.41 L 260: 16x the area of a W 0.35 unit, so vcm spreads about 0.6 mV (one sigma) instead of 2.5 mV} 1260 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1440 400 0 0 {name=RCM2 W=1.41 L=260 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 370 0 0 {name=l129 lab=vcm}
 C {devices/lab_pin.sym} 1440 430 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l131 lab=vss}
