@@ -1,8 +1,8 @@
 two tone: cubic with a known IP3, tones at 2360 and 2361 MHz on 20 ps steps
-* The bench's own time step and window, so the numerical floor of the tone
-* reading at RF must sit well below an IM3 product 64 dB down. The default
-* reltol of 1e-3 leaves about 1 uV of error on each node, as large as that
-* product, so the tolerances are tightened as in the twotone bench.
+* The twotone bench's time step, so the numerical floor of the tone reading
+* at RF must sit well below an IM3 product 64 dB down. The default reltol of
+* 1e-3 leaves about 1 uV of error on each node, as large as that product, so
+* the tolerances are those of the bench's reading of the LNA alone.
 * expect iip3_dbm -17.782 0.1
 * expect tone_dbm -50 0.001
 .options reltol=1e-5 vntol=1e-9
