@@ -5,15 +5,18 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must point at the process kits)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := lna_core tune_array mixer pma bias detector
+DRAWN := lna_core tune_array
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/bentune.toml
 
-.PHONY: all build netlists rtl main test clean
+.PHONY: all build netlists layout pex rtl main test plots crossings mismatch clean
 
 all: main
 
-build: netlists rtl
+build: netlists layout pex rtl
 
 netlists: $(NETLISTS)
 
@@ -25,6 +28,25 @@ build/xschem/%.spice: xschem/%.sch
 	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+
+# draw one cell with its Magic script, which writes build/gds/CELL.gds
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/gds/$*.log; exit 1; }
+
+# extract the LNA core flat and merge its fingers, so that its 116 finger
+# devices simulate as the schematic's six
+pex: build/pex/lna_core.spice
+
+build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/pex.tcl layout/merge_fingers.tcl
+	@mkdir -p build/pex/$*
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/pex.tcl </dev/null >build/pex/$*/extract.log 2>&1 || { cat build/pex/$*/extract.log; exit 1; }
+	@test -s build/pex/$*/$*_raw.spice || { echo "magic wrote no netlist for $*"; cat build/pex/$*/extract.log; exit 1; }
+	tclsh layout/merge_fingers.tcl build/pex/$*/$*_raw.spice build/xschem/$*.spice $@
 
 # compile the register for ngspice's d_cosim
 rtl: build/rtl/test_register_cosim.vvp
@@ -44,6 +66,19 @@ test: build
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# layout pictures for the README, under a virtual display
+plots: layout
+	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) doc/plots/layout_png.tcl </dev/null
+	@for cell in $(DRAWN); do test doc/plots/$$cell.png -nt build/gds/$$cell.gds || { echo "no fresh picture of $$cell"; exit 1; }; done
+
+# crossings beyond the sign-off corners, outside CI
+crossings: build
+	signoff run sweeps/crossings.toml
+
+# start-up over 30 mismatch samples at both supply ends, outside CI
+mismatch: build
+	signoff run sweeps/mismatch.toml
 
 clean:
 	rm -rf build
