@@ -108,7 +108,7 @@ proc judge_pex {raw} {
     return [list 1 "as expected"]
 }
 
-set pex_cases [lsort [glob -nocomplain -directory [file join $here cases pex] *.raw]]
+set pex_cases [lsort [glob -nocomplain -directory [file join $here cases pex] *.spice]]
 if {[llength $pex_cases] == 0} {
     puts "no finger-merge cases found"
     exit 1
@@ -119,7 +119,7 @@ set failed 0
 set missed 0
 foreach deck [concat $cases $pex_cases] {
     set name [file rootname [file tail $deck]]
-    if {[file extension $deck] eq ".raw"} {
+    if {$deck in $pex_cases} {
         lassign [judge_pex $deck] good message
     } else {
         lassign [judge $deck] good message
