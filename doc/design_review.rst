@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work, by reviewers who worked concrete cases through it at the worst corner. The table keeps each fault that they showed, with its failing case, its severity, the fix and the test or run that covers it. DR1 to DR11 are the first review of the plan. R2-1 and R2-2 come from a second reading of the plan and the specification.
+The plan of the channel was reviewed before any design work, by reviewers who worked concrete cases through it at the worst corner. The table keeps each fault that they showed, with its failing case, its severity, the fix and the test or run that covers it. DR1 to DR11 are the first review of the plan. R2-1 and R2-2 come from a second reading of the plan and the specification. R3-1 to R3-5 come from a review of the first whole channel, read from its netlists and benches with simulations of the landed design.
 
 A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI. A case that waits for later work says so in its last column, and the part that it waits for is listed in ``signoff/pending``.
 
@@ -38,7 +38,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - A 2 % unit leaves the ss and ff corners outside the tuning range of the kit's cap corners.
      - medium
      - One unit about 2.8 % of f0.
-     - Partly covered: ``s11`` and ``detector`` print the best code at every corner (3 at ss, 5 at tt, 7 at ff_cold on the schematic core). The ff_cold gain still rises at code 7, so its peak lies above the range until the extracted core moves every corner down. Waits for the drawn core.
+     - Covered now: ``s11`` and ``detector`` print the best code at every corner on the extracted core, and ``s11`` prints the tank's peak frequency at every code. At ff_cold the peak of code 7 lies at 2350 to 2355 MHz, the top of the range (see R3-4).
    * - DR6
      - M1's Cgs is near 95 fF, not 0.4 pF, so the input resonates near 2.75 GHz and S11 at ff_cold is 1 dB from its limit.
      - medium
@@ -79,3 +79,28 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - medium
      - A fused-code input (fuse2 to fuse0) drives the array from reset until the first serial frame.
      - Covered now: ``startup`` resets with code 2 on the fuse pins, sends no frame, and prints reset_code.
+   * - R3-1
+     - A two-tone test of the whole transistor chain at ff_cold, at the corner's best code, gives an IIP3 about 1.2 dB above the -30 dBm limit, and about 4 dB above it at tt. The model can only be as linear as the circuit.
+     - high
+     - Fixed. Block two-tones put the limit in the mixer's transconductor, which ran near threshold. It now has one tail a side with 50 ohm across the sources, and R2 in the PMA is 20 % longer to take back part of the gain.
+     - Covered now: ``twotone`` at every corner prints the IIP3 of the LNA alone, at the mixer output and at the IF pins, with the IM3 slope, and the stretch row iip3_transistors holds it to -27 dBm. ``make crossings`` holds the conversion gain to 31 dB at six crossings.
+   * - R3-2
+     - tuning_mismatch compares the detector's pick on the channel under test with the AC gain peak of a second LNA copy, which draws its own mismatch in each sample.
+     - medium
+     - Fixed. The ``detector`` bench sweeps the same channel's code after the procedure and reads its own tank gain at -50 dBm. The second copy is gone.
+     - Covered now: ``detector`` at every corner and over ten mismatch samples at tt (tuning, tuning_mismatch).
+   * - R3-3
+     - The IF common mode sits about 10 mV inside the start-up window at both supply ends, while vcm alone spreads by about 4 mV and the CMFB by 2 mV (one sigma), and no mismatch run covers start-up.
+     - medium
+     - Fixed. The vcm divider is 16 times larger, the CMFB's mirror load is W 8 L 4, and the CM Miller capacitors are 0.8 pF. A supply-independent vcm of 0.9 V needs a reference that the IP does not have, so vcm stays at vdd/2, where both window edges are 10 mV away.
+     - Covered by ``make mismatch``, 30 samples of ``startup`` at ss_hot and at ff_cold, recorded in the README. ``startup`` prints the IF differential offset beside out_cm_v.
+   * - R3-4
+     - At ff_cold the tank's gain still rises at code 7, so its peak lies above the array's range. Silicon moves the peak down, so only the codes below the pick absorb that.
+     - low
+     - Already handled by the array's range. The extracted core moved every corner down by about one code, and the README states the downward shift that codes below the pick can absorb at each corner.
+     - Covered now: ``detector`` prints codes_below and codes_above, and ``s11`` prints shift_down_mhz and shift_up_mhz, at every corner.
+   * - R3-5
+     - The chain and startup benches wrote the LO period as 425.53 ps (2350.005 MHz), which leaks tones into neighbouring bins of a two-tone window.
+     - low
+     - Fixed. Every LO is written from its exact period, ``{1/2.35e9}``.
+     - Covered now: ``twotone``, whose tones and products sit in exact 1 MHz bins, and the cubic test cases of the two-tone reading.

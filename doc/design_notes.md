@@ -12,6 +12,20 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **Tank peak at code 3 on the schematic.** With the fixed tank capacitor at 12.7 um square the gain peak at 2350 MHz fell on code 3 at tt, leaving the ss corners near code 1 before any extraction load. The fixed capacitor was cut to 11.6 um square (about 50 fF less across the tank). The `s11` bench now finds code 5 at tt, 3 at ss_cold and ss_hot, and 7 at ff_cold on the schematic. Extraction adds capacitance and moves every corner down, which is what this leaves room for.
 
+**Input match off centre on the extracted core.** The drawn core adds about 21 fF from gate to source on each side, 15 fF of it between the plates of Cex outside the MIM area, as Magic extracts it. With Cex at 12.6 um the core's own bench (`signoff sim signoff/lna_core.toml lna_core`) gave a worst S11 of -16.9 dB at ss_hot on the schematic and -13.4 dB extracted, and in the first whole run on the extracted core (`signoff run signoff/bentune.toml`, made outside CI) S11 reached -12.0 dB and the LNA noise figure 3.59 dB at ss_hot, above the stretch goal. Cex is now 12.2 um, which recentres the input resonance with the extracted capacitance. `signoff sim signoff/bentune.toml s11 lna_nf` at the four corners then gave -13.7 dB and 3.44 dB at ss_hot.
+
+**Cascode drains coupled to xp by the generator's metal.** The kit's transistor procedure draws full-height metal1 strips over every diffusion, so the M2 drains (dp, dn) ran beside the xp strips and extracted 18.7 fF to xp a side. M2 is drawn without those strips and strapped in metal2, which cuts dp to xp to 8.2 fF (`signoff extract signoff/lna_core.toml lna_core`).
+
+**Extracted core simulated twice as slowly.** Magic extracts every finger of the core as a device, 116 in all with the dummies, against four in the schematic. The `chain` bench at tt took 8.5 minutes on that netlist against 4 minutes on the schematic, which would have put the whole sign-off run over 30 minutes. `make pex` extracts the core flat with Magic and merges the fingers that share gate, bulk, length, width and diffusion nets into one device with nf fingers and the junction area and perimeter of each net summed, and drops the dummies. On the same run the merged netlist gave 35.59 dB of conversion gain against 35.63 dB from the finger netlist, detector readings within 0.4 mV, and 4.4 minutes. Every coupling capacitance is kept (197.8 fF in both). The merged netlist also draws one mismatch sample for each device over its whole area, as the schematic does.
+
+## Tank array
+
+**Unequal loads on dp and dn.** As first drawn in the schematic, the fixed capacitor had its bottom plate on dn, and each unit had its dp capacitor's top plate on dp but its dn capacitor's bottom plate on dn. The bottom plate carries the larger parasitic to the substrate, so dn saw more capacitance than dp. Both unit capacitors now have their bottom plates on the switch nodes, and the fixed capacitor is two antiparallel halves of 8.15 um square (the same total of about 278 fF with the perimeter term). The extracted rails carry 9.46 and 9.38 fF to vss.
+
+**Unequal switch junctions.** With nf 2 the switch's a node had one diffusion strip and its c node two, so the two sides of a unit had unequal junction capacitance. The switch is one finger of W 10 on the axis, which mirrors a and c exactly.
+
+**Array Q lowest at code 0.** At tt and ff_cold the off units lose most through their 19 kohm bias resistors, so the array's Q is lowest at code 0 (23.9 at ff_cold on the schematic, 33.9 extracted, from `signoff sim signoff/tune_array.toml tune_array`). That is still three times the Q of the tank inductors, so the resistors were kept. The extracted Q is higher than the schematic's because extraction gives capacitance only and the wiring adds loss-free capacitance.
+
 ## Mixer
 
 **Quad failed to netlist at L 0.15 um.** The kit's pfet_01v8_lvt has no model below L 0.35 um, so ngspice found no model for the planned quad. The quad is L 0.35 um, W 40 um.
@@ -21,6 +35,10 @@ Each entry is a failure met while building the channel, with its cause and its f
 **Mixer and PMA below their share of the gain budget.** In a scratch operating point at tt the quad's gm was only 4.1 mS at 1 mA against about 0.44 pF on X, most of it the 490 um folding device, so about 53 % of the transconductor's RF current reaches the quad. A wider quad or a standard-Vt quad at L 0.15 um would raise that to about 60 %. The W 40 um lvt quad was kept because the LNA gives about 26.6 dB from the pins to the tank in the same scratch run, and the whole chain meets its gain row at every corner with at least 7.3 dB to spare (35.34 dB at ss_hot in the CI run).
 
 **Frozen-phase flicker weighting.** Averaging the noise power over the frozen LO phases counts the quad's slow noise in full, although it reaches the IF with opposite signs on the two LO half-periods. The `chain_nf` bench weights each mixer device's flicker by its phase-averaged transfer from an AC injection across that device. The quad's flicker is then 3.7 nV/rtHz at the IF at tt, against 107 nV/rtHz from a power average. The PMA's flicker (14 nV/rtHz at tt) is summed in amplitude over the phases without injections, which bounds it from above.
+
+**Transconductor set the chain's IIP3.** The `twotone` bench on the whole transistor chain gave an IIP3 of -29.0 dBm at ff_cold and -26.0 dBm at tt, with the LNA alone near -21 dBm at ff_cold (development runs with `signoff sim` on a scratch configuration, before the change below). The IIP3 at the mixer output equalled the one at the IF pins, so the PMA does not limit. An operating point showed the Gm pair biased near threshold (Vgs - Vt of 0.07 V at tt and 0.00 V at ff_cold), so its transconductance is nearly exponential. The tail is now split into one 1.5 mA source a side with a 50 ohm res_generic_po across the two sources, which carries no DC. R2 in the PMA is 20 % longer to take back part of the gain. With 50, 80 and 120 ohm across the sources the ff_cold IIP3 was -25.0, -23.1 and -20.9 dBm for a conversion gain of 35.9, 34.5 and 32.9 dB, before R2 changed. 50 ohm keeps the gain above 31 dB at ss_hot with margin for the crossings. The chain_nf estimate rises by about 1 dB from the resistor's noise (5.6 dB at ss_hot).
+
+**Two-tone figures at the simulator's tolerances.** A cubic with a known IP3 read 0.35 dB high from tones at 2360 and 2361 MHz on 20 ps steps, because at ngspice's default reltol of 1e-3 each node carries about a microvolt of error, as large as an IM3 product 64 dB down. The LNA alone is therefore read at -40 and -35 dBm with reltol 1e-5, where its products are larger. The whole channel is read at IF with the default tolerances, because tighter ones tripled its run time. A run with reltol 1e-4 moved the chain's IIP3 by 0.16 to 0.34 dB at tt, ss_hot and ff_cold, and the IM3 slope from 2.7 to 2.9 (development runs of a copy of the bench). The chain figure carries that uncertainty.
 
 ## PMA
 
@@ -35,6 +53,8 @@ Each entry is a failure met while building the channel, with its cause and its f
 **Common-mode error near 2 mV.** The error amplifier's gain was only about 40 with its W 1 L 0.5 mirror load. A W 2 L 1 load cuts the error under 0.7 mV at every corner and raises the CM loop gain to about 57 dB. In a ten-sample mismatch run of the `stability` bench at tt, made outside CI, the error still spreads from -2.3 to +3.6 mV (sigma 2.0 mV), so the 4 mV target is not held with margin. A W 4 L 2 load cut sigma to 1.3 mV but lowered the CM margin at tt to 61 deg, and was taken back.
 
 **Stability bench coupled the two loops.** Injecting the differential and common-mode loops in the same sweeps coupled them under mismatch, and the differential DC loop gain read anywhere from 25 to 55 dB. Each loop now has its own pair of sweeps.
+
+**Common-mode error spread at the supply ends.** Over 30 mismatch samples at ss_hot (`make mismatch` on the design with the mixer degeneration and the longer R2, before the change below) the IF common mode after start-up spread from 0.8032 to 0.8163 V, 3.2 mV inside the window. vcm spread by 2.0 mV and the CMFB's error from vcm by 3.4 mV (one sigma). In 30-sample runs of the `stability` bench's operating point the CM error had a sigma of 2.7 mV at ss_hot and 2.3 mV at ff_cold, most of it from the W 2 L 1 mirror load of the error amplifier. With the load at W 8 L 4 the sigma fell to 1.2 mV. A load at W 8 L 4 with the pair at W 80 L 2 gave 0.7 mV, but cut the CM phase margin to 30 deg at ff_cold. The load is W 8 L 4, and the CM Miller capacitors went from 0.4 to 0.8 pF, which puts the CM crossing near 7 MHz, below the pole of the larger load gates, with 61 deg or more. The vcm divider is W 1.41 L 260, 16 times the area of the first W 0.35 L 65 units.
 
 ## Bias
 
@@ -62,3 +82,9 @@ Each entry is a failure met while building the channel, with its cause and its f
 **A negative reading merged into its neighbour.** The code pick first built its vector with `compose ... values`, which parses its list as an expression, so `2.9 -1` became one element of 1.9 and the vector lost a code. A test with a negative reading caught it through the length check in `benches/measure/pick_code.inc`. Readings are now assigned element by element.
 
 **Source noise at the wrong temperature.** An instance `temp=` on a resistor is taken relative to TNOM in ngspice 45 (a 50 ohm resistor at `temp=16.85` gave the noise of 317 K). The `lna_nf` bench makes its source resistors noiseless and adds 4kTR at 290 K through the measured tank gain instead.
+
+**Register never loaded in the first twotone runs.** A command bench writes its own decks, and signoff fills in `$ROOT` only in plain decks. The register's `$ROOT/build/rtl/...` path therefore reached Icarus unfilled, the co-simulation printed "Unable to open input file" and ran with no register, and the code bits sat at the bridges' undefined level, half the supply. The tank's switches were half on, and the conversion gain read 4 dB under the `chain` bench's. The bench now copies the upper levels into its run folder with the path filled in, and stops on any "Unable to open", "Fatal" or missing-vector line.
+
+**Cubic test case with no IM3.** A B source written as `v(x) - 100*v(x)^3` gave no third-order products, because ngspice's `^` does not keep the sign of a negative base. The test decks multiply the voltage out.
+
+**Tuning compared two different parts.** The `detector` bench compared the pick of the channel under test with the AC gain peak of a second copy of the LNA, which drew its own mismatch in each sample. The bench now sweeps the same channel's code through the register after the procedure, with the tone at -50 dBm, and reads its tank gain 7 to 47 ns after each frame. The second copy is gone.
