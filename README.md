@@ -14,44 +14,111 @@ The LNA is a differential cascode with inductive source degeneration and a tank 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit a025a6a, with the verdict SIGNOFF OPEN (16 minutes on 8 cores). Every block is simulated from its schematic, with junction areas and estimated wire loads. The rows that the specification holds on the extracted LNA core are judged on the schematic core until the core is drawn, and `signoff/pending` says so.
+Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit 5b2c330, with the verdict SIGNOFF OPEN (16.5 minutes for the whole of `.ci/run` on 8 cores). The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks.
 
 | Row | Limit | tt | Worst corner | From | Run |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (whole channel works) | at least 28 dB | 36.92 dB | tt only | schematic | `chain` |
-| conversion_gain at 10 MHz IF | at least 28 dB | 36.92 dB | 35.34 dB (ss_hot) | schematic | `chain` |
-| s11, 2300 to 2400 MHz | at most -7 dB | -21.22 dB | -14.79 dB (ss_hot) | schematic | `s11` |
-| s11_stretch | at most -10 dB | -21.22 dB | -14.79 dB (ss_hot) | schematic | `s11` |
-| lna_nf at 2350 MHz | at most 4.5 dB | 2.56 dB | 3.37 dB (ss_hot) | schematic | `lna_nf` |
-| lna_nf_stretch | at most 3.5 dB | 2.56 dB | 3.37 dB (ss_hot) | schematic | `lna_nf` |
-| chain_nf, DSB at 1 MHz IF (an estimate from .noise at frozen LO phases) | at most 9 dB | 3.24 dB | 4.58 dB (ss_hot) | schematic | `chain_nf` |
-| power | at most 28 mW | 21.33 mW | tt only | schematic | `chain` |
-| tuning, detector code against AC gain peak | at most 1 code | 0 | 0 (every corner) | schematic | `detector` |
-| tuning_mismatch, ten samples at tt | at most 1 code | | 0 (every sample) | schematic | `detector` |
-| pma_stability, differential phase margin | at least 45 deg | 66.2 deg | 63.3 deg (ff_cold) | schematic | `stability` |
-| cmfb_stability, CM phase margin | at least 45 deg | 66.5 deg | 62.8 deg (ff_cold) | schematic | `stability` |
-| startup, IF common mode after a supply ramp | 0.8 to 1.0 V | 0.8997 V | 0.8094 V (ss_hot) | schematic | `startup` |
+| function_tt (whole channel works) | at least 28 dB | 35.88 dB | tt only | extracted core | `chain` |
+| conversion_gain at 10 MHz IF | at least 28 dB | 35.88 dB | 33.93 dB (ss_hot) | extracted core | `chain` |
+| s11, 2300 to 2400 MHz | at most -7 dB | -18.56 dB | -13.66 dB (ss_hot) | extracted core | `s11` |
+| s11_stretch | at most -10 dB | -18.56 dB | -13.66 dB (ss_hot) | extracted core | `s11` |
+| lna_nf at 2350 MHz | at most 4.5 dB | 2.61 dB | 3.44 dB (ss_hot) | extracted core | `lna_nf` |
+| lna_nf_stretch | at most 3.5 dB | 2.61 dB | 3.44 dB (ss_hot) | extracted core | `lna_nf` |
+| chain_nf, DSB at 1 MHz IF (an estimate from .noise at frozen LO phases) | at most 9 dB | 3.76 dB | 5.44 dB (ss_hot) | extracted core, schematic mixer | `chain_nf` |
+| power | at most 28 mW | 21.45 mW | tt only | extracted core | `chain` |
+| tuning, detector code against the tank gain peak | at most 1 code | 0 | 1 (ss_hot) | extracted core | `detector` |
+| tuning_mismatch, ten samples at tt | at most 1 code | | 0 (every sample) | extracted core | `detector` |
+| pma_stability, differential phase margin | at least 45 deg | 65.0 deg | 62.3 deg (ff_cold) | extracted core | `stability` |
+| cmfb_stability, CM phase margin | at least 45 deg | 64.7 deg | 61.1 deg (ff_cold) | extracted core | `stability` |
+| startup, IF common mode after a supply ramp | 0.8 to 1.0 V | 0.9004 V | 0.9906 V (ff_cold), 0.8100 V (ss_hot) | extracted core | `startup` |
+| iip3_transistors (stretch, printed beside the model's row) | at least -27 dBm | -22.67 dBm | -25.45 dBm (ff_cold) | extracted core | `twotone` |
 | iip3 | at least -30 dBm | not built | | model | pending |
 | model_gain | at most 1 dB | not built | | model | pending |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold | | not built | | | pending |
 
-The benches also print figures that no row judges. These come from the same run.
+At ss_hot the band centre lies between codes 2 and 3. Their detector readings differ by 0.12 mV, and the procedure picks 3 where the tank gain peaks at 2, within the tuning row's one code.
+
+### Linearity
+
+The `twotone` bench finds the corner's best code with eight AC points, puts it on the fuse pins, and drives two tones 1 MHz apart at 2360 and 2361 MHz through the whole channel at -50 and -45 dBm each. It also drives the LNA alone at -40 and -35 dBm. The IIP3 at the mixer output equals the one at the IF pins, so the PMA does not limit, and the LNA alone is 8.5 to 10.7 dB more linear than the chain. The mixer's transconductor, degenerated by 50 ohm across its split tail, sets the chain's IIP3. The chain figure carries about 0.3 dB of uncertainty from ngspice's default tolerances (see the design notes).
+
+| Figure (`twotone`) | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| code on the fuse pins | 5 | 3 | 3 | 7 |
+| conversion gain at -50 dBm a tone, dB | 35.50 | 36.50 | 33.66 | 37.94 |
+| IIP3 of the LNA alone, dBm | -13.83 | -12.52 | -12.36 | -16.91 |
+| IIP3 at the mixer output, dBm | -22.67 | -23.25 | -21.23 | -25.46 |
+| IIP3 at the IF pins, mean of both levels, dBm | -22.67 | -23.26 | -21.26 | -25.45 |
+| IIP3 at -50 and -45 dBm a tone, dBm | -23.01, -22.34 | -23.58, -22.94 | -21.88, -20.65 | -25.65, -25.25 |
+| IF fundamental at -50 dBm a tone, mV | 86.4 | 100.3 | 69.2 | 117.8 |
+| IF IM3 product at -50 dBm a tone, uV | 172.8 | 228.9 | 106.6 | 432.9 |
+| IM3 slope between the two levels | 2.72 | 2.72 | 2.50 | 2.80 |
+
+Before the transconductor was degenerated, the same bench gave -29.0 dBm at ff_cold and -26.0 dBm at tt on the schematic core.
+
+### Tuning on the extracted core
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| code picked by the tester procedure (`chain`, `detector`) | 5 | 3 | 3 | 7 |
-| AC gain peak code (`detector`) and best match code (`s11`) | 5 | 3 | 3 | 7 |
-| detector reading at the picked code, V | 1.167 | 0.834 | 1.013 | 1.326 |
-| detector supply current in normal mode, uA | 0.016 | 0.0004 | 0.033 | 0.003 |
-| supply power in normal mode, mW | 21.33 | 17.58 | 18.05 | 24.70 |
-| PMA input-pair tail Vds margin, V | 0.45 | 0.25 | 0.26 | 0.64 |
-| IF common-mode error from vcm after start-up, mV | -0.29 | -0.24 | -0.64 | -0.07 |
-| tank code after reset with code 2 on the fuse pins and no frame | 2 | 2 | 2 | 2 |
-| chain_nf white, flicker and RF-side parts, dB | 3.14, 0.20, 2.51 | 2.57, 0.13, 2.17 | 4.46, 0.32, 3.33 | 2.08, 0.11, 1.81 |
+| code picked by the tester procedure (`chain`, `detector`) | 4 | 2 | 2, 3 | 7 |
+| tank gain peak of the same channel (`detector`) | 4 | 2 | 2 | 7 |
+| codes left below and above the pick (`detector`) | 4, 3 | 2, 5 | 3, 4 | 7, 0 |
+| detector reading at the pick, V (`detector`) | 1.168 | 0.837 | 1.015 | 1.328 |
+| downward shift of the tank that code 0 can still bring back, MHz (`s11`) | 310 | 195 | 205 | 435 |
+| upward shift that code 7 can still bring back, MHz (`s11`) | 125 | 245 | 235 | -5 |
 
-Over the ten mismatch samples at tt the procedure picked code 5 every time, with the detector reading between 1.161 and 1.176 V. At ff_cold the gain still rises at code 7, so the tank's peak there lies above the range of the array on the schematic core. The drawn and extracted core is expected to move every corner down by about one code.
+Extraction moved every corner down by about one code against the schematic core (5, 3, 3 and 7). Silicon is expected to move the tank's peak down further, and the array can follow a downward shift of at least 195 MHz at every corner, about three codes. At ff_cold the peak of code 7 lies at 2355 MHz, 5 MHz above the band centre (a 5 MHz sweep step), so the array reaches no higher there, but every downward shift is covered. The AC search of the `s11`, `lna_nf`, `chain_nf` and `twotone` benches finds code 5 at tt, where the tester procedure finds 4. The two codes' AC gains at 2350 MHz differ by 0.2 % there.
 
-Not yet built: the Verilog-A chain model and its bench, the register's self-checking bench, reset test and OpenROAD flow, the drawn LNA core and tuning array, and the planted faults. Each is a row in `signoff/pending`.
+### Other figures
+
+The benches also print figures that no row judges. These come from the same CI run.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| supply power in normal mode, mW (`chain`) | 21.45 | 17.71 | 18.14 | 24.88 |
+| detector supply current in normal mode, uA (`chain`) | 0.016 | 0.0004 | 0.033 | 0.003 |
+| PMA input-pair tail Vds margin, V (`stability`) | 0.47 | 0.27 | 0.27 | 0.66 |
+| CMFB tail Vds margin, V (`stability`) | 0.24 | 0.14 | 0.17 | 0.33 |
+| PMA gain-bandwidth, MHz (`stability`) | 455 | 481 | 371 | 589 |
+| IF common-mode error from vcm after start-up, mV (`startup`) | 0.38 | 0.19 | 0.04 | 0.60 |
+| tank code after reset with code 2 on the fuse pins and no frame (`startup`) | 2 | 2 | 2 | 2 |
+| chain_nf white, flicker and RF-side parts, dB (`chain_nf`) | 3.61, 0.34, 2.55 | 2.95, 0.25, 2.20 | 5.26, 0.57, 3.39 | 2.29, 0.18, 1.83 |
+
+Over the ten mismatch samples at tt the procedure picked code 4 every time, with the detector reading between 1.157 and 1.180 V.
+
+### Mismatch at the supply ends
+
+`make mismatch` runs `signoff run sweeps/mismatch.toml`, 30 fixed-seed samples of `startup` at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI. Both rows met their window on the design of commit 74b40da (54 minutes on 8 cores, beside the crossings).
+
+| Figure (`startup`, 30 samples) | ss_hot | ff_cold |
+| --- | --- | --- |
+| IF common mode, least to greatest, V | 0.80825 to 0.81311 | 0.98852 to 0.99383 |
+| IF common mode, sigma, mV | 1.25 | 1.19 |
+| vcm, sigma, mV | 0.49 | 0.60 |
+| common-mode error from vcm, sigma, mV | 1.31 | 1.22 |
+| IF differential offset, least to greatest, mV | -35.5 to 33.4 | -35.8 to 35.0 |
+| IF differential offset, sigma, mV | 18.5 | 17.9 |
+
+The worst sample keeps 8.3 mV to the window at ss_hot and 6.2 mV at ff_cold. Before the vcm divider and the CMFB load were enlarged, the same sweep at ss_hot (the only corner it then ran) spread from 0.80319 to 0.81629 V, 3.2 mV inside the window, with sigmas of 2.0 mV on vcm and 3.4 mV on the error from vcm. The differential offset comes from the mixer and the PMA, and is not held by any row.
+
+### Crossings
+
+`make crossings` runs every bench at six crossings of process, supply, temperature and passives, outside CI. Every row was met, and the lowest conversion gain was 32.4 dB (ff_hot_lv). The figures are in `doc/crossings.md`.
+
+### Drawn cells
+
+| Cell | Area | DRC | LVS | Wiring capacitance | Own row |
+| --- | --- | --- | --- | --- | --- |
+| lna_core | 932.7 um2 | no error (KLayout and Magic) | match | 195.6 fF | worst S11 of the core alone, at most -10 dB: -14.6 dB extracted (ff_cold) |
+| tune_array | 2677.1 um2 | no error (KLayout and Magic) | match | 197.6 fF | worst array Q over the codes, at least 20: 33.9 extracted (ff_cold) |
+
+These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the same CI run, both SIGNOFF PASS. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
+
+![lna_core layout](doc/plots/lna_core.png)
+
+![tune_array layout](doc/plots/tune_array.png)
+
+Not yet built: the Verilog-A chain model and its bench, the register's self-checking bench, reset test and OpenROAD flow, and the planted faults of the model and the logic. Each is a row in `signoff/pending`.
 
 ## Ports
 
@@ -77,9 +144,9 @@ The tester holds the LO off and drives a -30 dBm tone at 2350 MHz. It loads one 
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, ngspice 45 with its Icarus co-simulation bridge, Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its Icarus co-simulation bridge, Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
-The main job builds the netlists and the register from source and runs the whole channel at tt:
+The main job builds the netlists, the layouts of the drawn cells, the core's extraction and the register from source, and runs the whole channel at tt:
 
     make main
 
@@ -87,16 +154,27 @@ The tests run the measurement tests and then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what is missing and runs `make test` from a clean build.
+`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, whose verdict is SIGNOFF OPEN while the rows of `signoff/pending` stand, and `signoff/lna_core.toml` and `signoff/tune_array.toml`, which end in SIGNOFF PASS.
+
+Longer runs are make targets outside CI, and their results are recorded above and in `doc/crossings.md`:
+
+| Target | What it runs |
+| --- | --- |
+| `make crossings` | every bench at six crossings (`sweeps/crossings.toml`), about an hour on 8 cores |
+| `make mismatch` | 30 mismatch samples of `startup` at each end of the supply (`sweeps/mismatch.toml`), about half an hour on 8 cores |
+| `make plots` | the layout pictures in `doc/plots/`, which need `xvfb-run` |
+| `make pex` | the LNA core's flat extraction with its fingers merged, which the sign-off simulates |
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `xschem/` | leaf cells: lna_core, tune_array, mixer, pma, bias, detector |
+| `layout/` | Magic scripts of the drawn cells, the core's flat extraction and its finger merge |
 | `spice/` | ind_q8, lna and the whole channel bentune_rx |
 | `rtl/` | the serial test register and its co-simulation wrapper |
 | `benches/` | one ngspice deck per bench, and the shared measurement code in `benches/measure/` |
-| `signoff/` | the configuration, the copied limits and the pending list |
-| `tests/` | measurement tests, with their decks in `tests/cases/` |
-| `doc/` | design review and design notes |
+| `signoff/` | the configurations of the channel and of the drawn cells, the copied limits and the pending list |
+| `sweeps/` | the crossing and mismatch configurations, outside CI |
+| `tests/` | measurement and finger-merge tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, crossings and the layout pictures |

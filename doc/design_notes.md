@@ -4,7 +4,7 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 ## LNA
 
-**Noise figure near 4 dB with the planned input network.** The plan put about 0.9 pF of MIM (Cex) from gate to source so that Lg could stay near 2.8 nH. With Ct near 1 pF the input quality factor is only about 0.7, so the gate inductor and the source resistance see little voltage gain ahead of M1, and M1's channel noise dominated (about 39 % of the output noise). A first `.noise` run of the LNA gave 3.9 to 4.2 dB at tt. Cex was cut to about 0.34 pF (Ct near 0.45 pF, input Q near 1.5), with Ls at 0.8 nH and Lg at 9 nH to keep the real part at 50 ohm a side. The `lna_nf` bench now gives 2.56 dB at tt and 3.37 dB at ss_hot, inside the stretch goal. This departs from the plan's sizes: the larger Lg costs area outside the core but its loss at a Q of 8 is smaller than the noise it removes.
+**Noise figure near 4 dB with the planned input network.** The plan put about 0.9 pF of MIM (Cex) from gate to source so that Lg could stay near 2.8 nH. With Ct near 1 pF the input quality factor is only about 0.7, so the gate inductor and the source resistance see little voltage gain ahead of M1, and M1's channel noise dominated (about 39 % of the output noise). A first `.noise` run of the LNA gave 3.9 to 4.2 dB at tt. Cex was cut to about 0.34 pF (Ct near 0.45 pF, input Q near 1.5), with Ls at 0.8 nH and Lg at 9 nH to keep the real part at 50 ohm a side. The `lna_nf` bench now gives 2.61 dB at tt and 3.44 dB at ss_hot on the extracted core, inside the stretch goal. This departs from the plan's sizes: the larger Lg costs area outside the core but its loss at a Q of 8 is smaller than the noise it removes.
 
 **LNA current 26 % low from a plain replica.** The first vb_lna replica was a single M1 slice at 80 uA with its drain on its gate, so it ran at about 0.5 V of Vds while M1 sits near 0.8 V under its cascode. Channel-length modulation at L = 0.15 um left M1 at 1.8 mA a side instead of 2.5 mA. The replica now has its own cascode (MRL2) biased from vcas, so both see the same Vds, and M1 runs at about 2.3 mA a side.
 
@@ -16,7 +16,7 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **Cascode drains coupled to xp by the generator's metal.** The kit's transistor procedure draws full-height metal1 strips over every diffusion, so the M2 drains (dp, dn) ran beside the xp strips and extracted 18.7 fF to xp a side. M2 is drawn without those strips and strapped in metal2, which cuts dp to xp to 8.2 fF (`signoff extract signoff/lna_core.toml lna_core`).
 
-**Extracted core simulated twice as slowly.** Magic extracts every finger of the core as a device, 116 in all with the dummies, against four in the schematic. The `chain` bench at tt took 8.5 minutes on that netlist against 4 minutes on the schematic, which would have put the whole sign-off run over 30 minutes. `make pex` extracts the core flat with Magic and merges the fingers that share gate, bulk, length, width and diffusion nets into one device with nf fingers and the junction area and perimeter of each net summed, and drops the dummies. On the same run the merged netlist gave 35.59 dB of conversion gain against 35.63 dB from the finger netlist, detector readings within 0.4 mV, and 4.4 minutes. Every coupling capacitance is kept (197.8 fF in both). The merged netlist also draws one mismatch sample for each device over its whole area, as the schematic does.
+**Extracted core simulated twice as slowly.** Magic extracts every finger of the core as a device, 116 in all with the dummies, against four in the schematic. The `chain` bench at tt took 8.5 minutes on that netlist against 4 minutes on the schematic, which would have put the whole sign-off run over 30 minutes. `make pex` extracts the core flat with Magic and merges the fingers that share gate, bulk, length, width and diffusion nets into one device with nf fingers and the junction area and perimeter of each net summed, and drops the dummies. In `signoff sim signoff/bentune.toml chain --corner tt`, run on both netlists with Cex at 12.6 um, the merged one gave 35.59 dB of conversion gain against 35.63 dB, detector readings within 0.4 mV, and took 4.4 minutes. Every coupling capacitance is kept (197.8 fF in both). The merged netlist also draws one mismatch sample for each device over its whole area, as the schematic does.
 
 ## Tank array
 
@@ -32,11 +32,11 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **LO gate bias near X starved the quad.** With its body at vdd the lvt quad needs about 1.0 V of Vsg at 1 mA, so a gate bias near the quad source level X left the switched device nearly off. A sweep of the common gate bias in transients with the LO running, made outside CI at all four corners, put the best level at vdd/3 (0.54 V at 1.62 V, 0.66 V at 1.98 V), with about 0.8 dB of gain and 0.5 dB of noise figure lost over ±0.15 V. The bias block now makes vdd/3 from three matched 40 kohm units a side.
 
-**Mixer and PMA below their share of the gain budget.** In a scratch operating point at tt the quad's gm was only 4.1 mS at 1 mA against about 0.44 pF on X, most of it the 490 um folding device, so about 53 % of the transconductor's RF current reaches the quad. A wider quad or a standard-Vt quad at L 0.15 um would raise that to about 60 %. The W 40 um lvt quad was kept because the LNA gives about 26.6 dB from the pins to the tank in the same scratch run, and the whole chain meets its gain row at every corner with at least 7.3 dB to spare (35.34 dB at ss_hot in the CI run).
+**Mixer and PMA below their share of the gain budget.** In a scratch operating point at tt the quad's gm was only 4.1 mS at 1 mA against about 0.44 pF on X, most of it the 490 um folding device, so about 53 % of the transconductor's RF current reaches the quad. A wider quad or a standard-Vt quad at L 0.15 um would raise that to about 60 %. The W 40 um lvt quad was kept because the LNA gives about 26.6 dB from the pins to the tank in the same scratch run, and the whole chain meets its gain row at every corner with at least 5.9 dB to spare (33.93 dB at ss_hot in the CI run, after the transconductor's degeneration below).
 
 **Frozen-phase flicker weighting.** Averaging the noise power over the frozen LO phases counts the quad's slow noise in full, although it reaches the IF with opposite signs on the two LO half-periods. The `chain_nf` bench weights each mixer device's flicker by its phase-averaged transfer from an AC injection across that device. The quad's flicker is then 3.7 nV/rtHz at the IF at tt, against 107 nV/rtHz from a power average. The PMA's flicker (14 nV/rtHz at tt) is summed in amplitude over the phases without injections, which bounds it from above.
 
-**Transconductor set the chain's IIP3.** The `twotone` bench on the whole transistor chain gave an IIP3 of -29.0 dBm at ff_cold and -26.0 dBm at tt, with the LNA alone near -21 dBm at ff_cold (development runs with `signoff sim` on a scratch configuration, before the change below). The IIP3 at the mixer output equalled the one at the IF pins, so the PMA does not limit. An operating point showed the Gm pair biased near threshold (Vgs - Vt of 0.07 V at tt and 0.00 V at ff_cold), so its transconductance is nearly exponential. The tail is now split into one 1.5 mA source a side with a 50 ohm res_generic_po across the two sources, which carries no DC. R2 in the PMA is 20 % longer to take back part of the gain. With 50, 80 and 120 ohm across the sources the ff_cold IIP3 was -25.0, -23.1 and -20.9 dBm for a conversion gain of 35.9, 34.5 and 32.9 dB, before R2 changed. 50 ohm keeps the gain above 31 dB at ss_hot with margin for the crossings. The chain_nf estimate rises by about 1 dB from the resistor's noise (5.6 dB at ss_hot).
+**Transconductor set the chain's IIP3.** The `twotone` bench on the whole transistor chain gave an IIP3 of -29.0 dBm at ff_cold and -26.0 dBm at tt, with the LNA alone near -21 dBm at ff_cold (development runs with `signoff sim` on a scratch configuration, before the change below). The IIP3 at the mixer output equalled the one at the IF pins, so the PMA does not limit. An operating point showed the Gm pair biased near threshold (Vgs - Vt of 0.07 V at tt and 0.00 V at ff_cold), so its transconductance is nearly exponential. The tail is now split into one 1.5 mA source a side with a 50 ohm res_generic_po across the two sources, which carries no DC. R2 in the PMA is 20 % longer to take back part of the gain. With 50, 80 and 120 ohm across the sources the ff_cold IIP3 was -25.0, -23.1 and -20.9 dBm for a conversion gain of 35.9, 34.5 and 32.9 dB, before R2 changed. 50 ohm keeps the gain above 31 dB at ss_hot with margin for the crossings. The chain_nf estimate rises by about 1 dB, mostly from the resistor's noise (5.44 dB at ss_hot in the CI run that the README names).
 
 **Two-tone figures at the simulator's tolerances.** A cubic with a known IP3 read 0.35 dB high from tones at 2360 and 2361 MHz on 20 ps steps, because at ngspice's default reltol of 1e-3 each node carries about a microvolt of error, as large as an IM3 product 64 dB down. The LNA alone is therefore read at -40 and -35 dBm with reltol 1e-5, where its products are larger. The whole channel is read at IF with the default tolerances, because tighter ones tripled its run time. A run with reltol 1e-4 moved the chain's IIP3 by 0.16 to 0.34 dB at tt, ss_hot and ff_cold, and the IM3 slope from 2.7 to 2.9 (development runs of a copy of the bench). The chain figure carries that uncertainty.
 
@@ -44,13 +44,13 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **CMFB error amplifier at ss_cold.** A second reading of the plan expected an NMOS error-amplifier pair on a 0.81 V vcm to starve its tail at ss_cold. One operating point at ss_cold showed the lvt pair at L 1 um in weak inversion with its tail at 0.244 V and a common-mode error of -2.0 mV, so no level shift or PMOS pair is needed. The pair was widened from W 20 to W 40 um, which lifts the tail to 0.267 V.
 
-**CM phase margin 46.7 deg at ff_cold.** The 0.2 pF CM Miller capacitors were small against the output pole and the 1 pF of M8 gate on the cmfb net. They are now 0.4 pF a side, which puts the CM crossing at 10 to 19 MHz with 62.8 deg or more.
+**CM phase margin 46.7 deg at ff_cold.** The 0.2 pF CM Miller capacitors were small against the output pole and the 1 pF of M8 gate on the cmfb net. They went to 0.4 pF a side, which put the CM crossing at 10 to 19 MHz with 62.8 deg or more. They are now 0.8 pF (see the spread at the supply ends below).
 
-**GBW 228 MHz at ss_hot.** The 0.8 pF Miller capacitors were too large. Cc is 0.4 pF, and the nulling resistor went from 300 to 620 ohm so that its left-half-plane zero restores the differential margin (63 deg or more).
+**GBW 228 MHz at ss_hot.** The 0.8 pF Miller capacitors were too large. Cc is 0.4 pF, and the nulling resistor went from 300 to 620 ohm so that its left-half-plane zero restores the differential margin (62.3 deg or more, at ff_cold).
 
 **Input pair in triode at ff, 85 C, 1.62 V.** Loop gain fell to 14.9 dB, because the lvt PMOS pair's Vsg dropped to 0.36 V while the NMOS loads held the first stage at 0.71 V. M3 and M6 are now nfet_01v8_lvt, which sets the first stage near 0.63 V, and the pair's body is on vdd. Loop gain is back to 29 dB, at the cost of the ss_cold tail margin (0.31 down to 0.25 V).
 
-**Common-mode error near 2 mV.** The error amplifier's gain was only about 40 with its W 1 L 0.5 mirror load. A W 2 L 1 load cuts the error under 0.7 mV at every corner and raises the CM loop gain to about 57 dB. In a ten-sample mismatch run of the `stability` bench at tt, made outside CI, the error still spreads from -2.3 to +3.6 mV (sigma 2.0 mV), so the 4 mV target is not held with margin. A W 4 L 2 load cut sigma to 1.3 mV but lowered the CM margin at tt to 61 deg, and was taken back.
+**Common-mode error near 2 mV.** The error amplifier's gain was only about 40 with its W 1 L 0.5 mirror load. A W 2 L 1 load cuts the error under 0.7 mV at every corner and raises the CM loop gain to about 57 dB. In a ten-sample mismatch run of the `stability` bench at tt, made outside CI, the error still spreads from -2.3 to +3.6 mV (sigma 2.0 mV), so the 4 mV target is not held with margin. A W 4 L 2 load cut sigma to 1.3 mV but lowered the CM margin at tt to 61 deg, and was taken back at the time. The load is now W 8 L 4, with larger CM Miller capacitors (see below).
 
 **Stability bench coupled the two loops.** Injecting the differential and common-mode loops in the same sweeps coupled them under mismatch, and the differential DC loop gain read anywhere from 25 to 55 dB. Each loop now has its own pair of sweeps.
 
