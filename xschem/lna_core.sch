@@ -7,7 +7,7 @@ E {}
 T {LNA core, one half a side} -300 -260 0 0 0.4 0.4 {}
 T {M1: 150 um in 5 um fingers at 2.3 mA, for gm and a Cgs that sets the input Q near 1.5} 140 90 0 0 0.2 0.2 {}
 T {M2: cascode at two thirds of M1, cuts Cgd feedback and shields the input from the tank} 140 -30 0 0 0.2 0.2 {}
-T {Cex: 0.34 pF MIM across gate and source, Ct near 0.45 pF with Lg 9 nH and Ls 0.8 nH; a larger Ct lowers the input Q and raises NF} -150 190 0 0 0.2 0.2 {}
+T {Cex: 0.32 pF MIM across gate and source, Ct near 0.45 pF with Lg 9 nH and Ls 0.8 nH once the drawn core's 21 fF of gate-source wiring is added; a larger Ct lowers the input Q and raises NF} -150 190 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=gp}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=gn}
 C {devices/iopin.sym} -300 -160 0 0 {name=p3 lab=sp}
