@@ -14,7 +14,7 @@ The LNA is a differential cascode with inductive source degeneration and a tank 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit 5b2c330, with the verdict SIGNOFF OPEN (16.5 minutes for the whole of `.ci/run` on 8 cores). The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks.
+Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit 5b2c330, with the verdict SIGNOFF OPEN (16.5 minutes for the whole of `.ci/run` on 8 cores). The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks.
 
 | Row | Limit | tt | Worst corner | From | Run |
 | --- | --- | --- | --- | --- | --- |
