@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow transistors with high resistors and capacitors at the low supply, and fast ones with low passives at the high supply. The crossings below take the other pairings that the specification's ranges allow, so that a block that only works because its corners line up is found. They run outside CI because they take about an hour on 8 cores.
+The sign-off corners pair slow transistors with high resistors and capacitors at the low supply, and fast ones with low passives at the high supply. The crossings below take the other pairings that the specification's ranges allow, so that a block that only works because its corners line up is found. They run outside CI because they take 260 CPU minutes, over half an hour on 8 cores.
 
     make crossings
 
