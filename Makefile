@@ -12,11 +12,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/bentune.toml
 
-.PHONY: all build netlists layout pex rtl main test plots crossings mismatch clean
+.PHONY: all build netlists layout pex rtl model main flow test plots datasheet-plots crossings mismatch clean
 
 all: main
 
-build: netlists layout pex rtl
+build: netlists layout pex rtl model
 
 netlists: $(NETLISTS)
 
@@ -55,13 +55,26 @@ build/rtl/test_register_cosim.vvp: rtl/test_register.sv rtl/test_register_cosim.
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s test_register_cosim $^
 
+# compile the chain model for ngspice
+model: build/model/bentune_chain.osdi
+
+build/model/bentune_chain.osdi: model/bentune_chain.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # whole channel at tt, tester procedure then normal mode
 main: build
 	signoff sim $(CONFIG) chain --corner tt --out build/main -j 1
 
-# own tests, then every sign-off configuration whole
+# route the register through the stock OpenROAD flow
+flow:
+	SIGNOFF_DIR=build/flow tclsh flow/logic_flow.tcl
+
+# own tests, then the open rows, then every sign-off configuration whole
 test: build
 	tclsh tests/run.tcl
+	@echo "open rows in signoff/pending:"
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -71,6 +84,10 @@ test: build
 plots: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) doc/plots/layout_png.tcl </dev/null
 	@for cell in $(DRAWN); do test doc/plots/$$cell.png -nt build/gds/$$cell.gds || { echo "no fresh picture of $$cell"; exit 1; }; done
+
+# datasheet plots from the last sign-off run of signoff/bentune.toml
+datasheet-plots:
+	tclsh doc/plots/datasheet_plots.tcl build/signoff/bentune
 
 # crossings beyond the sign-off corners, outside CI
 crossings: build

@@ -151,6 +151,13 @@ print reading_dummy reading_code0 reading_code1 reading_code2 reading_code3
 print reading_code4 reading_code5 reading_code6 reading_code7
 print normal_v
 print picked_code ac_peak_code code_error detector_v codes_below codes_above
+
+* write the tank gain per code
+echo "code tank_gain" > tank_gain.dat
+foreach code 0 1 2 3 4 5 6 7
+  let gain_out = gains[$code]
+  echo "$code $&gain_out" >> tank_gain.dat
+end
 .endc
 
 .end

@@ -86,6 +86,26 @@ let source_ohm = 100
 let best_code = best
 let tank_gain = top
 print best_code tank_gain nf_db
+
+* write NF from 2200 to 2500 MHz at the best code, 5 MHz steps
+delete all
+save v(dp) v(dn)
+ac lin 61 2200meg 2500meg
+let sweep_gain = mag(v(dp) - v(dn))
+set gain_plot = $curplot
+
+* The noise plot holds its spectra only under save all, and the spectra
+* are the plot before the integrated totals that noise leaves current.
+save all
+noise v(dp,dn) vrf_p lin 61 2200meg 2500meg 1
+setplot previous
+let transfer = {$gain_plot}.sweep_gain
+let source_ohm = 100
+.include measure/noise_figure.inc
+let nf_sweep_db = nf_db
+set wr_singlescale
+set wr_vecnames
+wrdata nf_sweep.dat nf_sweep_db
 .endc
 
 .end

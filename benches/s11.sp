@@ -109,6 +109,13 @@ print gains
 echo "tank gain peak per code, MHz (0 up to 7):"
 print peak_mhz
 print best_code s11_max_db s11_2350_db shift_down_mhz shift_up_mhz
+
+* write S11 from 2200 to 2500 MHz at the best code, 5 MHz steps
+ac lin 61 2200meg 2500meg
+let s11_sweep_db = db(2*(v(rf_p) - v(rf_n)) - 1)
+set wr_singlescale
+set wr_vecnames
+wrdata s11_sweep.dat s11_sweep_db
 .endc
 
 .end

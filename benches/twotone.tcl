@@ -1,18 +1,14 @@
 #!/usr/bin/env tclsh
 # bentune twotone: input IP3 of the transistor chain
 
-# read the corner that signoff sets
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "twotone: $name is not set"
-        exit 1
-    }
-}
+set bench twotone
 set root [pwd]
+set measure [file join $root benches measure]
+source [file join $root benches command.tcl]
+require_environment $bench
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
-set measure [file join $root benches measure]
 
 # Chain tones 1 MHz apart above the LO, at two levels 5 dB apart, so that the
 # IM3 products rise 15 dB between them where the chain is weakly nonlinear.
@@ -24,58 +20,6 @@ set chain_levels {-50 -45}
 # the simulator's tolerances, with tones 5 MHz apart for a 200 ns window.
 set lna_tones {2360e6 2365e6}
 set lna_levels {-40 -35}
-
-# run one ngspice deck and return its output
-proc simulate {name text} {
-    global work
-    set deck [file join $work $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set log [file join $work $name.log]
-    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    if {$status} {
-        puts stderr "twotone: ngspice failed on $name: $message"
-        exit 1
-    }
-    if {[regexp -line {^.*(Error|error:|Fatal|Unable to open|no such|not available).*$} $output line]} {
-        puts stderr "twotone: $name: $line"
-        exit 1
-    }
-    return $output
-}
-
-# read one printed figure
-proc figure {output name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-        puts stderr "twotone: no value for $name"
-        exit 1
-    }
-    return $value
-}
-
-# differential EMF of one tone of the given available power from 100 ohm
-proc emf {dbm} {
-    return [expr {sqrt(8*100*1e-3*pow(10, $dbm/10.0))}]
-}
-
-# write the envelope of the tone levels, a step between windows
-proc envelope {levels settle window} {
-    set text "0 [emf [lindex $levels 0]]"
-    set start 0
-    foreach level $levels {
-        if {$start > 0} {
-            append text " $start [emf $previous] [expr {$start + 1e-9}] [emf $level]"
-        }
-        set previous $level
-        set start [expr {$start + $settle + $window}]
-    }
-    append text " $start [emf [lindex $levels end]]"
-    return $text
-}
 
 # write the .control lines that read every tone at each stage, level by level
 proc readings {levels tones settle window stages} {
@@ -104,92 +48,10 @@ proc readings {levels tones settle window stages} {
     return $text
 }
 
-# fill a deck template
-proc deck {template args} {
-    global work env root vdd measure
-    return [string map [concat [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @VDD@ $vdd @MEASURE@ $measure] $args] $template]
-}
-
-# LNA, mixer in its test-mode state, PMA and bias, tank code from bench levels
-set front_end {
-.include @HEADER@
-.include @NETLIST@
-.include @WORK@/lna.spice
-
-xlna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
-xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
-
-vdd vdd 0 @VDD@
-vss vss 0 0
-ibias 0 ibias 20u
-rbias ibias 0 1meg
-vten test_en_src 0 @VDD@
-rten test_en_src test_en 100
-cif_p if_p 0 1p
-cif_n if_n 0 1p
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
-
-vb0 b0_src 0 @B0@
-vb1 b1_src 0 @B1@
-vb2 b2_src 0 @B2@
-rb0 b0_src b0 100
-rb1 b1_src b1 100
-rb2 b2_src b2 100
-}
-
-# copy the upper levels beside the decks, with the register's path filled in
-foreach name {bentune_rx.spice lna.spice ind_q8.spice} {
-    set handle [open [file join $root spice $name]]
-    set text [read $handle]
-    close $handle
-    set handle [open [file join $work $name] w]
-    puts -nonewline $handle [string map [list {$ROOT} $root] $text]
-    close $handle
-}
-
 # find the code with the highest tank gain at 2350 MHz
 puts stderr "twotone: $corner, searching the tank code"
-set search [simulate code_search [deck "bentune twotone: tank code search\n$front_end
-vrf_p rf_src_p 0 dc 0 ac 0.5
-vrf_n rf_src_n 0 dc 0 ac 0.5 180
-rrf_p rf_src_p rf_p 50
-rrf_n rf_src_n rf_n 50
-
-.control
-save v(dp) v(dn)
-let supply = @VDD@
-let gains = 0*vector(8)
-let code = 0
-while code < 8
-  let level2 = floor(code/4)*supply
-  let level1 = (floor(code/2) - 2*floor(code/4))*supply
-  let level0 = (code - 2*floor(code/2))*supply
-  alter vb2 dc = \$&level2
-  alter vb1 dc = \$&level1
-  alter vb0 dc = \$&level0
-  ac lin 1 2350meg 2350meg
-  let gains\[code\] = mag(v(dp) - v(dn))
-  destroy
-  let code = code + 1
-end
-compose codes values 0 1 2 3 4 5 6 7
-let reads = gains
-.include @MEASURE@/pick_code.inc
-print gains
-print picked_code
-.endc
-.end
-" @B0@ 0 @B1@ 0 @B2@ 0]]
-set code [figure $search picked_code]
-if {$code != int($code) || $code < 0 || $code > 7} {
-    puts stderr "twotone: picked code $code is not a code"
-    exit 1
-}
-set code [expr {int($code)}]
+copy_levels
+set code [search_code]
 set bits [list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]]
 lassign $bits bit2 bit1 bit0
 
@@ -215,7 +77,7 @@ tran 20p @STOP@ 0 20p
 .endc
 .end
 " @B0@ [expr {$bit0*$vdd}] @B1@ [expr {$bit1*$vdd}] @B2@ [expr {$bit2*$vdd}] \
-    @ENVELOPE@ [envelope $lna_levels $settle $window] @LOW@ $low @HIGH@ $high \
+    @ENVELOPE@ [envelope [lmap level $lna_levels {emf $level}] $settle $window] @LOW@ $low @HIGH@ $high \
     @STOP@ [expr {[llength $lna_levels]*($settle + $window)}] \
     @READINGS@ [readings $lna_levels $lna_tones $settle $window {tank {v(dp) - v(dn)} 0}]]]
 
@@ -283,7 +145,7 @@ tran 20p @STOP@ 0 20p
 .endc
 .end
 } @F2@ [expr {$bit2*$vdd}] @F1@ [expr {$bit1*$vdd}] @F0@ [expr {$bit0*$vdd}] \
-    @ENVELOPE@ [envelope $chain_levels $settle $window] @LOW@ $low @HIGH@ $high @LO@ $lo_hz \
+    @ENVELOPE@ [envelope [lmap level $chain_levels {emf $level}] $settle $window] @LOW@ $low @HIGH@ $high @LO@ $lo_hz \
     @STOP@ [expr {[llength $chain_levels]*($settle + $window)}] \
     @READINGS@ [readings $chain_levels $chain_tones $settle $window \
         [list mixer {v(xrx.m_p) - v(xrx.m_n)} $lo_hz if {v(if_p) - v(if_n)} $lo_hz]]]]

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was reviewed before any design work, by reviewers who worked concrete cases through it at the worst corner. The table keeps each fault that they showed, with its failing case, its severity, the fix and the test or run that covers it. DR1 to DR11 are the first review of the plan. R2-1 and R2-2 come from a second reading of the plan and the specification. R3-1 to R3-5 come from a review of the first whole channel, read from its netlists and benches with simulations of the landed design.
 
-A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI. A case that waits for later work says so in its last column, and the part that it waits for is listed in ``signoff/pending``.
+A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI. No case waits for later work.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - At 0.6 mA a side the quad passes only 74 % of the RF current and clips near -32 dBm.
      - medium
      - Folding sources at 2.45 mA a side, quad near 0.95 mA.
-     - Gain covered now by ``chain``. Compression and IIP3 wait for the model bench.
+     - Covered now: ``chain`` (gain), and ``model``, which prints the mixer's 1 dB point (mixer_p1db_v) and the chain model's IIP3 at every corner (row iip3).
    * - DR9
      - Averaging noise power over frozen phases counts the quad's slow noise in full, about 9 dB too much.
      - medium

@@ -2,7 +2,8 @@
 # Measurement tests
 
 set here [file dirname [file normalize [info script]]]
-set cases [lsort [glob -directory [file join $here cases measure] *.sp]]
+set cases [lsort [concat [glob -directory [file join $here cases measure] *.sp] \
+    [glob -directory [file join $here cases model] *.sp]]]
 set misses {}
 set missfile [file join $here known_misses]
 if {[file exists $missfile]} {
@@ -135,6 +136,272 @@ foreach deck [concat $cases $pex_cases] {
         puts "FAIL  $name: $message"
     }
 }
+
+# Datasheet plot parsing
+# Each case names an input file, a parsing procedure of the plot script and
+# either the answer or a failure. gnuplot is not needed here.
+source [file join $here .. doc plots datasheet_plots.tcl]
+
+# compare a parsed answer with the expected one, numbers to 1 ppm
+proc plot_same {got want} {
+    if {[llength $got] != [llength $want]} {
+        return 0
+    }
+    if {[llength $want] > 1 || ([llength $want] == 1 && [lindex $want 0] ne $want)} {
+        foreach a $got b $want {
+            if {![plot_same $a $b]} {
+                return 0
+            }
+        }
+        return 1
+    }
+    if {[string is double -strict $want] && [string is double -strict $got]} {
+        return [expr {abs($got - $want) <= 1e-6*max(1.0, abs($want))}]
+    }
+    return [expr {$got eq $want}]
+}
+
+# judge one plot-parsing case
+proc judge_plot {expect} {
+    set fields {}
+    foreach line [split [plot_read $expect] "\n"] {
+        if {[regexp {^(input|answer)\s} $line] && [llength $line] == 2} {
+            dict set fields [lindex $line 0] [lindex $line 1]
+        } elseif {[regexp {^call\s} $line]} {
+            dict set fields call [lrange $line 1 end]
+        } elseif {[string trim $line] eq "fails"} {
+            dict set fields fails 1
+        } elseif {[string trim $line] ne ""} {
+            return [list 0 "unreadable line: $line"]
+        }
+    }
+    if {![dict exists $fields input] || ![dict exists $fields call]} {
+        return [list 0 "the case names no input or no call"]
+    }
+    if {[dict exists $fields fails] == [dict exists $fields answer]} {
+        return [list 0 "the case must give exactly one of answer and fails"]
+    }
+    set input [file join [file dirname $expect] [dict get $fields input]]
+    if {![file exists $input]} {
+        return [list 0 "no input [dict get $fields input]"]
+    }
+    set status [catch {{*}[dict get $fields call] [plot_read $input]} got]
+    if {[dict exists $fields fails]} {
+        if {$status} {
+            return [list 1 "failed as it must: $got"]
+        }
+        return [list 0 "parsed a bad input without an error: $got"]
+    }
+    if {$status} {
+        return [list 0 "parsing failed: $got"]
+    }
+    if {![plot_same $got [dict get $fields answer]]} {
+        return [list 0 "parsed $got"]
+    }
+    return [list 1 "as expected"]
+}
+
+set plot_cases [lsort [glob -nocomplain -directory [file join $here cases plots] *.expect]]
+if {[llength $plot_cases] == 0} {
+    puts "no plot-parsing cases found"
+    exit 1
+}
+foreach expect $plot_cases {
+    set name plots/[file rootname [file tail $expect]]
+    lassign [judge_plot $expect] good message
+    if {$good} {
+        incr passed
+        puts "pass  $name: $message"
+    } else {
+        incr failed
+        puts "FAIL  $name: $message"
+    }
+}
+
+# Register bench and flow report reading
+# A .case file gives, in its #case lines, the reading procedure, any further
+# arguments and either the answer or a failure. A .sv file is a register that
+# the reset test must find unknown outputs on.
+source [file join $here .. flow reports.tcl]
+source [file join $here .. tb icarus.tcl]
+
+# compare a read figure with the expected one, to 1 ppm
+proc logic_same {got want} {
+    if {![string is double -strict $got] || ![string is double -strict $want]} {
+        return 0
+    }
+    return [expr {abs($got - $want) <= 1e-6 * max(1.0, abs($want))}]
+}
+
+# judge one report-reading case
+proc judge_logic {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set call ""
+    set extra {}
+    set expect ""
+    set corner ""
+    set corners {}
+    set body ""
+    foreach line [split $text "\n"] {
+        if {[regexp {^#case\s+parse\s+(\S+)\s*$} $line -> call]} {
+        } elseif {[regexp {^#case\s+args\s+(.+)$} $line -> extra]} {
+        } elseif {[regexp {^#case\s+expect\s+(.+)$} $line -> expect]} {
+        } elseif {[regexp {^#case\s+corner\s+(\S+)\s*$} $line -> name]} {
+            if {$corner ne ""} {
+                dict set corners $corner $body
+            }
+            set corner $name
+            set body ""
+        } elseif {[regexp {^#case} $line]} {
+            return [list 0 "unreadable case line: $line"]
+        } else {
+            append body $line "\n"
+        }
+    }
+    if {$call eq "" || $expect eq ""} {
+        return [list 0 "the case names no procedure or no answer"]
+    }
+    if {$corner ne ""} {
+        dict set corners $corner $body
+        set input $corners
+    } else {
+        set input $body
+    }
+    set status [catch {$call $input {*}$extra} got]
+    if {$expect eq "fail"} {
+        if {$status} {
+            return [list 1 "failed as it must: $got"]
+        }
+        return [list 0 "read a bad report without an error: $got"]
+    }
+    if {$status} {
+        return [list 0 "reading failed: $got"]
+    }
+    if {[llength $expect] == 1} {
+        if {![logic_same $got $expect]} {
+            return [list 0 "read $got, expected $expect"]
+        }
+        return [list 1 "as expected"]
+    }
+    foreach {name want} $expect {
+        if {![dict exists $got $name] || ![logic_same [dict get $got $name] $want]} {
+            return [list 0 "read $got, expected $name = $want"]
+        }
+    }
+    return [list 1 "as expected"]
+}
+
+# run the reset test on one register
+proc judge_reset {path} {
+    global env here
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^//\s*expect\s+unknown_outputs\s+above\s+0\s*$} $text]} {
+        return [list 0 "the case expects nothing"]
+    }
+    set env(SIGNOFF_DIR) [file normalize [file join $here .. build tests logic [file rootname [file tail $path]]]]
+    set bench [file normalize [file join $here .. tb test_register_reset_tb.sv]]
+    if {[catch {
+        set output [run_bench logic_reset test_register_reset_tb [list $bench $path]]
+        bench_count $output unknown_outputs
+    } got]} {
+        return [list 0 "the reset test failed to run: $got"]
+    }
+    if {$got == 0} {
+        return [list 0 "the reset test found no unknown output"]
+    }
+    return [list 1 "found $got unknown output bits"]
+}
+
+set logic_cases [lsort [glob -nocomplain -directory [file join $here cases logic] *.case *.sv]]
+if {[llength $logic_cases] == 0} {
+    puts "no register cases found"
+    exit 1
+}
+foreach path $logic_cases {
+    set name logic/[file rootname [file tail $path]]
+    if {[file extension $path] eq ".sv"} {
+        lassign [judge_reset $path] good message
+    } else {
+        lassign [judge_logic $path] good message
+    }
+    if {$good} {
+        incr passed
+        puts "pass  $name: $message"
+    } else {
+        incr failed
+        puts "FAIL  $name: $message"
+    }
+}
+# Model fits and bench procedures
+# Each case is a Tcl script run from the project root that prints figures,
+# with expect lines as the decks have.
+proc judge_script {script} {
+    global here
+    set handle [open $script]
+    set text [read $handle]
+    close $handle
+    set expects {}
+    set fails 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^#\s*expect\s+fail\s*$} $line]} {
+            set fails 1
+        } elseif {[regexp {^#\s*expect\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> name value tolerance]} {
+            lappend expects $name $value $tolerance
+        } elseif {[regexp {^#\s*expect} $line]} {
+            return [list 0 "unreadable expect line: $line"]
+        }
+    }
+    if {!$fails && [llength $expects] == 0} {
+        return [list 0 "the case expects nothing"]
+    }
+    set old [pwd]
+    cd [file join $here ..]
+    set status [catch {exec tclsh $script 2>@1} output]
+    cd $old
+    if {$fails} {
+        if {$status} {
+            return [list 1 "failed as it must: [lindex [split [string trim $output] "\n"] 0]"]
+        }
+        return [list 0 "ran without an error on a bad input"]
+    }
+    if {$status} {
+        return [list 0 "the script failed: [lindex [split [string trim $output] "\n"] 0]"]
+    }
+    foreach {name value tolerance} $expects {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> got] || ![string is double -strict $got]} {
+            return [list 0 "no value printed for $name"]
+        }
+        if {abs($got - $value) > $tolerance} {
+            return [list 0 "$name is $got, expected $value within $tolerance"]
+        }
+    }
+    return [list 1 "as expected"]
+}
+
+set script_cases [lsort [glob -nocomplain -directory [file join $here cases model] *.tcl]]
+if {[llength $script_cases] == 0} {
+    puts "no model fit cases found"
+    exit 1
+}
+foreach script $script_cases {
+    set name model/[file rootname [file tail $script]]
+    lassign [judge_script $script] good message
+    if {$good} {
+        incr passed
+        puts "pass  $name: $message"
+    } elseif {$name in $misses} {
+        incr missed
+        puts "miss  $name: $message (listed in known_misses)"
+    } else {
+        incr failed
+        puts "FAIL  $name: $message"
+    }
+}
+
 if {$missed > 0} {
     puts "$missed listed misses"
 }

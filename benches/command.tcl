@@ -1,0 +1,172 @@
+# Command bench procedures
+
+# check the corner that signoff sets
+proc require_environment {bench} {
+    global env
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            puts stderr "$bench: $name is not set"
+            exit 1
+        }
+    }
+}
+
+# run one ngspice deck in the work folder and return its output
+proc simulate {name text} {
+    global work bench
+    set deck [file join $work $name.sp]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+    set log [file join $work $name.log]
+    set status [catch {exec ngspice -b $deck >$log 2>@1} message]
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$status} {
+        puts stderr "$bench: ngspice failed on $name: $message"
+        exit 1
+    }
+    if {[regexp -line {^.*(Error|error:|Fatal|Unable to open|no such|not available).*$} $output line]} {
+        puts stderr "$bench: $name: $line"
+        exit 1
+    }
+    return $output
+}
+
+# read one printed figure
+proc figure {output name} {
+    global bench
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        puts stderr "$bench: no value for $name"
+        exit 1
+    }
+    return $value
+}
+
+# differential EMF of one tone of the given available power from 100 ohm
+proc emf {dbm} {
+    return [expr {sqrt(8*100*1e-3*pow(10, $dbm/10.0))}]
+}
+
+# available power of a differential EMF from 100 ohm
+proc emf_dbm {volts} {
+    return [expr {10*log10($volts*$volts/800.0/1e-3)}]
+}
+
+# write a PWL envelope of amplitudes, a 1 ns step between windows
+# The first level also holds through the start time, and the last runs on
+# 10 ns past its window, so that no breakpoint falls on the end of a run.
+proc envelope {amplitudes settle window {start 0}} {
+    set previous [lindex $amplitudes 0]
+    set text "0 $previous"
+    set time $start
+    foreach amplitude $amplitudes {
+        if {$amplitude != $previous} {
+            append text " $time $previous [expr {$time + 1e-9}] $amplitude"
+        }
+        set previous $amplitude
+        set time [expr {$time + $settle + $window}]
+    }
+    append text " [expr {$time + 1e-8}] $previous"
+    return $text
+}
+
+# fill a deck template
+proc deck {template args} {
+    global work env vdd measure
+    return [string map [concat [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @VDD@ $vdd @MEASURE@ $measure] $args] $template]
+}
+
+# copy the upper levels beside the decks, with the register's path filled in
+# signoff fills $ROOT in plain decks only.
+proc copy_levels {} {
+    global root work
+    foreach name {bentune_rx.spice lna.spice ind_q8.spice} {
+        set handle [open [file join $root spice $name]]
+        set text [read $handle]
+        close $handle
+        set handle [open [file join $work $name] w]
+        puts -nonewline $handle [string map [list {$ROOT} $root] $text]
+        close $handle
+    }
+}
+
+# LNA, mixer in its test-mode state, PMA, bias and detector, tank code from
+# bench levels
+# The detector gets its own test_en, held low, so that it loads the tank as
+# in normal mode while the quad is held in one switching state.
+set front_end {
+.include @HEADER@
+.include @NETLIST@
+.include @WORK@/lna.spice
+
+xlna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lna
+xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
+xdet dp dn detector_en test_out vb_det vdd vss detector
+
+vdd vdd 0 @VDD@
+vss vss 0 0
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+vten test_en_src 0 @VDD@
+rten test_en_src test_en 100
+rdet detector_en 0 100
+ctest test_out 0 10p
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
+
+vb0 b0_src 0 @B0@
+vb1 b1_src 0 @B1@
+vb2 b2_src 0 @B2@
+rb0 b0_src b0 100
+rb1 b1_src b1 100
+rb2 b2_src b2 100
+}
+
+# find the code with the highest tank gain at 2350 MHz, as the tester does
+proc search_code {} {
+    global front_end bench
+    set search [simulate code_search [deck "bentune $bench: tank code search\n$front_end
+vrf_p rf_src_p 0 dc 0 ac 0.5
+vrf_n rf_src_n 0 dc 0 ac 0.5 180
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+.control
+save v(dp) v(dn)
+let supply = @VDD@
+let gains = 0*vector(8)
+let code = 0
+while code < 8
+  let level2 = floor(code/4)*supply
+  let level1 = (floor(code/2) - 2*floor(code/4))*supply
+  let level0 = (code - 2*floor(code/2))*supply
+  alter vb2 dc = \$&level2
+  alter vb1 dc = \$&level1
+  alter vb0 dc = \$&level0
+  ac lin 1 2350meg 2350meg
+  let gains\[code\] = mag(v(dp) - v(dn))
+  destroy
+  let code = code + 1
+end
+compose codes values 0 1 2 3 4 5 6 7
+let reads = gains
+.include @MEASURE@/pick_code.inc
+print gains
+print picked_code
+.endc
+.end
+" @B0@ 0 @B1@ 0 @B2@ 0]]
+    set code [figure $search picked_code]
+    if {$code != int($code) || $code < 0 || $code > 7} {
+        puts stderr "$bench: picked code $code is not a code"
+        exit 1
+    }
+    return [expr {int($code)}]
+}

@@ -1,0 +1,43 @@
+# Serial test register constraints
+
+current_design test_register
+
+# Clock the shift register at 100 MHz, the tester's rate
+create_clock -name sck -period 10.0 -waveform {0 5} [get_ports sck]
+
+# Load the frame on rising csb
+# A frame is four sck periods and a gap of one. csb rises 5 ns after the last
+# rising sck and falls 5 ns before the next frame's first rising sck, as the
+# tester procedure drives it.
+create_clock -name csb -period 50.0 -waveform {35 45} [get_ports csb]
+
+# Propagate the clocks once the tree exists
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# Set margins and derates
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load the pins
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+# Time the tester's sdi and rst_n from the falling sck
+set_input_delay -clock sck -clock_fall -max 2.0 [get_ports {sdi rst_n}]
+set_input_delay -clock sck -clock_fall -min 0.0 [get_ports {sdi rst_n}]
+
+# Sample sdo on the next rising sck
+set_output_delay -clock sck -max 5.0 [get_ports sdo]
+set_output_delay -clock sck -min 0.0 [get_ports sdo]
+
+# Time the fused code and the outputs to the tank against the frame clock
+# fuse_code reaches code through the select mux, so this pair of delays also
+# bounds that combinational path to 30 ns.
+set_input_delay -clock csb -max 10.0 [get_ports {fuse_code[*]}]
+set_input_delay -clock csb -min 0.0 [get_ports {fuse_code[*]}]
+set_output_delay -clock csb -max 10.0 [get_ports {code[*] test_en}]
+set_output_delay -clock csb -min 0.0 [get_ports {code[*] test_en}]

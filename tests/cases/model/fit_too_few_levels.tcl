@@ -1,0 +1,4 @@
+# Three levels cannot fix three coefficients with a check
+# expect fail
+source benches/measure/polynomial.tcl
+puts "a1 = [lindex [fit_odd {0.01 0.02 0.03} {0.1 0.2 0.3}] 0]"

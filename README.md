@@ -144,9 +144,9 @@ The tester holds the LO off and drives a -30 dBm tone at 2350 MHz. It loads one 
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its Icarus co-simulation bridge, Icarus Verilog, Tcl, GNU make and `signoff`, the sign-off command of this project. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, xschem, Magic, ngspice 45 with its Icarus co-simulation bridge, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, Tcl, GNU make and `signoff`, the sign-off command of this project. `make datasheet-plots` also needs gnuplot (Debian's gnuplot-nox). Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which `make test` prints.
 
-The main job builds the netlists, the layouts of the drawn cells, the core's extraction and the register from source, and runs the whole channel at tt:
+The main job builds the netlists, the layouts of the drawn cells, the core's extraction, the register and the chain model from source, and runs the whole channel at tt:
 
     make main
 
@@ -154,7 +154,7 @@ The tests run the measurement tests and then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, whose verdict is SIGNOFF OPEN while the rows of `signoff/pending` stand, and `signoff/lna_core.toml` and `signoff/tune_array.toml`, which end in SIGNOFF PASS.
+`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`.
 
 Longer runs are make targets outside CI, and their results are recorded above and in `doc/crossings.md`:
 
@@ -163,7 +163,10 @@ Longer runs are make targets outside CI, and their results are recorded above an
 | `make crossings` | every bench at six crossings (`sweeps/crossings.toml`), 260 CPU minutes |
 | `make mismatch` | 30 mismatch samples of `startup` at each end of the supply (`sweeps/mismatch.toml`), 213 CPU minutes |
 | `make plots` | the layout pictures in `doc/plots/`, which need `xvfb-run` |
+| `make datasheet-plots` | the datasheet's plots in `doc/plots/`, from the last `signoff run signoff/bentune.toml` in `build/signoff/bentune` |
 | `make pex` | the LNA core's flat extraction with its fingers merged, which the sign-off simulates |
+| `make model` | the chain model, compiled by OpenVAF into `build/model/bentune_chain.osdi` |
+| `make flow` | the register through the stock OpenROAD flow, as the `logic_flow` bench runs it, in `build/flow` |
 
 ## Layout of the repository
 
@@ -173,8 +176,11 @@ Longer runs are make targets outside CI, and their results are recorded above an
 | `layout/` | Magic scripts of the drawn cells, the core's flat extraction and its finger merge |
 | `spice/` | ind_q8, lna and the whole channel bentune_rx |
 | `rtl/` | the serial test register and its co-simulation wrapper |
-| `benches/` | one ngspice deck per bench, and the shared measurement code in `benches/measure/` |
+| `tb/` | the register's self-checking Icarus testbench, its reset test and the scripts that run them |
+| `flow/` | the register's OpenROAD flow configuration, constraints and script |
+| `model/` | the Verilog-A chain model |
+| `benches/` | one ngspice deck per bench, the command benches `twotone` and `model`, and the shared measurement code in `benches/measure/` |
 | `signoff/` | the configurations of the channel and of the drawn cells, the copied limits and the pending list |
 | `sweeps/` | the crossing and mismatch configurations, outside CI |
-| `tests/` | measurement and finger-merge tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, crossings and the layout pictures |
+| `tests/` | measurement, model-fit, finger-merge, plot-reading and flow-report tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design notes, crossings and the plots |

@@ -77,6 +77,26 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **Fused code lost after a reset.** In the plan rst_n set code 4 and nothing brought back the fused code, so a part fused at code 2 would run two codes low in the radio after every power-up. The register now has a fused-code input (fuse2 to fuse0 at the IP) that drives the array from reset until the first serial frame, and its code register still resets to 4. The `startup` bench puts code 2 on the fuse pins, sends no frame and reads back code 2 at every corner.
 
+**Flow constrained at half the tester's rate.** The first constraints clocked sck at 50 MHz, while the tester procedure in the `chain` and `detector` benches shifts at 100 MHz. Slack at 50 MHz says nothing about the procedure. sck now has a 10 ns period and csb a 50 ns frame that rises 5 ns after the last rising sck, as the benches drive it. Setup slack fell from 3.67 to 1.77 ns and hold slack from 0.27 to 0.16 ns (development runs of `flow/logic_flow.tcl`).
+
+## Chain model
+
+The model in `model/bentune_chain.va` has four stages, each fitted by the `model` bench at its corner. The input admittance at the tone is a parallel R with C or L. The LNA is a transconductance into a parallel RLC tank at the tuned frequency and Q of the AC sweep. The mixer multiplies the tank voltage by twice the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through an output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order with in-phase and quadrature parts, the latter for AM-PM. The PMA's polynomial is real. Every polynomial holds its input at its first turning point, so that it compresses and never folds back.
+
+**Model IIP3 above the transistors'.** The model's IIP3 reads 0.6 to 0.9 dB above the `twotone` figure at tt and ss_hot (development runs at those corners), inside the 1 dB that the two are allowed to differ, but always on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for 0.5 to 0.6 dB of the chain's. The polynomial that the compression sweep gives the LNA puts its IIP3 near -7 dBm, because its gain first rises by up to 0.7 dB and turns by up to 9 degrees before it falls, and the fifth-order term that fits that shape leaves a small third-order term. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB. The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve.
+
+**LNA block read without the detector.** The first LNA block bench loaded the tank with the mixer alone, and its gain read 0.34 dB above the LNA's gain inside the chain at tt. The detector's follower gates hang on the tank too. The block bench now has the detector with its own test_en held low, as in normal mode, and the model's gain error at tt fell from 0.35 to 0.20 dB. The rest is the quad, which the block bench holds in one switching state and the chain switches.
+
+**Timestep too small in the model.** At reltol 1e-6 the model's transient stopped at its tank node within 30 ns. The model decks run at reltol 1e-5 and 5 ps steps, where a known cubic reads its IIP3 within 0.02 dB. Taking ddt of the cube and fifth power cost 0.2 dB on the same case at 5 ps steps, so the quadrature terms are written as 3u^2 and 5u^4 times the input's own derivative.
+
+**A series input reactance stopped the transient.** The first input network was a series R, L and C, with L of zero or C of 1 F where the reactance took the other sign. With the quadrature terms the run failed with a timestep too small at 0.23 us. The input is now the admittance, a parallel R with C or L, the inductor's current carried on a node of its own.
+
+**Breakpoint at the end of a run.** The mixer sweep stopped with a timestep too small at exactly its last time point, where the PWL envelope's final corner met the end of the run and an LO edge. Every envelope now runs 10 ns past its last window.
+
+**OpenVAF reserved word.** A local variable named `root` failed to compile, because `$root` is a system identifier in Verilog-AMS.
+
+**Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
+
 ## Measurement
 
 **A negative reading merged into its neighbour.** The code pick first built its vector with `compose ... values`, which parses its list as an expression, so `2.9 -1` became one element of 1.9 and the vector lost a code. A test with a negative reading caught it through the length check in `benches/measure/pick_code.inc`. Readings are now assigned element by element.
