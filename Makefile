@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/bentune.toml
 
-.PHONY: all build netlists layout pex rtl model main flow test plots datasheet-plots crossings mismatch clean
+.PHONY: all build netlists layout pex rtl model main flow test plots datasheet-plots twotone crossings mismatch clean
 
 all: main
 
@@ -88,6 +88,10 @@ plots: layout
 # datasheet plots from the last sign-off run of signoff/bentune.toml
 datasheet-plots:
 	tclsh doc/plots/datasheet_plots.tcl build/signoff/bentune
+
+# two-tone IIP3 of the transistor chain at the sign-off corners, outside CI
+twotone: build
+	signoff run sweeps/twotone.toml
 
 # crossings beyond the sign-off corners, outside CI
 crossings: build

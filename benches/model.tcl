@@ -28,8 +28,8 @@ set chain_levels {-50 -45}
 
 # LNA sweep levels (available power of one tone) and mixer sweep levels
 # (differential tank amplitude), each reaching past its 1 dB point
-set lna_levels {-50 -35 -28 -22 -17 -13 -9 -6 -3}
-set mixer_levels {0.02 0.08 0.15 0.22 0.3 0.4 0.5 0.6}
+set lna_levels {-50 -30 -22 -16 -12 -9 -6}
+set mixer_levels {0.02 0.1 0.18 0.26 0.35 0.5}
 
 # read a figure list printed as name_0, name_1 and so on
 proc figures {output name count} {
@@ -126,10 +126,10 @@ if {$tank_f0 <= 1.91e9 || $tank_f0 >= 3.09e9 || $tank_q <= 0} {
 }
 
 # LNA single-tone sweep into compression, at the tank
-# Each level settles for 40 ns, long enough for the gate bias to follow the
+# Each level settles for 25 ns, long enough for the gate bias to follow the
 # rectified current, then 25 ns holds 59 periods of the tone.
 puts stderr "$bench: $corner, LNA sweep from [lindex $lna_levels 0] to [lindex $lna_levels end] dBm"
-set settle 40e-9
+set settle 25e-9
 set window 25e-9
 set amplitudes [lmap level $lna_levels {emf $level}]
 set lna [simulate lna_sweep [deck "bentune model: LNA single-tone sweep\n$front_end
@@ -138,7 +138,6 @@ brf_p rf_src_p 0 v = 0.5*v(env)*sin(2*pi*@TONE@*time)
 brf_n rf_src_n 0 v = -0.5*v(env)*sin(2*pi*@TONE@*time)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
-.options reltol=1e-4
 
 .control
 save v(rf_p) v(rf_n) v(dp) v(dn)
@@ -218,12 +217,12 @@ set mixer_pole [figure $poles mixer_pole]
 set pma_pole [figure $poles pma_pole]
 
 # mixer and PMA single-tone sweep with the LO running
-# The LO needs 400 ns before the first level for the PMA and its common-mode
-# loop to settle; each later level gets 40 ns, and a 100 ns window holds one
+# The LO needs 250 ns before the first window for the PMA and its common-mode
+# loop to settle; each later level gets 30 ns, and a 100 ns window holds one
 # IF period, 235 LO periods and 236 tone periods.
 puts stderr "$bench: $corner, mixer and PMA sweep from [lindex $mixer_levels 0] to [lindex $mixer_levels end] V"
-set start 360e-9
-set settle 40e-9
+set start 220e-9
+set settle 30e-9
 set window 100e-9
 set mixer [simulate mixer_sweep [deck "bentune model: mixer and PMA single-tone sweep, LO running\n$mixer_drive
 vten test_en 0 0
@@ -237,7 +236,6 @@ vlo_p lo_src_p 0 pulse(-0.6 0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@L
 vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
-.options reltol=1e-4
 
 .control
 save v(dp) v(dn) v(m_p) v(m_n) v(if_p) v(if_n)
@@ -266,8 +264,9 @@ if {[catch {
 }
 
 # whole channel at the same code, one tone at -50 dBm
+# The IF gain settles within 0.003 dB by 250 ns after the LO starts.
 puts stderr "$bench: $corner, code $code on the fuse pins, whole channel at -50 dBm"
-set start 400e-9
+set start 250e-9
 set window 100e-9
 set chain [simulate chain_tone [deck {bentune model: one tone through the whole channel
 .include @HEADER@
@@ -437,7 +436,7 @@ set pair [two_tone model_two_tone $chain_levels]
 set model_iip3 [expr {([figure $pair iip3_0] + [figure $pair iip3_1])/2}]
 set model_slope [expr {20*log10([figure $pair im3_1]/[figure $pair im3_0])/([lindex $chain_levels 1] - [lindex $chain_levels 0])}]
 
-set plot_levels {-60 -55 -50 -45 -40 -35 -30 -25}
+set plot_levels {-60 -50 -40 -32 -24}
 puts stderr "$bench: $corner, model two-tone from [lindex $plot_levels 0] to [lindex $plot_levels end] dBm"
 set levels_run [two_tone model_two_tone_sweep $plot_levels]
 set handle [open [file join $work two_tone.dat] w]

@@ -376,12 +376,15 @@ proc plot_model_if_response {run work png caption} {
 }
 
 # plot the model two-tone at tt, the transistor points and their intercept
+# The transistor points come from the run of sweeps/twotone.toml, or any run
+# that holds the twotone bench, named by -twotone.
 proc plot_model_two_tone {run work png caption} {
+    global twotone_run twotone_caption
     set corner tt
     set model [dict get [plot_by_corner $run model two_tone.dat $corner {plot_table {tone_dbm fund_dbv im3_dbv}}] $corner]
     set model_iip3 [dict get [plot_by_corner $run model command.log $corner {plot_figures_value iip3_dbm}] $corner]
-    set chain [dict get [plot_by_corner $run twotone command.log $corner plot_chain] $corner]
-    set source [plot_source $run twotone $corner]
+    set chain [dict get [plot_by_corner $twotone_run twotone command.log $corner plot_chain] $corner]
+    set source "[plot_source $twotone_run twotone $corner], $twotone_caption"
     set iip3 [dict get $chain intercept_dbm]
     set level [dict get $chain intercept_dbv]
     puts "datasheet_plots: two-tone $corner: transistor lines meet at [format %.3f $iip3] dBm, model printed $model_iip3 dBm"
@@ -488,13 +491,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set out [file join $root doc plots]
     set work [file join $root build datasheet_plots]
     set chosen $plot_names
-    set usage "usage: tclsh doc/plots/datasheet_plots.tcl ?RUN? ?-out DIR? ?-work DIR? ?-plots NAME,...?"
+    set twotone_run [file join $root build signoff twotone]
+    set usage "usage: tclsh doc/plots/datasheet_plots.tcl ?RUN? ?-twotone RUN? ?-out DIR? ?-work DIR? ?-plots NAME,...?"
 
     # read the options
     set arguments $argv
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        if {$word in {-out -work -plots}} {
+        if {$word in {-out -work -plots -twotone}} {
             if {[llength $arguments] == 0} {
                 puts stderr $usage
                 exit 2
@@ -504,6 +508,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         switch -glob -- $word {
             -out {set out [file normalize $value]}
             -work {set work [file normalize $value]}
+            -twotone {set twotone_run [file normalize $value]}
             -plots {set chosen [split $value ,]}
             -* {
                 puts stderr $usage
@@ -528,12 +533,30 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "datasheet_plots: no run folder $run"
         exit 1
     }
-    set path [file join $run report.json]
-    if {[catch {plot_report [plot_read $path]} report]} {
-        puts stderr "datasheet_plots: $path: $report (a signoff sim folder has no report.json, so give a signoff run folder)"
-        exit 1
+    # name a run by its report, and by the commit of the project it ran in
+    # where the report names none
+    proc run_report {run} {
+        set path [file join $run report.json]
+        if {[catch {plot_report [plot_read $path]} report]} {
+            puts stderr "datasheet_plots: $path: $report (a signoff sim folder has no report.json, so give a signoff run folder)"
+            exit 1
+        }
+        if {[dict get $report commit] eq ""} {
+            set project [file normalize [file join $run .. .. ..]]
+            if {![catch {exec git -C $project rev-parse HEAD} commit]} {
+                dict set report commit [string trim $commit]
+            }
+        }
+        return [list $report [plot_caption $report [file mtime $path]]]
     }
-    set caption [plot_caption $report [file mtime $path]]
+    lassign [run_report $run] report caption
+    if {"model_two_tone" in $chosen} {
+        if {![file isdirectory $twotone_run]} {
+            puts stderr "datasheet_plots: no twotone run folder $twotone_run (make twotone)"
+            exit 1
+        }
+        set twotone_caption [lindex [run_report $twotone_run] 1]
+    }
 
     # read the limits that the configuration includes
     set config signoff/[dict get $report name].toml
