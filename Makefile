@@ -85,7 +85,7 @@ plots: layout
 	xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) doc/plots/layout_png.tcl </dev/null
 	@for cell in $(DRAWN); do test doc/plots/$$cell.png -nt build/gds/$$cell.gds || { echo "no fresh picture of $$cell"; exit 1; }; done
 
-# datasheet plots from the last sign-off run of signoff/bentune.toml
+# datasheet plots from the last sign-off runs of signoff/bentune.toml and make twotone
 datasheet-plots:
 	tclsh doc/plots/datasheet_plots.tcl build/signoff/bentune
 

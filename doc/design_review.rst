@@ -83,7 +83,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - A two-tone test of the whole transistor chain at ff_cold, at the corner's best code, gives an IIP3 about 1.2 dB above the -30 dBm limit, and about 4 dB above it at tt. The model can only be as linear as the circuit.
      - high
      - Fixed. Block two-tones put the limit in the mixer's transconductor, which ran near threshold. It now has one tail a side with 50 ohm across the sources, and R2 in the PMA is 20 % longer to take back part of the gain.
-     - Covered now: ``twotone`` at every corner prints the IIP3 of the LNA alone, at the mixer output and at the IF pins, with the IM3 slope, and the stretch row iip3_transistors holds it to -27 dBm. ``make crossings`` holds the conversion gain to 31 dB at six crossings.
+     - Covered now: ``model`` at every corner holds the chain model's IIP3 to -30 dBm (row iip3). ``make twotone`` prints the transistor chain's IIP3 of the LNA alone, at the mixer output and at the IF pins, with the IM3 slope, and holds it to -27 dBm, outside CI because it takes 40 CPU minutes. ``make crossings`` holds the conversion gain to 31 dB at six crossings.
    * - R3-2
      - tuning_mismatch compares the detector's pick on the channel under test with the AC gain peak of a second LNA copy, which draws its own mismatch in each sample.
      - medium

@@ -218,12 +218,13 @@ proc plot_quote {text} {
 proc plot_start {png caption} {
     set text "set terminal pngcairo size 640,400 noenhanced font \"DejaVu Sans,9\"\n"
     append text "set output [plot_quote $png]\n"
-    append text "set bmargin 7.5\n"
+    set lines [llength [split $caption "\n"]]
+    append text "set bmargin [expr {max(7.5, 2.0*$lines + 0.5)}]\n"
     append text "set grid lc rgb \"#d0d0d0\"\n"
     append text "set key outside top center horizontal samplen 2.5\n"
     set line 0
     foreach part [split $caption "\n"] {
-        append text "set label [expr {100 + [incr line]}] [plot_quote $part] at screen 0.01,[format %.3f [expr {0.13 - 0.032*$line}]] font \",7\"\n"
+        append text "set label [expr {100 + [incr line]}] [plot_quote $part] at screen 0.01,[format %.3f [expr {0.032*($lines + 1 - $line) - 0.01}]] font \",7\"\n"
     }
     return $text
 }
@@ -384,7 +385,7 @@ proc plot_model_two_tone {run work png caption} {
     set model [dict get [plot_by_corner $run model two_tone.dat $corner {plot_table {tone_dbm fund_dbv im3_dbv}}] $corner]
     set model_iip3 [dict get [plot_by_corner $run model command.log $corner {plot_figures_value iip3_dbm}] $corner]
     set chain [dict get [plot_by_corner $twotone_run twotone command.log $corner plot_chain] $corner]
-    set source "[plot_source $twotone_run twotone $corner], $twotone_caption"
+    set source [plot_source $twotone_run twotone $corner]
     set iip3 [dict get $chain intercept_dbm]
     set level [dict get $chain intercept_dbv]
     puts "datasheet_plots: two-tone $corner: transistor lines meet at [format %.3f $iip3] dBm, model printed $model_iip3 dBm"
@@ -410,7 +411,7 @@ proc plot_model_two_tone {run work png caption} {
     set tones [concat [lmap row $model {lindex $row 0}] [dict get $chain tone_low_dbm]]
     set left [expr {[tcl::mathfunc::min {*}$tones] - 2}]
     set right [expr {max([tcl::mathfunc::max {*}$tones], $iip3, $model_iip3) + 3}]
-    set text [plot_start $png "$caption\nlines: chain model at tt (model bench); points: transistor chain at its best code (twotone bench), slopes 1 and 3 through them\ntransistor chain: $source; output levels in dBV of the IF amplitude"]
+    set text [plot_start $png "$caption\nlines: chain model at tt (model bench); points: transistor chain at its best code (twotone bench), slopes 1 and 3 through them\ntransistor chain: $source, output levels in dBV of the IF amplitude\ntransistor points: $twotone_caption"]
     append text "set xlabel \"available power of each tone (dBm)\"\nset ylabel \"output level (dBV)\"\n"
     append text "set xrange \[[format %.1f $left]:[format %.1f $right]\]\nset yrange \[$bottom:$top\]\n"
     append text "set key outside right center vertical samplen 2 font \",8\"\n"

@@ -58,7 +58,7 @@ sdo is the MSB of the shift register. Before the first sck edge of a frame it sh
 
 The benches run sck at 100 MHz with 1 ns edges, free-running. Each bit has a 10 ns slot in which sdi changes 2 ns into the slot and sck rises 7 ns into it. csb falls at the start of the first slot and rises 2 ns into the slot after the fourth bit, with the falling edge of sck, about 41 ns after it fell.
 
-The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/logic_flow.tcl`) and timed alone at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate. Its constraints clock sck at 100 MHz and load a frame every 50 ns, with sdi valid 2 ns after the falling sck and csb rising 5 ns after the last rising sck. @FLOW_SENTENCE@
+The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/logic_flow.tcl`) and timed alone at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate. Its constraints clock sck at 100 MHz and load a frame every 50 ns, with sdi valid 2 ns after the falling sck and csb rising 5 ns after the last rising sck. In the CI run at commit ffb75e5 it routed with no DRC, antenna or routing violation, and its worst slacks were 1.773 ns for setup (slow corner) and 0.155 ns for hold (fast corner).
 
 ## Test procedure
 
@@ -94,41 +94,43 @@ Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-The limits are those of the bentune specification, its binding and stretch rows. Min and max are taken over the four CI corners, with the corner in parentheses. A blank cell is a figure that the run does not record. The crossings column gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 74b40da, which ran outside CI and met every row. The CI run at commit 7316fd5 ended SIGNOFF OPEN, because the rows of the chain model and the register's logic checks are not built yet. Every other row in it was met.
+The limits are those of the bentune specification, its binding and stretch rows. Min and max are taken over the four CI corners, with the corner in parentheses. A blank cell is a figure that the run does not record. The crossings column gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 74b40da, which ran outside CI and met every row. Every other figure comes from the CI run at commit ffb75e5, which ended SIGNOFF PASS with every row met.
 
-| Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Run |
+| Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, -50 dBm at 2360 MHz to a 10 MHz IF, pins to pins, dB | 33.93 (ss_hot) | 35.88 | | at least 28 | 32.37 to 38.51 | extracted core | `chain`, CI run at commit 7316fd5 |
-| S11, worst from 2300 to 2400 MHz, dB | | -18.56 | -13.66 (ss_hot) | at most -7, stretch -10 | -19.60 to -14.54 | extracted core | `s11`, CI run at commit 7316fd5 |
-| LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | | 2.61 | 3.44 (ss_hot) | at most 4.5, stretch 3.5 | 1.99 to 3.16 | extracted core | `lna_nf`, CI run at commit 7316fd5 |
-| Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | | 3.76 | 5.44 (ss_hot) | at most 9 | 2.60 to 5.69 | extracted core, schematic mixer | `chain_nf`, CI run at commit 7316fd5 |
-| Supply power in normal mode, LO running, mW | 17.71 (ss_cold) | 21.45 | 24.88 (ff_cold) | at most 28 at tt | 17.82 to 24.83 | extracted core | `chain`, CI run at commit 7316fd5 |
-| Detector pick against the tank gain peak, codes | 0 | 0 | 1 (ss_hot) | at most 1 | 0 to 1 | extracted core | `detector`, CI run at commit 7316fd5 |
-| Detector pick against the tank gain peak, ten mismatch samples at tt, codes | 0 | 0 | 0 | at most 1 | | extracted core | `detector`, CI run at commit 7316fd5 |
-| test_out at the picked code, V | 0.837 (ss_cold) | 1.168 | 1.328 (ff_cold) | | 0.827 to 1.314 | extracted core | `detector`, CI run at commit 7316fd5 |
-| test_out at the picked code, ten mismatch samples at tt, V | 1.157 | | 1.180 | | | extracted core | `detector`, CI run at commit 7316fd5 |
-| Detector supply current in normal mode, uA | 0.0004 (ss_cold) | 0.016 | 0.033 (ss_hot) | | | extracted core | `chain`, CI run at commit 7316fd5 |
-| PMA differential phase margin, 1 pF a side, deg | 62.3 (ff_cold) | 65.0 | | at least 45 | 62.9 to 67.8 | extracted core | `stability`, CI run at commit 7316fd5 |
-| CMFB phase margin, 1 pF a side, deg | 61.1 (ff_cold) | 64.7 | | at least 45 | 63.4 to 67.0 | extracted core | `stability`, CI run at commit 7316fd5 |
-| IF common mode after a supply ramp from zero, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) | 0.8 to 1.0 | 0.8100 to 0.9907 | extracted core | `startup`, CI run at commit 7316fd5 |
-| IF common-mode error from vcm after start-up, mV | 0.04 (ss_hot) | 0.38 | 0.60 (ff_cold) | | | extracted core | `startup`, CI run at commit 7316fd5 |
-| Tank code after reset with code 2 on the fuse pins and no frame | 2 | 2 | 2 | | 2 at every crossing | extracted core | `startup`, CI run at commit 7316fd5 |
+| Conversion gain, -50 dBm at 2360 MHz to a 10 MHz IF, pins to pins, dB | 33.93 (ss_hot) | 35.88 | | at least 28 | 32.37 to 38.51 | extracted core | `chain` |
+| S11, worst from 2300 to 2400 MHz, dB | | -18.56 | -13.66 (ss_hot) | at most -7, stretch -10 | -19.60 to -14.54 | extracted core | `s11` |
+| LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | | 2.61 | 3.44 (ss_hot) | at most 4.5, stretch 3.5 | 1.99 to 3.16 | extracted core | `lna_nf` |
+| Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | | 3.76 | 5.44 (ss_hot) | at most 9 | 2.60 to 5.69 | extracted core, schematic mixer | `chain_nf` |
+| Supply power in normal mode, LO running, mW | 17.71 (ss_cold) | 21.45 | 24.88 (ff_cold) | at most 28 at tt | 17.82 to 24.83 | extracted core | `chain` |
+| Detector pick against the tank gain peak, codes | 0 | 0 | 1 (ss_hot) | at most 1 | 0 to 1 | extracted core | `detector` |
+| Detector pick against the tank gain peak, ten mismatch samples at tt, codes | 0 | 0 | 0 | at most 1 | | extracted core | `detector` |
+| test_out at the picked code, V | 0.837 (ss_cold) | 1.168 | 1.328 (ff_cold) | | 0.827 to 1.314 | extracted core | `detector` |
+| test_out at the picked code, ten mismatch samples at tt, V | 1.157 | | 1.180 | | | extracted core | `detector` |
+| Detector supply current in normal mode, uA | 0.0004 (ss_cold) | 0.016 | 0.033 (ss_hot) | | | extracted core | `chain` |
+| PMA differential phase margin, 1 pF a side, deg | 62.3 (ff_cold) | 65.0 | | at least 45 | 62.9 to 67.8 | extracted core | `stability` |
+| CMFB phase margin, 1 pF a side, deg | 61.1 (ff_cold) | 64.7 | | at least 45 | 63.4 to 67.0 | extracted core | `stability` |
+| IF common mode after a supply ramp from zero, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) | 0.8 to 1.0 | 0.8100 to 0.9907 | extracted core | `startup` |
+| IF common-mode error from vcm after start-up, mV | 0.04 (ss_hot) | 0.38 | 0.60 (ff_cold) | | | extracted core | `startup` |
+| Tank code after reset with code 2 on the fuse pins and no frame | 2 | 2 | 2 | | 2 at every crossing | extracted core | `startup` |
 
 ### Linearity
 
-The `twotone` bench finds each corner's best code with eight AC points, puts it on the fuse pins with no frame after reset, and drives two tones at 2360 and 2361 MHz through the whole channel at -50 and -45 dBm each, with the LO running. It drives the LNA alone with tones at 2360 and 2365 MHz at -40 and -35 dBm each. Tone levels are the available power of each tone from 100 ohm. The chain's IIP3 carries about 0.3 dB of uncertainty from the simulator's default tolerances.
+The specification judges IIP3 on the chain model. The `model` bench fits the model at each corner to transistor block benches and simulates its two-tone test at -50 and -45 dBm a tone, 2360 and 2361 MHz. The `twotone` bench drives the same tones through the whole transistor channel, and the LNA alone at -40 and -35 dBm with tones at 2360 and 2365 MHz. Both benches put each corner's best code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. `twotone` runs outside CI, and its figures come from `make twotone` on commit ffb75e5. The model rows come from the CI run at commit ffb75e5. The transistor chain's IIP3 carries about 0.3 dB of uncertainty from the simulator's default tolerances.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| IIP3 at the IF pins, mean of both levels, dBm | -25.46 (ff_cold) | -22.69 | -21.27 (ss_hot) | stretch, at least -27 | -24.06 to -21.41 | extracted core | `twotone`, CI run at commit 7316fd5 |
-| IIP3 at the mixer output, dBm | -25.46 (ff_cold) | -22.68 | -21.24 (ss_hot) | | | extracted core | `twotone`, CI run at commit 7316fd5 |
-| IIP3 of the LNA alone, at the tank, dBm | -16.91 (ff_cold) | -13.83 | -12.36 (ss_hot) | | -14.93 to -12.16 | extracted core | `twotone`, CI run at commit 7316fd5 |
-| Conversion gain at -50 dBm a tone, dB | 33.66 (ss_hot) | 35.50 | 37.94 (ff_cold) | | | extracted core | `twotone`, CI run at commit 7316fd5 |
-| IM3 slope between the two levels | 2.52 (ss_hot) | 2.71 | 2.80 (ff_cold) | | 2.62 to 2.74 | extracted core | `twotone`, CI run at commit 7316fd5 |
-| IIP3 of the chain model, dBm | @MODEL_IIP3_MIN@ (@MODEL_IIP3_MIN_CORNER@) | @MODEL_IIP3_TT@ | @MODEL_IIP3_MAX@ (@MODEL_IIP3_MAX_CORNER@) | at least -30 | | model | @MODEL_RUN@ |
-| Conversion gain of the chain model, dB | @MODEL_GAIN_MIN@ (@MODEL_GAIN_MIN_CORNER@) | @MODEL_GAIN_TT@ | @MODEL_GAIN_MAX@ (@MODEL_GAIN_MAX_CORNER@) | | | model | @MODEL_RUN@ |
-| Model gain against the transistors, absolute difference, dB | @MODEL_GAIN_ERROR_MIN@ (@MODEL_GAIN_ERROR_MIN_CORNER@) | @MODEL_GAIN_ERROR_TT@ | @MODEL_GAIN_ERROR_MAX@ (@MODEL_GAIN_ERROR_MAX_CORNER@) | at most 1 | | model | @MODEL_RUN@ |
-| Input 1 dB compression point of the chain model, dBm | @MODEL_P1DB_MIN@ (@MODEL_P1DB_MIN_CORNER@) | @MODEL_P1DB_TT@ | @MODEL_P1DB_MAX@ (@MODEL_P1DB_MAX_CORNER@) | | | model | @MODEL_RUN@ |
+| IIP3 of the chain model, dBm | -25.72 (ff_cold) | -22.47 | -20.57 (ss_hot) | at least -30 | | model | `model`, commit ffb75e5 |
+| Conversion gain of the chain model, -50 dBm at 2360 MHz to a 10 MHz IF, dB | 33.85 (ss_hot) | 36.15 | 38.45 (ff_cold) | | | model | `model`, commit ffb75e5 |
+| Model gain against the transistor chain, absolute difference, dB | 0.19 (ss_cold) | 0.28 | 0.45 (ff_cold) | at most 1 | | model, extracted core | `model`, commit ffb75e5 |
+| Input 1 dB compression point of the chain model, dBm | -34.79 (ff_cold) | -32.00 | -29.91 (ss_hot) | | | model | `model`, commit ffb75e5 |
+| IIP3 of the transistor chain at the IF pins, mean of both levels, dBm | -25.45 (ff_cold) | -22.92 | -21.25 (ss_hot) | design target at least -27 | -24.06 to -21.41 | extracted core | `make twotone`, commit ffb75e5 |
+| IIP3 of the transistor chain at the mixer output, dBm | -25.46 (ff_cold) | -22.91 | -21.22 (ss_hot) | | | extracted core | `make twotone`, commit ffb75e5 |
+| IIP3 of the LNA alone, at the tank, dBm | -16.89 (ff_cold) | -14.11 | -12.32 (ss_hot) | | -14.93 to -12.16 | extracted core | `make twotone`, commit ffb75e5 |
+| Conversion gain of the transistor chain at -50 dBm a tone, dB | 33.66 (ss_hot) | 35.84 | 37.94 (ff_cold) | | | extracted core | `make twotone`, commit ffb75e5 |
+| IM3 slope of the transistor chain between the two levels | 2.51 (ss_hot) | 2.79 | 2.80 (ff_cold) | | 2.62 to 2.74 | extracted core | `make twotone`, commit ffb75e5 |
+
+The crossings column of the linearity table comes from the crossings run on commit 74b40da, whose code search left the detector off the tank.
 
 ### Mismatch at the supply ends
 
@@ -143,18 +145,34 @@ The mismatch run on commit 74b40da ran 30 fixed-seed samples of the `startup` be
 
 ### Drawn cells
 
-The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit 7316fd5.
+The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit ffb75e5.
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
 | lna_core | 932.7 um2 | no error (KLayout and Magic) | match | 195.6 fF | worst S11 of the core alone, at most -10 dB: -14.7 dB extracted (ff_cold) |
 | tune_array | 2677.1 um2 | no error (KLayout and Magic) | match | 197.6 fF | worst array Q over the codes at 2350 MHz, at least 20: 33.9 extracted (ff_cold) |
 
+## Chain model
+
+For long records, use the Verilog-A model `model/bentune_chain.va`, compiled by `make model` into `build/model/bentune_chain.osdi`. It has the ports rf_p, rf_n, if_p and if_n, presents the LNA's input admittance at the tone, and drives the IF pins about vcm through the PMA's output resistance, so you load it with 1 pF a side as the IP. It runs with a fixed internal LO at lo_freq, and ngspice loads it with `pre_osdi` or the `osdi` command. The `model` bench fits its parameters at every corner and writes them as the `.model` line of its model decks (`model_sweep.sp` in each corner's run folder). These are the parameters of the CI run at commit ffb75e5 at tt:
+
+```
+.model chain_model bentune_chain rin=103.02 cin=0 inverse_lin=2.09936e+07 tone_freq=2.36e+09
++ lna_gm=0.0224159 lna_k3=6.12073 lna_k5=-754.145 lna_q3=18.1901 lna_q5=-1048.97
++ tank_f0=2.3625e+09 tank_q=6.65055 tank_r=1000 lo_freq=2.35e+09
++ mix_gain=0.995666 mix_k3=-2.23214 mix_k5=0.744399 mix_q3=-0.530907 mix_q5=2.43497 mix_pole=2.08716e+09
++ pma_gain=2.88438 pma_k3=-0.00572834 pma_k5=-0.0713616 pma_rout=692.16 vcm=0.9
+```
+
+The model's figures hold for tones near 2360 MHz, where its input admittance and AM-PM were fitted, and for an IF within the PMA's pole. It has no noise, no memory and no LO feedthrough, and it reads the IIP3 up to 0.80 dB high (see the known limits).
+
 ## Plots
+
+Each plot names in its caption the run that made it. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
 
 ![Tank gain against code](plots/tank_gain.png)
 
-Tank gain at 2350 MHz against the tank code at each CI corner.
+Small-signal tank gain of the whole channel at 2350 MHz against the tank code at each CI corner, read after the tester procedure.
 
 ![Detector reading against code](plots/detector_reading.png)
 
@@ -162,11 +180,11 @@ test_out against the tank code during the tuning procedure at each CI corner.
 
 ![S11](plots/s11.png)
 
-S11 against 100 ohm differential from 2300 to 2400 MHz at the best code.
+S11 against 100 ohm differential from 2200 to 2500 MHz at each corner's best code, with the band shaded.
 
 ![LNA noise figure](plots/lna_nf.png)
 
-LNA noise figure from .noise, 2200 to 2500 MHz at the best code.
+LNA noise figure, an estimate from .noise, from 2200 to 2500 MHz at each corner's best code.
 
 ![IF response](plots/model_if_response.png)
 
@@ -199,19 +217,14 @@ Silicon is expected to move the tank's peak down. The codes below the pick absor
 | downward shift that code 0 can still bring back, MHz (`s11`) | 310 | 195 | 205 | 435 |
 | upward shift that code 7 can still bring back, MHz (`s11`) | 125 | 245 | 235 | -5 |
 
-These figures come from the CI run at commit 7316fd5. Near the band centre two adjacent codes can read almost the same. At ss_hot the readings of codes 2 and 3 differ by 0.12 mV, and the `detector` bench picks 3 where the tank gain peaks at 2, within the tuning row's one code. At three crossings the pick is one code from the peak, with readings under 0.1 % apart and the picked code's tank gain within 0.12 dB of the peak's. The AC search of the `s11`, `lna_nf`, `chain_nf` and `twotone` benches finds code 5 at tt, where the tester procedure finds 4, and the two codes' gains at 2350 MHz differ by 0.2 % there.
+These figures come from the CI run at commit ffb75e5. Near the band centre two adjacent codes can read almost the same. At ss_hot the readings of codes 2 and 3 differ by 0.12 mV, and the `detector` bench picks 3 where the tank gain peaks at 2, within the tuning row's one code. At three crossings the pick is one code from the peak, with readings under 0.1 % apart and the picked code's tank gain within 0.12 dB of the peak's. The AC search of the `s11`, `lna_nf` and `chain_nf` benches finds code 5 at tt, where the tester procedure finds 4, and the two codes' gains at 2350 MHz differ by 0.2 % there.
 
-Conversion gain is measured at one RF tone (2360 MHz) and one IF (10 MHz). No figure is recorded for the gain across the band or for the IF bandwidth.
+On transistors, conversion gain is measured at one RF tone (2360 MHz) and one IF (10 MHz). The gain against IF frequency in the plots comes from the chain model, and no figure is recorded for the gain across the band.
 
 The chain's transistor IIP3 comes from transient two-tone runs at the simulator's default tolerances. A development run of a copy of the bench with a tenfold tighter relative tolerance moved it by 0.16 to 0.34 dB at tt, ss_hot and ff_cold.
 
-The following are not built yet, so the CI run ends SIGNOFF OPEN:
+The register's read-back on sdo is checked bit by bit in its Icarus testbench (`logic_bench`), not in the ngspice benches. The tuning row over mismatch runs at tt only, and the start-up row over mismatch runs at ss_hot and ff_cold outside CI. The IF differential offset, up to 35.8 mV over 30 mismatch samples, is held by no row.
 
-- the Verilog-A chain model and its bench, which judge the binding IIP3 row and the model's gain against the transistors
-- the register's self-checking bench and its reset test
-- the register's place-and-route flow with its setup and hold checks
-- the planted faults of the model and of the logic
+The chain model's IIP3 reads up to 0.80 dB above the transistor chain's two-tone figure (see the linearity table), on the optimistic side at every corner but ff_cold. The LNA's small-signal IM3, which a single-tone sweep into compression does not resolve, is the main part of the difference. The model carries the LNA's and the mixer's AM-PM, and holds every stage at the turning point of its polynomial, but it has no memory, so any bias modulation at the tones' difference frequency is not in it.
 
-No bench checks the read-back on sdo. The tuning row over mismatch runs at tt only, and the start-up row over mismatch runs at ss_hot and ff_cold outside CI. The IF differential offset, up to 35.8 mV over 30 mismatch samples, is held by no row.
-
-Every stretch row was met at every CI corner. The worst LNA noise figure (3.44 dB at ss_hot) lies 0.06 dB inside its 3.5 dB stretch limit.
+Every stretch row was met at every CI corner, and the transistor chain met its two-tone design target of -27 dBm (`make twotone`). The worst LNA noise figure (3.44 dB at ss_hot) lies 0.06 dB inside its 3.5 dB stretch limit.

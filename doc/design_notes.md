@@ -83,9 +83,9 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 The model in `model/bentune_chain.va` has four stages, each fitted by the `model` bench at its corner. The input admittance at the tone is a parallel R with C or L. The LNA is a transconductance into a parallel RLC tank at the tuned frequency and Q of the AC sweep. The mixer multiplies the tank voltage by twice the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through an output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order with in-phase and quadrature parts, the latter for AM-PM. The PMA's polynomial is real. Every polynomial holds its input at its first turning point, so that it compresses and never folds back.
 
-**Model IIP3 above the transistors'.** The model's IIP3 reads 0.6 to 0.9 dB above the `twotone` figure at tt and ss_hot (development runs at those corners), inside the 1 dB that the two are allowed to differ, but always on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for 0.5 to 0.6 dB of the chain's. The polynomial that the compression sweep gives the LNA puts its IIP3 near -7 dBm, because its gain first rises by up to 0.7 dB and turns by up to 9 degrees before it falls, and the fifth-order term that fits that shape leaves a small third-order term. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB. The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve.
+**Model IIP3 above the transistors'.** In the CI run at commit ffb75e5 the model's IIP3 reads 0.45 to 0.80 dB above the figures of `make twotone` on the same commit at tt, ss_cold and ss_hot, and 0.26 dB below at ff_cold. That is inside the 1 dB that the two are allowed to differ, but mostly on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for about 0.5 dB of the chain's. In development runs of the LNA sweep the LNA's gain first rose by up to 0.7 dB and turned by up to 9 degrees before it fell, and the fifth-order term that fits that shape leaves a small third-order term, which puts the polynomial's own IIP3 near -7 dBm. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB (development runs at tt and ss_hot). The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve.
 
-**LNA block read without the detector.** The first LNA block bench loaded the tank with the mixer alone, and its gain read 0.34 dB above the LNA's gain inside the chain at tt. The detector's follower gates hang on the tank too. The block bench now has the detector with its own test_en held low, as in normal mode, and the model's gain error at tt fell from 0.35 to 0.20 dB. The rest is the quad, which the block bench holds in one switching state and the chain switches.
+**LNA block read without the detector.** The first LNA block bench loaded the tank with the mixer alone, and its gain read 0.34 dB above the LNA's gain inside the chain at tt. The detector's follower gates hang on the tank too. The block bench now has the detector with its own test_en held low, as in normal mode, and the model's gain error at tt fell from 0.35 to 0.20 dB (development runs). The rest is the quad, which the block bench holds in one switching state and the chain switches.
 
 **Timestep too small in the model.** At reltol 1e-6 the model's transient stopped at its tank node within 30 ns. The model decks run at reltol 1e-5 and 5 ps steps, where a known cubic reads its IIP3 within 0.02 dB. Taking ddt of the cube and fifth power cost 0.2 dB on the same case at 5 ps steps, so the quadrature terms are written as 3u^2 and 5u^4 times the input's own derivative.
 
@@ -94,6 +94,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 **Breakpoint at the end of a run.** The mixer sweep stopped with a timestep too small at exactly its last time point, where the PWL envelope's final corner met the end of the run and an LO edge. Every envelope now runs 10 ns past its last window.
 
 **OpenVAF reserved word.** A local variable named `root` failed to compile, because `$root` is a system identifier in Verilog-AMS.
+
+**CI over 30 minutes.** With the `twotone` bench in CI and the model bench settling 400 ns, `.ci/run` took 40 minutes at commit 6f008f2. The faults run with a share of the cores each (two of eight for three faults), so the model bench ran twice in turn under its planted fault. `twotone` moved to `make twotone`, and the model bench's settling was cut to 250 ns for the chain (where the IF gain is within 0.003 dB of its value at 400 ns) and 30 ns between sweep levels, with the sweeps at the default tolerances. The bench then took about 2 minutes a corner in CI, and `.ci/run` 16.1 minutes at commit ffb75e5.
 
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
 
