@@ -129,6 +129,64 @@ rb1 b1_src b1 100
 rb2 b2_src b2 100
 }
 
+# LO at its exact period from 50 ohm a side, frequency @LO@
+set lo_source {* LO at its exact period, 1.2 V peak-to-peak a side, 50 ps edges
+.param lo_rise = 62.5p
+vlo_p lo_src_p 0 pulse(-0.6 0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
+vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50}
+
+# whole channel, code on the fuse pins and no frame after reset, LO running
+# The RF source goes in for @SOURCES@, and an analysis follows.
+set whole_channel {.include @HEADER@
+.include @NETLIST@
+.include @WORK@/bentune_rx.spice
+
+xrx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
+
+* supply and bias current
+vdd vdd 0 @VDD@
+vss vss 0 0
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+
+* corner's code on the fuse pins, no frame after reset
+vfuse2 fuse2_src 0 @F2@
+vfuse1 fuse1_src 0 @F1@
+vfuse0 fuse0_src 0 @F0@
+rfuse2 fuse2_src fuse2 50
+rfuse1 fuse1_src fuse1 50
+rfuse0 fuse0_src fuse0 50
+vrst rst_src 0 pwl(0 0 20n 0 21n @VDD@)
+rrst rst_src rst_n 50
+vcsb csb_src 0 @VDD@
+rcsb csb_src csb 50
+vsck sck_src 0 0
+rsck sck_src sck 50
+vsdi sdi_src 0 0
+rsdi sdi_src sdi 50
+
+* loads: next filter, tester, read-back
+cif_p if_p 0 1p
+cif_n if_n 0 1p
+ctest test_out 0 10p
+csdo sdo 0 1p
+
+@SOURCES@
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+@LO_SOURCE@
+}
+set whole_channel [string map [list @LO_SOURCE@ $lo_source] $whole_channel]
+
+# fill the whole channel with its RF source lines
+proc channel {sources} {
+    global whole_channel
+    return [string map [list @SOURCES@ [string trimright $sources "\n"]] $whole_channel]
+}
+
 # find the code with the highest tank gain at 2350 MHz, as the tester does
 proc search_code {} {
     global front_end bench

@@ -89,62 +89,18 @@ puts stderr "twotone: $corner, code $code on the fuse pins, chain at [join $chai
 set settle 400e-9
 set window 1e-6
 lassign $chain_tones low high
-set chain [simulate chain_two_tone [deck {bentune twotone: two tones through the whole channel
-.include @HEADER@
-.include @NETLIST@
-.include @WORK@/bentune_rx.spice
-
-xrx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
-
-* supply and bias current
-vdd vdd 0 @VDD@
-vss vss 0 0
-ibias 0 ibias 20u
-rbias ibias 0 1meg
-
-* corner's code on the fuse pins, no frame after reset
-vfuse2 fuse2_src 0 @F2@
-vfuse1 fuse1_src 0 @F1@
-vfuse0 fuse0_src 0 @F0@
-rfuse2 fuse2_src fuse2 50
-rfuse1 fuse1_src fuse1 50
-rfuse0 fuse0_src fuse0 50
-vrst rst_src 0 pwl(0 0 20n 0 21n @VDD@)
-rrst rst_src rst_n 50
-vcsb csb_src 0 @VDD@
-rcsb csb_src csb 50
-vsck sck_src 0 0
-rsck sck_src sck 50
-vsdi sdi_src 0 0
-rsdi sdi_src sdi 50
-
-* loads: next filter, tester, read-back
-cif_p if_p 0 1p
-cif_n if_n 0 1p
-ctest test_out 0 10p
-csdo sdo 0 1p
-
-* two tones, each its level's EMF, 100 ohm differential
+set chain [simulate chain_two_tone [deck "bentune twotone: two tones through the whole channel\n[channel {* two tones, each its level's EMF, 100 ohm differential
 venv env 0 pwl(@ENVELOPE@)
 brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
 brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
-rrf_p rf_src_p rf_p 50
-rrf_n rf_src_n rf_n 50
-
-* LO at its exact period, 1.2 V peak-to-peak a side, 50 ps edges
-.param lo_rise = 62.5p
-vlo_p lo_src_p 0 pulse(-0.6 0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
-vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
-
+}]
 .control
 save v(rf_p) v(rf_n) v(xrx.m_p) v(xrx.m_n) v(if_p) v(if_n)
 tran 20p @STOP@ 0 20p
 @READINGS@
 .endc
 .end
-} @F2@ [expr {$bit2*$vdd}] @F1@ [expr {$bit1*$vdd}] @F0@ [expr {$bit0*$vdd}] \
+" @F2@ [expr {$bit2*$vdd}] @F1@ [expr {$bit1*$vdd}] @F0@ [expr {$bit0*$vdd}] \
     @ENVELOPE@ [envelope [lmap level $chain_levels {emf $level}] $settle $window] @LOW@ $low @HIGH@ $high @LO@ $lo_hz \
     @STOP@ [expr {[llength $chain_levels]*($settle + $window)}] \
     @READINGS@ [readings $chain_levels $chain_tones $settle $window \
