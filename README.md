@@ -14,7 +14,7 @@ The LNA is a differential cascode with inductive source degeneration and a tank 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit ffb75e5, with the verdict SIGNOFF PASS (16.1 minutes for the whole of `.ci/run` on 8 cores), unless a section names another run. The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks.
+Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit ffb75e5, with the verdict SIGNOFF PASS (16.1 minutes for the whole of `.ci/run` on 8 cores), unless a section names another run. A clean-clone `.ci/run` at commit 13ff4da, where the `twotone` and `model` benches share their whole-channel deck, gave every row the same figure and SIGNOFF PASS on all three configurations in 18.0 minutes. The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks.
 
 | Row | Limit | tt | Worst corner | From | Run |
 | --- | --- | --- | --- | --- | --- |
