@@ -66,9 +66,12 @@ proc gain_phasors {output input_name output_name count} {
         set in_im [figure $output ${input_name}_im_$index]
         set out_re [figure $output ${output_name}_re_$index]
         set out_im [figure $output ${output_name}_im_$index]
-        set power [expr {$in_re**2 + $in_im**2}]
-        lappend reals [expr {($out_re*$in_re + $out_im*$in_im)/$power}]
-        lappend imaginaries [expr {($out_im*$in_re - $out_re*$in_im)/$power}]
+        if {[catch {phasor_ratio $in_re $in_im $out_re $out_im} gain]} {
+            puts stderr "$bench: $gain"
+            exit 1
+        }
+        lappend reals [lindex $gain 0]
+        lappend imaginaries [lindex $gain 1]
     }
     return [list $reals $imaginaries]
 }

@@ -29,25 +29,48 @@ proc simulate {deck} {
     return [list 1 $output]
 }
 
+# read a case's expect lines, behind its comment mark
+# Gives {fails expects}, or an error on a line that does not parse.
+proc read_expects {text mark} {
+    set expects {}
+    set fails 0
+    foreach line [split $text "\n"] {
+        if {[regexp "^${mark}\\s*expect\\s+fail\\s*\$" $line]} {
+            set fails 1
+        } elseif {[regexp "^${mark}\\s*expect\\s+(\\w+)\\s+(\\S+)\\s+(\\S+)\\s*\$" $line -> name value tolerance]} {
+            lappend expects $name $value $tolerance
+        } elseif {[regexp "^${mark}\\s*expect" $line]} {
+            error "unreadable expect line: $line"
+        }
+    }
+    if {!$fails && [llength $expects] == 0} {
+        error "the case expects nothing"
+    }
+    return [list $fails $expects]
+}
+
+# compare printed figures with the expected ones
+proc check_expects {output expects} {
+    foreach {name value tolerance} $expects {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> got] || ![string is double -strict $got]} {
+            return [list 0 "no value printed for $name"]
+        }
+        if {abs($got - $value) > $tolerance} {
+            return [list 0 "$name is $got, expected $value within $tolerance"]
+        }
+    }
+    return [list 1 "as expected"]
+}
+
 # judge one case from its expect lines
 proc judge {deck} {
     set handle [open $deck]
     set text [read $handle]
     close $handle
-    set expects {}
-    set fails 0
-    foreach line [split $text "\n"] {
-        if {[regexp {^\*\s*expect\s+fail\s*$} $line]} {
-            set fails 1
-        } elseif {[regexp {^\*\s*expect\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> name value tolerance]} {
-            lappend expects $name $value $tolerance
-        } elseif {[regexp {^\*\s*expect} $line]} {
-            return [list 0 "unreadable expect line: $line"]
-        }
+    if {[catch {read_expects $text {\*}} found]} {
+        return [list 0 $found]
     }
-    if {!$fails && [llength $expects] == 0} {
-        return [list 0 "the case expects nothing"]
-    }
+    lassign $found fails expects
     set old [pwd]
     cd [file dirname $deck]
     lassign [simulate $deck] ran output
@@ -65,15 +88,7 @@ proc judge {deck} {
     if {!$ran || $errors > 0} {
         return [list 0 "ngspice failed: [lindex [split [string trim $output] "\n"] end]"]
     }
-    foreach {name value tolerance} $expects {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> got] || ![string is double -strict $got]} {
-            return [list 0 "no value printed for $name"]
-        }
-        if {abs($got - $value) > $tolerance} {
-            return [list 0 "$name is $got, expected $value within $tolerance"]
-        }
-    }
-    return [list 1 "as expected"]
+    return [check_expects $output $expects]
 }
 
 # judge one finger-merge case against its expected netlist
@@ -344,20 +359,10 @@ proc judge_script {script} {
     set handle [open $script]
     set text [read $handle]
     close $handle
-    set expects {}
-    set fails 0
-    foreach line [split $text "\n"] {
-        if {[regexp {^#\s*expect\s+fail\s*$} $line]} {
-            set fails 1
-        } elseif {[regexp {^#\s*expect\s+(\w+)\s+(\S+)\s+(\S+)\s*$} $line -> name value tolerance]} {
-            lappend expects $name $value $tolerance
-        } elseif {[regexp {^#\s*expect} $line]} {
-            return [list 0 "unreadable expect line: $line"]
-        }
+    if {[catch {read_expects $text #} found]} {
+        return [list 0 $found]
     }
-    if {!$fails && [llength $expects] == 0} {
-        return [list 0 "the case expects nothing"]
-    }
+    lassign $found fails expects
     set old [pwd]
     cd [file join $here ..]
     set status [catch {exec tclsh $script 2>@1} output]
@@ -371,15 +376,7 @@ proc judge_script {script} {
     if {$status} {
         return [list 0 "the script failed: [lindex [split [string trim $output] "\n"] 0]"]
     }
-    foreach {name value tolerance} $expects {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> got] || ![string is double -strict $got]} {
-            return [list 0 "no value printed for $name"]
-        }
-        if {abs($got - $value) > $tolerance} {
-            return [list 0 "$name is $got, expected $value within $tolerance"]
-        }
-    }
-    return [list 1 "as expected"]
+    return [check_expects $output $expects]
 }
 
 set script_cases [lsort [glob -nocomplain -directory [file join $here cases model] *.tcl]]

@@ -120,6 +120,16 @@ proc into_one_db {inputs outputs {least 4}} {
     return [list $kept_inputs $kept_outputs]
 }
 
+# gain of one level as the ratio of two phasors, output over input
+# A phasor is in phase minus j quadrature, so cos(wt + p) reads as e^(jp).
+proc phasor_ratio {in_re in_im out_re out_im} {
+    set power [expr {$in_re**2 + $in_im**2}]
+    if {$power <= 0} {
+        error "polynomial: an input phasor is zero"
+    }
+    return [list [expr {($out_re*$in_re + $out_im*$in_im)/$power}] [expr {($out_im*$in_re - $out_re*$in_im)/$power}]]
+}
+
 # Complex fit: the gain of each level as a phasor ratio, output over input.
 # The quadrature parts are AM-PM, which a real polynomial cannot carry. The
 # coefficients come back turned so that a1 is real and positive, as
