@@ -103,4 +103,4 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - The chain and startup benches wrote the LO period as 425.53 ps (2350.005 MHz), which leaks tones into neighbouring bins of a two-tone window.
      - low
      - Fixed. Every LO is written from its exact period, ``{1/2.35e9}``.
-     - Covered now: ``twotone``, whose tones and products sit in exact 1 MHz bins, and the cubic test cases of the two-tone reading.
+     - Covered now: ``chain``, ``startup`` and ``model`` write the LO from its exact period at every corner, and the cubic test cases of the two-tone reading check a product of known size. ``make twotone``, outside CI, reads its tones and products in exact 1 MHz bins.

@@ -2,8 +2,6 @@
 # Measurement tests
 
 set here [file dirname [file normalize [info script]]]
-set cases [lsort [concat [glob -directory [file join $here cases measure] *.sp] \
-    [glob -directory [file join $here cases model] *.sp]]]
 set misses {}
 set missfile [file join $here known_misses]
 if {[file exists $missfile]} {
@@ -15,9 +13,32 @@ if {[file exists $missfile]} {
     }
     close $handle
 }
-if {[llength $cases] == 0} {
-    puts "no test cases found"
-    exit 1
+set passed 0
+set failed 0
+set missed 0
+
+# judge every case of one folder, counting listed misses apart
+proc run_cases {folder patterns judge} {
+    global here misses passed failed missed
+    set paths [lsort [glob -nocomplain -directory [file join $here cases $folder] {*}$patterns]]
+    if {[llength $paths] == 0} {
+        puts "no $folder cases found"
+        exit 1
+    }
+    foreach path $paths {
+        set name $folder/[file rootname [file tail $path]]
+        lassign [$judge $path] good message
+        if {$good} {
+            incr passed
+            puts "pass  $name: $message"
+        } elseif {$name in $misses} {
+            incr missed
+            puts "miss  $name: $message (listed in known_misses)"
+        } else {
+            incr failed
+            puts "FAIL  $name: $message"
+        }
+    }
 }
 
 # run one deck, giving whether it exited cleanly and its output
@@ -124,33 +145,9 @@ proc judge_pex {raw} {
     return [list 1 "as expected"]
 }
 
-set pex_cases [lsort [glob -nocomplain -directory [file join $here cases pex] *.spice]]
-if {[llength $pex_cases] == 0} {
-    puts "no finger-merge cases found"
-    exit 1
-}
-
-set passed 0
-set failed 0
-set missed 0
-foreach deck [concat $cases $pex_cases] {
-    set name [file rootname [file tail $deck]]
-    if {$deck in $pex_cases} {
-        lassign [judge_pex $deck] good message
-    } else {
-        lassign [judge $deck] good message
-    }
-    if {$good} {
-        incr passed
-        puts "pass  $name: $message"
-    } elseif {$name in $misses} {
-        incr missed
-        puts "miss  $name: $message (listed in known_misses)"
-    } else {
-        incr failed
-        puts "FAIL  $name: $message"
-    }
-}
+run_cases measure *.sp judge
+run_cases model *.sp judge
+run_cases pex *.spice judge_pex
 
 # Datasheet plot parsing
 # Each case names an input file, a parsing procedure of the plot script and
@@ -216,22 +213,7 @@ proc judge_plot {expect} {
     return [list 1 "as expected"]
 }
 
-set plot_cases [lsort [glob -nocomplain -directory [file join $here cases plots] *.expect]]
-if {[llength $plot_cases] == 0} {
-    puts "no plot-parsing cases found"
-    exit 1
-}
-foreach expect $plot_cases {
-    set name plots/[file rootname [file tail $expect]]
-    lassign [judge_plot $expect] good message
-    if {$good} {
-        incr passed
-        puts "pass  $name: $message"
-    } else {
-        incr failed
-        puts "FAIL  $name: $message"
-    }
-}
+run_cases plots *.expect judge_plot
 
 # Register bench and flow report reading
 # A .case file gives, in its #case lines, the reading procedure, any further
@@ -331,26 +313,16 @@ proc judge_reset {path} {
     return [list 1 "found $got unknown output bits"]
 }
 
-set logic_cases [lsort [glob -nocomplain -directory [file join $here cases logic] *.case *.sv]]
-if {[llength $logic_cases] == 0} {
-    puts "no register cases found"
-    exit 1
-}
-foreach path $logic_cases {
-    set name logic/[file rootname [file tail $path]]
+# judge a register case by its kind
+proc judge_register {path} {
     if {[file extension $path] eq ".sv"} {
-        lassign [judge_reset $path] good message
-    } else {
-        lassign [judge_logic $path] good message
+        return [judge_reset $path]
     }
-    if {$good} {
-        incr passed
-        puts "pass  $name: $message"
-    } else {
-        incr failed
-        puts "FAIL  $name: $message"
-    }
+    return [judge_logic $path]
 }
+
+run_cases logic {*.case *.sv} judge_register
+
 # Model fits and bench procedures
 # Each case is a Tcl script run from the project root that prints figures,
 # with expect lines as the decks have.
@@ -379,25 +351,7 @@ proc judge_script {script} {
     return [check_expects $output $expects]
 }
 
-set script_cases [lsort [glob -nocomplain -directory [file join $here cases model] *.tcl]]
-if {[llength $script_cases] == 0} {
-    puts "no model fit cases found"
-    exit 1
-}
-foreach script $script_cases {
-    set name model/[file rootname [file tail $script]]
-    lassign [judge_script $script] good message
-    if {$good} {
-        incr passed
-        puts "pass  $name: $message"
-    } elseif {$name in $misses} {
-        incr missed
-        puts "miss  $name: $message (listed in known_misses)"
-    } else {
-        incr failed
-        puts "FAIL  $name: $message"
-    }
-}
+run_cases model *.tcl judge_script
 
 if {$missed > 0} {
     puts "$missed listed misses"
