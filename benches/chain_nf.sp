@@ -13,7 +13,7 @@ rsp src_p rf_p 50
 rsn src_n rf_n 50
 
 * LNA, its code set by the search below
-xlna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lna
+xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -24,13 +24,19 @@ vlo_src_n lo_src_n 0 dc 0 ac 0
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
+* gain mode high, from logic levels through 100 ohm
+vlow low_src 0 0
+rlow low_src low 100
+vshunt shunt_src 0 0
+rshunt shunt_src shunt 100
+
 * frozen LO phase, DC gate levels through 1 kohm
 vgate_p gate_src_p 0 0.6
 vgate_n gate_src_n 0 0.6
 rgate_p gate_src_p glo_p 1k
 rgate_n gate_src_n glo_n 1k
 
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix glo_p glo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix glo_p glo_n vdd vss mixer
 
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 cload_p if_p 0 1p

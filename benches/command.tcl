@@ -75,8 +75,8 @@ proc envelope {amplitudes settle window {start 0}} {
 # fill a deck template
 proc deck {template args} {
     global work env vdd measure
-    return [string map [concat [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @VDD@ $vdd @MEASURE@ $measure] $args] $template]
+    return [string map [concat $args [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @VDD@ $vdd @MEASURE@ $measure @LOW@ 0 @SHUNT@ 0]] $template]
 }
 
 # copy the upper levels beside the decks, with the register's path filled in
@@ -102,8 +102,8 @@ set front_end {
 .include @NETLIST@
 .include @WORK@/lna.spice
 
-xlna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 xdet dp dn detector_en test_out vb_det vdd vss detector
@@ -120,6 +120,10 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
+vlow low_src 0 @LOW@
+rlow low_src low 100
+vshunt shunt_src 0 @SHUNT@
+rshunt shunt_src shunt 100
 
 vb0 b0_src 0 @B0@
 vb1 b1_src 0 @B1@

@@ -3,8 +3,8 @@ bentune lna_nf: LNA noise figure at the best code, loaded by the whole mixer
 .include ../spice/lna.spice
 
 * LNA, mixer in its test-mode state, PMA and bias
-xlna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 
@@ -18,6 +18,12 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
+
+* gain mode high, from logic levels through 100 ohm
+vlow low_src 0 0
+rlow low_src low 100
+vshunt shunt_src 0 0
+rshunt shunt_src shunt 100
 
 * tank code, set by the search below
 vb0 b0_src 0 0

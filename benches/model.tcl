@@ -175,7 +175,7 @@ set mixer_drive {
 .include @NETLIST@
 .include @WORK@/lna.spice
 
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 
@@ -187,6 +187,8 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 cb_lna vb_lna 0 2p
 cb_cas vcas 0 2p
+vshunt shunt_src 0 @SHUNT@
+rshunt shunt_src shunt 100
 
 * tank side, 50 ohm a side from the supply level of the tank
 rdp dp_src dp 50

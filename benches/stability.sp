@@ -18,12 +18,18 @@ rrf_n rf_n 0 50
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 {vdd}
-xlna rf_p rf_n dp dn code0 code1 code2 vb_lna vcas vdd vss lna
+xlna rf_p rf_n dp dn code0 code1 code2 low vb_lna vcas vdd vss lna
+
+* gain mode high, from logic levels through 100 ohm
+vlow low_src 0 0
+rlow low_src low 100
+vshunt shunt_src 0 0
+rshunt shunt_src shunt 100
 
 * LO source at rest
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 
 * PMA into the next filter
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma

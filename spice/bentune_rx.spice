@@ -5,8 +5,8 @@
 .subckt bentune_rx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss
 
 * signal path
-xlna rf_p rf_n dp dn code0 code1 code2 vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xlna rf_p rf_n dp dn code0 code1 code2 vss vb_lna vcas vdd vss lna
+xmix dp dn lo_p lo_n m_p m_n vss vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 
 * bias and test

@@ -2,7 +2,7 @@
 
 .include ind_q8.spice
 
-.subckt lna rf_p rf_n dp dn b0 b1 b2 vb_lna vcas vdd vss lg=9n ls=0.8n
+.subckt lna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lg=9n ls=0.8n
 
 * input DC blocks, 4 pF, absorbed into the input resonance
 xcb_p rf_p ip sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mf=1 m=1

@@ -35,6 +35,7 @@ C {devices/ipin.sym} -400 -460 0 0 {name=p3 lab=lo_p}
 C {devices/ipin.sym} -400 -440 0 0 {name=p4 lab=lo_n}
 C {devices/opin.sym} -400 -420 0 0 {name=p5 lab=m_p}
 C {devices/opin.sym} -400 -400 0 0 {name=p6 lab=m_n}
+C {devices/ipin.sym} -250 -400 0 0 {name=p13 lab=shunt}
 C {devices/ipin.sym} -400 -380 0 0 {name=p7 lab=vb_gm}
 C {devices/ipin.sym} -400 -360 0 0 {name=p8 lab=vbp_mix}
 C {devices/ipin.sym} -400 -340 0 0 {name=p9 lab=vb_lo_p}
