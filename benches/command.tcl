@@ -76,7 +76,7 @@ proc envelope {amplitudes settle window {start 0}} {
 proc deck {template args} {
     global work env vdd measure
     return [string map [concat $args [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @VDD@ $vdd @MEASURE@ $measure @LOW@ 0 @SHUNT@ 0]] $template]
+        @VDD@ $vdd @MEASURE@ $measure @LOW@ 0 @SHUNT@ 0 @DETECTOR@ 0]] $template]
 }
 
 # copy the upper levels beside the decks, with the register's path filled in
@@ -93,10 +93,11 @@ proc copy_levels {} {
     }
 }
 
-# LNA, mixer in its test-mode state, PMA, bias and detector, tank code from
-# bench levels
-# The detector gets its own test_en, held low, so that it loads the tank as
-# in normal mode while the quad is held in one switching state.
+# LNA, mixer in its test-mode state, PMA, bias and detector, tank code and
+# gain mode from bench levels
+# The detector gets its own enable, low unless a deck sets @DETECTOR@, so
+# that it loads the tank as in normal mode while the quad is held in one
+# switching state.
 set front_end {
 .include @HEADER@
 .include @NETLIST@
@@ -114,7 +115,8 @@ ibias 0 ibias 20u
 rbias ibias 0 1meg
 vten test_en_src 0 @VDD@
 rten test_en_src test_en 100
-rdet detector_en 0 100
+vdet detector_en_src 0 @DETECTOR@
+rdet detector_en_src detector_en 100
 ctest test_out 0 10p
 cif_p if_p 0 1p
 cif_n if_n 0 1p
@@ -191,7 +193,7 @@ proc channel {sources} {
     return [string map [list @SOURCES@ [string trimright $sources "\n"]] $whole_channel]
 }
 
-# find the code with the highest tank gain at 2350 MHz, as the tester does
+# find the code that the tester procedure picks, by a test-mode AC search
 proc search_code {} {
     global front_end bench
     set search [simulate code_search [deck "bentune $bench: tank code search\n$front_end
@@ -203,31 +205,15 @@ rrf_n rf_src_n rf_n 50
 .control
 save v(dp) v(dn)
 let supply = @VDD@
-let gains = 0*vector(8)
-let code = 0
-while code < 8
-  let level2 = floor(code/4)*supply
-  let level1 = (floor(code/2) - 2*floor(code/4))*supply
-  let level0 = (code - 2*floor(code/2))*supply
-  alter vb2 dc = \$&level2
-  alter vb1 dc = \$&level1
-  alter vb0 dc = \$&level0
-  ac lin 1 2350meg 2350meg
-  let gains\[code\] = mag(v(dp) - v(dn))
-  destroy
-  let code = code + 1
-end
-compose codes values 0 1 2 3 4 5 6 7
-let reads = gains
-.include @MEASURE@/pick_code.inc
-print gains
-print picked_code
+.include @MEASURE@/code_search.inc
+print search_gains
+print search_code
 .endc
 .end
 " @B0@ 0 @B1@ 0 @B2@ 0]]
-    set code [figure $search picked_code]
+    set code [figure $search search_code]
     if {$code != int($code) || $code < 0 || $code > 7} {
-        puts stderr "$bench: picked code $code is not a code"
+        puts stderr "$bench: searched code $code is not a code"
         exit 1
     }
     return [expr {int($code)}]

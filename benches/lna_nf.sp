@@ -2,11 +2,12 @@ bentune lna_nf: LNA noise figure at the best code, loaded by the whole mixer
 
 .include ../spice/lna.spice
 
-* LNA, mixer in its test-mode state, PMA and bias
+* LNA, mixer in its test-mode state, PMA, bias and detector
 xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
+xdet dp dn detector_en test_out vb_det vdd vss detector
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -14,6 +15,9 @@ ibias 0 ibias 20u
 rbias ibias 0 1meg
 vten test_en_src 0 {vdd}
 rten test_en_src test_en 100
+vdet detector_en_src 0 0
+rdet detector_en_src detector_en 100
+ctest test_out 0 10p
 cif_p if_p 0 1p
 cif_n if_n 0 1p
 rlo_p lo_p 0 50
@@ -48,40 +52,18 @@ rrf_n rf_src_n rf_n 50 noisy=0
 .control
 save v(dp) v(dn)
 
-* find the code with the highest tank gain at 2350 MHz
-let gains = 0*vector(8)
-let code = 0
-while code < 8
-  let bit2 = floor(code/4)
-  let bit1 = floor(code/2) - 2*bit2
-  let bit0 = code - 2*floor(code/2)
-  let level2 = bit2*supply
-  let level1 = bit1*supply
-  let level0 = bit0*supply
-  alter vb2 dc = $&level2
-  alter vb1 dc = $&level1
-  alter vb0 dc = $&level0
-  ac lin 1 2350meg 2350meg
-  let gains[code] = mag(v(dp) - v(dn))
-  destroy
-  let code = code + 1
-end
-compose codes values 0 1 2 3 4 5 6 7
-let reads = gains
-.include measure/pick_code.inc
-let best = picked_code
-let top = picked_read
+* find the code that the tester procedure picks
+.include measure/code_search.inc
+let best = search_code
+
+* tank gain at that code with the detector off, as in normal mode
+ac lin 1 2350meg 2350meg
+set gain_plot = $curplot
+setplot const
+let top = mag({$gain_plot}.v(dp) - {$gain_plot}.v(dn))
+destroy $gain_plot
 
 * noise at 2350 MHz at that code
-let bit2 = floor(best/4)
-let bit1 = floor(best/2) - 2*bit2
-let bit0 = best - 2*floor(best/2)
-let level2 = bit2*supply
-let level1 = bit1*supply
-let level0 = bit0*supply
-alter vb2 dc = $&level2
-alter vb1 dc = $&level1
-alter vb0 dc = $&level0
 save all
 noise v(dp,dn) vrf_p lin 1 2350meg 2350meg 1
 

@@ -2,11 +2,12 @@ bentune s11: input match at the best code, LNA loaded by the whole mixer
 
 .include ../spice/lna.spice
 
-* LNA, mixer in its test-mode state, PMA and bias
+* LNA, mixer in its test-mode state, PMA, bias and detector
 xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
+xdet dp dn detector_en test_out vb_det vdd vss detector
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -14,6 +15,9 @@ ibias 0 ibias 20u
 rbias ibias 0 1meg
 vten test_en_src 0 {vdd}
 rten test_en_src test_en 100
+vdet detector_en_src 0 0
+rdet detector_en_src detector_en 100
+ctest test_out 0 10p
 cif_p if_p 0 1p
 cif_n if_n 0 1p
 rlo_p lo_p 0 50
@@ -45,29 +49,9 @@ rrf_n rf_src_n rf_n 50
 .control
 save v(dp) v(dn) v(rf_p) v(rf_n)
 
-* find the code with the highest tank gain at 2350 MHz
-let gains = 0*vector(8)
-let code = 0
-while code < 8
-  let bit2 = floor(code/4)
-  let bit1 = floor(code/2) - 2*bit2
-  let bit0 = code - 2*floor(code/2)
-  let level2 = bit2*supply
-  let level1 = bit1*supply
-  let level0 = bit0*supply
-  alter vb2 dc = $&level2
-  alter vb1 dc = $&level1
-  alter vb0 dc = $&level0
-  ac lin 1 2350meg 2350meg
-  let gains[code] = mag(v(dp) - v(dn))
-  destroy
-  let code = code + 1
-end
-compose codes values 0 1 2 3 4 5 6 7
-let reads = gains
-.include measure/pick_code.inc
-let best = picked_code
-let top = picked_read
+* find the code that the tester procedure picks
+.include measure/code_search.inc
+let best = search_code
 
 * find the tank gain peak at each code, 5 MHz steps
 let peak_mhz = 0*vector(8)
@@ -110,8 +94,8 @@ let best_code = best
 * shifts of every peak that codes 0 and 7 can still bring back to 2350 MHz
 let shift_down_mhz = peak_mhz[0] - 2350
 let shift_up_mhz = 2350 - peak_mhz[7]
-echo "tank gain per code at 2350 MHz, V/V (0 up to 7):"
-print gains
+echo "tank gain per code at 2350 MHz in test mode, V/V (0 up to 7):"
+print search_gains
 echo "tank gain peak per code, MHz (0 up to 7):"
 print peak_mhz
 print best_code s11_max_db s11_2350_db shift_down_mhz shift_up_mhz
@@ -122,6 +106,24 @@ let s11_sweep_db = db(2*(v(rf_p) - v(rf_n)) - 1)
 set wr_singlescale
 set wr_vecnames
 wrdata s11_sweep.dat s11_sweep_db
+destroy
+
+* sweep the band in mid mode (shunt closed), then in low mode (steered too)
+alter vshunt dc = $&supply
+ac lin 11 2300meg 2400meg
+set mode_plot = $curplot
+setplot const
+let s11_mid_db = vecmax(db(2*({$mode_plot}.v(rf_p) - {$mode_plot}.v(rf_n)) - 1))
+alter vlow dc = $&supply
+ac lin 11 2300meg 2400meg
+set mode_plot = $curplot
+setplot const
+let s11_low_db = vecmax(db(2*({$mode_plot}.v(rf_p) - {$mode_plot}.v(rf_n)) - 1))
+let s11_modes_max_db = s11_mid_db
+if s11_low_db gt s11_modes_max_db
+  let s11_modes_max_db = s11_low_db
+end
+print s11_mid_db s11_low_db s11_modes_max_db
 .endc
 
 .end
