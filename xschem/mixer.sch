@@ -172,3 +172,43 @@ C {devices/lab_pin.sym} -600 20 0 0 {name=l95 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} -480 20 0 0 {name=RDEG W=4 L=4.08 model=res_generic_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -480 -10 0 0 {name=l96 lab=tail_p}
 C {devices/lab_pin.sym} -480 50 0 0 {name=l97 lab=tail_n}
+T {Output shunt} 1100 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 220 0 0 {name=RSP1 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 190 0 0 {name=l200 lab=m_p}
+C {devices/lab_pin.sym} 1100 250 0 0 {name=l201 lab=sh_p}
+C {devices/lab_pin.sym} 1080 220 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1180 220 0 0 {name=RSP2 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1180 190 0 0 {name=l203 lab=m_p}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l204 lab=sh_p}
+C {devices/lab_pin.sym} 1160 220 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1260 220 0 0 {name=RSP3 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 190 0 0 {name=l206 lab=m_p}
+C {devices/lab_pin.sym} 1260 250 0 0 {name=l207 lab=sh_p}
+C {devices/lab_pin.sym} 1240 220 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1340 220 0 0 {name=RSP4 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1340 190 0 0 {name=l209 lab=m_p}
+C {devices/lab_pin.sym} 1340 250 0 0 {name=l210 lab=sh_p}
+C {devices/lab_pin.sym} 1320 220 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1460 220 0 0 {name=RSN1 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1460 190 0 0 {name=l212 lab=m_n}
+C {devices/lab_pin.sym} 1460 250 0 0 {name=l213 lab=sh_n}
+C {devices/lab_pin.sym} 1440 220 0 0 {name=l214 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1540 220 0 0 {name=RSN2 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1540 190 0 0 {name=l215 lab=m_n}
+C {devices/lab_pin.sym} 1540 250 0 0 {name=l216 lab=sh_n}
+C {devices/lab_pin.sym} 1520 220 0 0 {name=l217 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1620 220 0 0 {name=RSN3 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1620 190 0 0 {name=l218 lab=m_n}
+C {devices/lab_pin.sym} 1620 250 0 0 {name=l219 lab=sh_n}
+C {devices/lab_pin.sym} 1600 220 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1700 220 0 0 {name=RSN4 W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1700 190 0 0 {name=l221 lab=m_n}
+C {devices/lab_pin.sym} 1700 250 0 0 {name=l222 lab=sh_n}
+C {devices/lab_pin.sym} 1680 220 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 220 0 0 {name=MSW W=160 L=0.15 nf=16 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 190 0 0 {name=l224 lab=sh_p}
+C {devices/lab_pin.sym} 1880 250 0 0 {name=l225 lab=sh_n}
+C {devices/lab_pin.sym} 1840 220 0 0 {name=l226 lab=shunt}
+C {devices/lab_pin.sym} 1880 220 0 0 {name=l227 lab=vss}
+T {RSP1-RSP4, RSN1-RSN4: four copies of the 290 ohm load a side, so the shunt tracks R_L over the res corners and cuts the output resistance to a quarter, 12 dB} 1120 300 0 0 0.2 0.2 {}
+T {MSW: 160 um, 2 to 10 ohm on over the corners, under a tenth of the shunt; both ends sit at the output common mode, so the shunt carries no DC} 1120 320 0 0 0.2 0.2 {}
