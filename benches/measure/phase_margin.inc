@@ -2,6 +2,9 @@
 * in: loop (complex loop gain T, positive at DC, in the current AC plot)
 * out: loop_dc_db, ugf_hz, pm_deg
 * A loop that never crosses 0 dB leaves ugf_hz unmeasured, which stops the run.
+* A failed meas keeps the value of an earlier call in the same plot, so the
+* outputs are cleared first.
+unlet ugf_hz phase_at_ugf pm_deg loop_dc_db
 let loop_mag = db(loop)
 let loop_phase = cph(loop)*180/pi
 let loop_dc_db = loop_mag[0]
