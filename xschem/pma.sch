@@ -110,12 +110,12 @@ C {devices/lab_pin.sym} -620 -430 0 0 {name=l60 lab=m_n}
 C {devices/lab_pin.sym} -620 -370 0 0 {name=l61 lab=sum_n}
 C {devices/lab_pin.sym} -640 -400 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -700 -280 0 0 {name=R2P W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -700 -310 0 0 {name=l63 lab=if_p}
+C {devices/lab_pin.sym} -700 -310 0 0 {name=l63 lab=fb_p}
 C {devices/lab_pin.sym} -700 -250 0 0 {name=l64 lab=sum_p}
 C {devices/lab_pin.sym} -720 -280 0 0 {name=l65 lab=vss}
 T {6k, takes back the gain that the mixer's degeneration gives up} -660 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -620 -280 0 0 {name=R2N W=1.41 L=24.6 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -620 -310 0 0 {name=l66 lab=if_n}
+C {devices/lab_pin.sym} -620 -310 0 0 {name=l66 lab=fb_n}
 C {devices/lab_pin.sym} -620 -250 0 0 {name=l67 lab=sum_n}
 C {devices/lab_pin.sym} -640 -280 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -700 -140 0 0 {name=RS1P W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
@@ -145,11 +145,11 @@ C {devices/lab_pin.sym} -620 70 0 0 {name=l85 lab=sn3}
 C {devices/lab_pin.sym} -640 40 0 0 {name=l86 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -700 130 0 0 {name=RS4P W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -700 100 0 0 {name=l87 lab=sp3}
-C {devices/lab_pin.sym} -700 160 0 0 {name=l88 lab=cms}
+C {devices/lab_pin.sym} -700 160 0 0 {name=l88 lab=cm_sense}
 C {devices/lab_pin.sym} -720 130 0 0 {name=l89 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -620 130 0 0 {name=RS4N W=1.41 L=20.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -620 100 0 0 {name=l90 lab=sn3}
-C {devices/lab_pin.sym} -620 160 0 0 {name=l91 lab=cms}
+C {devices/lab_pin.sym} -620 160 0 0 {name=l91 lab=cm_sense}
 C {devices/lab_pin.sym} -640 130 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -220 0 0 {name=ME1 W=40 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8_lvt}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l93 lab=ed}
@@ -209,3 +209,14 @@ C {devices/lab_pin.sym} 1400 130 0 0 {name=l128 lab=vss}
 C {devices/capa.sym} 1480 100 0 0 {name=CW7 value=10f m=1}
 C {devices/lab_pin.sym} 1480 70 0 0 {name=l129 lab=a_n}
 C {devices/lab_pin.sym} 1480 130 0 0 {name=l130 lab=vss}
+T {Loop breaks} -1000 -360 0 0 0.3 0.3 {}
+T {zero-volt breaks in series with R2 and RS4, where the stability testbench injects into each loop} -1000 -340 0 0 0.2 0.2 {}
+C {devices/ammeter.sym} -900 -280 0 0 {name=Vbreak_p savecurrent=false spice_ignore=0}
+C {devices/lab_pin.sym} -900 -310 0 0 {name=l131 lab=fb_p}
+C {devices/lab_pin.sym} -900 -250 0 0 {name=l132 lab=if_p}
+C {devices/ammeter.sym} -840 -280 0 0 {name=Vbreak_n savecurrent=false spice_ignore=0}
+C {devices/lab_pin.sym} -840 -310 0 0 {name=l133 lab=fb_n}
+C {devices/lab_pin.sym} -840 -250 0 0 {name=l134 lab=if_n}
+C {devices/ammeter.sym} -900 130 0 0 {name=Vbreak_cm savecurrent=false spice_ignore=0}
+C {devices/lab_pin.sym} -900 100 0 0 {name=l135 lab=cms}
+C {devices/lab_pin.sym} -900 160 0 0 {name=l136 lab=cm_sense}
