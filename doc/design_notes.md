@@ -40,6 +40,8 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **Two-tone figures at the simulator's tolerances.** A cubic with a known IP3 read 0.35 dB high from tones at 2360 and 2361 MHz on 20 ps steps, because at ngspice's default reltol of 1e-3 each node carries about a microvolt of error, as large as an IM3 product 64 dB down. The LNA alone is therefore read at -40 and -35 dBm with reltol 1e-5, where its products are larger. The whole channel is read at IF with the default tolerances, because tighter ones tripled its run time. A run with reltol 1e-4 moved the chain's IIP3 by 0.16 to 0.34 dB at tt, ss_hot and ff_cold, and the IM3 slope from 2.7 to 2.9 (development runs of a copy of the bench). The chain figure carries that uncertainty.
 
+**Output shunt step short with a 40 um switch.** The first shunt had four res_high_po units of W 5.73 L 4.5 a side and an nfet_01v8 switch of W 40 um. An operating point at tt showed the switch at 21 ohm on, because its source sits at the output common mode near 0.32 V and its threshold rises to about 0.77 V. A scratch bench of the mixer and PMA with the LO running, driven as the mixer sweep of the `model` bench drives them, gave a step of 10.96 dB at tt. Read back from that step, the mixer's output resistance at the IF is about 235 to 240 ohm, under the 256 ohm of R_L in parallel with R1. The switch is now W 160 um, 2.2 to 9.4 ohm on over the corners (under 6 % of the shunt), and each unit has the load resistor's own size (W 5.73 L 3.9), so the shunt tracks R_L over the res corners. The same bench then gave a step of 12.37, 12.41, 12.11 and 12.55 dB at tt, ss_cold, ss_hot and ff_cold. With the switch off, the shunt adds about 0.1 pF to each output, mostly the switch's junctions. In a scratch AC run with the quad held, the mixer's output pole moved from 406 to 386 MHz at tt (314 to 299 MHz at ss_hot), and the gain at 10 MHz did not move (1.8300 against 1.8299). With the shunt closed the pole is at 1.0 to 1.8 GHz. The `model` bench at tt gave the same IIP3 (-22.47 dBm), model gain error (0.28 dB) and chain gain (35.88 dB) as the CI run that the README names.
+
 ## PMA
 
 **CMFB error amplifier at ss_cold.** A second reading of the plan expected an NMOS error-amplifier pair on a 0.81 V vcm to starve its tail at ss_cold. One operating point at ss_cold showed the lvt pair at L 1 um in weak inversion with its tail at 0.244 V and a common-mode error of -2.0 mV, so no level shift or PMOS pair is needed. The pair was widened from W 20 to W 40 um, which lifts the tail to 0.267 V.
@@ -55,6 +57,12 @@ Each entry is a failure met while building the channel, with its cause and its f
 **Stability bench coupled the two loops.** Injecting the differential and common-mode loops in the same sweeps coupled them under mismatch, and the differential DC loop gain read anywhere from 25 to 55 dB. Each loop now has its own pair of sweeps.
 
 **Common-mode error spread at the supply ends.** Over 30 mismatch samples at ss_hot (`make mismatch` on the design with the mixer degeneration and the longer R2, before the change below) the IF common mode after start-up spread from 0.8032 to 0.8163 V, 3.2 mV inside the window. vcm spread by 2.0 mV and the CMFB's error from vcm by 3.4 mV (one sigma). In 30-sample runs of the `stability` bench's operating point the CM error had a sigma of 2.7 mV at ss_hot and 2.3 mV at ff_cold, most of it from the W 2 L 1 mirror load of the error amplifier. With the load at W 8 L 4 the sigma fell to 1.2 mV. A load at W 8 L 4 with the pair at W 80 L 2 gave 0.7 mV, but cut the CM phase margin to 30 deg at ff_cold. The load is W 8 L 4, and the CM Miller capacitors went from 0.4 to 0.8 pF, which puts the CM crossing near 7 MHz, below the pole of the larger load gates, with 61 deg or more. The vcm divider is W 1.41 L 260, 16 times the area of the first W 0.35 L 65 units.
+
+**Stability bench measured copies of R2 and RS4.** The bench opened R2 and RS4 inside the PMA and closed each loop through copies written in the deck, so a change to R2 in the schematic left the bench reading the old loop. With R2 drawn 2.46 um long, that bench still read 65.1 deg at tt and 62.4 deg at ff_cold with an IF transimpedance of 719 ohm at tt, the figures of the correct design (`signoff sim signoff/bentune.toml stability` at the four corners on a patched copy). Each loop is now broken inside the cell by a zero-volt source, in series with R2 on each side and with RS4 at the error amplifier's gate, and the bench injects voltage through `alter` on those sources and current beside them. On the same slip it reads 49.3, 51.5, 51.7 and 46.2 deg at tt, ss_cold, ss_hot and ff_cold, and 102 ohm at tt. The copies also doubled the resistors' capacitance to the substrate, so the correct design now reads about 0.15 deg higher than before (65.16 against 64.99 deg at tt).
+
+**No slip of R2 fails the margin row.** The PMA is nearly stable at unity feedback, so a short R2 cannot push the differential margin under the specification's 45 deg. With R2's W and L swapped (about 35 ohm) the margin was 49.5 deg at tt and 46.4 deg at ff_cold, and with R2 drawn 2.46 um long it was 46.2 deg at ff_cold. The planted short R2 is therefore caught by `tests/faults/pma_margin_target.tcl`, which holds the differential margin at ff_cold to the 60 deg that the nulling resistor was sized for.
+
+**Stale margin after a loop with no crossing.** A failed `meas` keeps the value of an earlier call in the same plot. The bench finds three crossings in one plot, so a loop that never crosses 0 dB would have printed the previous loop's crossing and margin beside the error. `benches/measure/phase_margin.inc` now clears its outputs first, and the case `pm_second_loop_no_crossing` holds it.
 
 ## Bias
 
