@@ -76,7 +76,7 @@ proc envelope {amplitudes settle window {start 0}} {
 proc deck {template args} {
     global work env vdd measure
     return [string map [concat $args [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @VDD@ $vdd @MEASURE@ $measure @LOW@ 0 @SHUNT@ 0 @DETECTOR@ 0]] $template]
+        @VDD@ $vdd @MEASURE@ $measure @STEER@ 0 @SHUNT@ 0 @DETECTOR@ 0]] $template]
 }
 
 # copy the upper levels beside the decks, with the register's path filled in
@@ -122,7 +122,7 @@ cif_p if_p 0 1p
 cif_n if_n 0 1p
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
-vlow low_src 0 @LOW@
+vlow low_src 0 @STEER@
 rlow low_src low 100
 vshunt shunt_src 0 @SHUNT@
 rshunt shunt_src shunt 100
@@ -143,8 +143,9 @@ vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@L
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50}
 
-# whole channel, code on the fuse pins and no frame after reset, LO running
-# The RF source goes in for @SOURCES@, and an analysis follows.
+# whole channel, code on the fuse pins, LO running
+# The RF source goes in for @SOURCES@ and the serial port for @PORT@, and an
+# analysis follows.
 set whole_channel {.include @HEADER@
 .include @NETLIST@
 .include @WORK@/bentune_rx.spice
@@ -157,7 +158,7 @@ vss vss 0 0
 ibias 0 ibias 20u
 rbias ibias 0 1meg
 
-* corner's code on the fuse pins, no frame after reset
+* corner's code on the fuse pins
 vfuse2 fuse2_src 0 @F2@
 vfuse1 fuse1_src 0 @F1@
 vfuse0 fuse0_src 0 @F0@
@@ -166,12 +167,7 @@ rfuse1 fuse1_src fuse1 50
 rfuse0 fuse0_src fuse0 50
 vrst rst_src 0 pwl(0 0 20n 0 21n @VDD@)
 rrst rst_src rst_n 50
-vcsb csb_src 0 @VDD@
-rcsb csb_src csb 50
-vsck sck_src 0 0
-rsck sck_src sck 50
-vsdi sdi_src 0 0
-rsdi sdi_src sdi 50
+@PORT@
 
 * loads: next filter, tester, read-back
 cif_p if_p 0 1p
@@ -187,10 +183,21 @@ rrf_n rf_src_n rf_n 50
 }
 set whole_channel [string map [list @LO_SOURCE@ $lo_source] $whole_channel]
 
-# fill the whole channel with its RF source lines
-proc channel {sources} {
-    global whole_channel
-    return [string map [list @SOURCES@ [string trimright $sources "\n"]] $whole_channel]
+# serial port idle, so that the register holds its reset state
+set idle_port {vcsb csb_src 0 @VDD@
+rcsb csb_src csb 50
+vsck sck_src 0 0
+rsck sck_src sck 50
+vsdi sdi_src 0 0
+rsdi sdi_src sdi 50}
+
+# fill the whole channel with its RF source lines and its serial port
+proc channel {sources {port ""}} {
+    global whole_channel idle_port
+    if {$port eq ""} {
+        set port $idle_port
+    }
+    return [string map [list @SOURCES@ [string trimright $sources "\n"] @PORT@ [string trimright $port "\n"]] $whole_channel]
 }
 
 # find the code that the tester procedure picks, by a test-mode AC search

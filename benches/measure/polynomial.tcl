@@ -172,3 +172,117 @@ proc fit_odd_complex {inputs reals imaginaries} {
     lassign $result a1 a3 b3 a5 b5
     return [list $a1 $a3 $b3 $a5 $b5]
 }
+
+# tell a finite number
+proc finite {value} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} small]} {
+        return 0
+    }
+    return $small
+}
+
+# complex quotient of two {re im} pairs
+proc complex_divide {numerator denominator} {
+    lassign $numerator a b
+    lassign $denominator c d
+    set power [expr {$c*$c + $d*$d}]
+    if {$power <= 0} {
+        error "polynomial: division by a zero phasor"
+    }
+    return [list [expr {($a*$c + $b*$d)/$power}] [expr {($b*$c - $a*$d)/$power}]]
+}
+
+# complex product of two {re im} pairs
+proc complex_multiply {left right} {
+    lassign $left a b
+    lassign $right c d
+    return [list [expr {$a*$c - $b*$d}] [expr {$a*$d + $b*$c}]]
+}
+
+# mean of a list of {re im} pairs
+proc complex_mean {values} {
+    if {[llength $values] == 0} {
+        error "polynomial: no values to average"
+    }
+    set re 0.0
+    set im 0.0
+    foreach value $values {
+        lassign $value a b
+        set re [expr {$re + $a}]
+        set im [expr {$im + $b}]
+    }
+    return [list [expr {$re/[llength $values]}] [expr {$im/[llength $values]}]]
+}
+
+# First and third order of one two-tone reading, as {c1 c3} of {re im}
+# For y = c1 x + c3 x^3 with input phasors P1 at w1 and P2 at w2, the output
+# is 3/4 c3 P1^2 conj(P2) at 2w1 - w2, 3/4 c3 P2^2 conj(P1) at 2w2 - w1, and
+# (c1 + 3/4 c3 (|P1|^2 + 2|P2|^2)) P1 at w1. Each order is the mean of its
+# two readings.
+proc third_order {pin_low pin_high out_low out_high im3_low im3_high} {
+    foreach phasor [list $pin_low $pin_high $out_low $out_high $im3_low $im3_high] {
+        if {[llength $phasor] != 2 || ![finite [lindex $phasor 0]] || ![finite [lindex $phasor 1]]} {
+            error "polynomial: a phasor is not a pair of finite numbers: $phasor"
+        }
+    }
+    lassign $pin_low low_re low_im
+    lassign $pin_high high_re high_im
+    set low_power [expr {$low_re**2 + $low_im**2}]
+    set high_power [expr {$high_re**2 + $high_im**2}]
+    if {$low_power <= 0 || $high_power <= 0} {
+        error "polynomial: an input phasor is zero"
+    }
+    set low_drive [complex_multiply [complex_multiply $pin_low $pin_low] [list $high_re [expr {-$high_im}]]]
+    set high_drive [complex_multiply [complex_multiply $pin_high $pin_high] [list $low_re [expr {-$low_im}]]]
+    set c3 [complex_mean [list \
+        [complex_divide $im3_low [list [expr {0.75*[lindex $low_drive 0]}] [expr {0.75*[lindex $low_drive 1]}]]] \
+        [complex_divide $im3_high [list [expr {0.75*[lindex $high_drive 0]}] [expr {0.75*[lindex $high_drive 1]}]]]]]
+    set firsts {}
+    foreach out [list $out_low $out_high] pin [list $pin_low $pin_high] power [list [expr {$low_power + 2*$high_power}] [expr {$high_power + 2*$low_power}]] {
+        lassign [complex_divide $out $pin] re im
+        lappend firsts [list [expr {$re - 0.75*$power*[lindex $c3 0]}] [expr {$im - 0.75*$power*[lindex $c3 1]}]]
+    }
+    return [list [complex_mean $firsts] $c3]
+}
+
+# Fit of a stage whose relative third order k3 ({re im}) is known, for its
+# first order and relative fifth order
+# The gain of each level is c1 (1 + 3/4 k3 A^2) + 5/8 c5 A^4. The first
+# level fixes c1, and c5 is the complex least-squares fit of the rest, so
+# that the small-signal gain stays exact however far the fifth order falls
+# short of the shape near compression. Gives {a1 k5}, a1 = |c1| and
+# k5 = c5/c1 as {re im}.
+proc fit_odd_fixed_third {inputs reals imaginaries k3} {
+    set magnitudes {}
+    foreach input $inputs real $reals imaginary $imaginaries {
+        if {![finite $real] || ![finite $imaginary]} {
+            error "polynomial: a gain is not a number ($real, $imaginary)"
+        }
+        lappend magnitudes [expr {$input*hypot($real, $imaginary)}]
+    }
+    check_sweep $inputs $magnitudes
+    lassign $k3 k3_re k3_im
+    if {[llength $k3] != 2 || ![finite $k3_re] || ![finite $k3_im]} {
+        error "polynomial: the third order is not a pair of numbers: $k3"
+    }
+
+    # first order from the first level
+    set first [lindex $inputs 0]
+    set c1 [complex_divide [list [lindex $reals 0] [lindex $imaginaries 0]] \
+        [list [expr {1 + 0.75*$k3_re*$first**2}] [expr {0.75*$k3_im*$first**2}]]]
+
+    # fifth order from the others, scaled to the last level
+    set scale [lindex $inputs end]
+    set numerator_re 0.0
+    set numerator_im 0.0
+    set denominator 0.0
+    foreach input [lrange $inputs 1 end] real [lrange $reals 1 end] imaginary [lrange $imaginaries 1 end] {
+        lassign [complex_multiply $c1 [list [expr {1 + 0.75*$k3_re*$input**2}] [expr {0.75*$k3_im*$input**2}]]] third_re third_im
+        set basis [expr {0.625*($input/$scale)**4}]
+        set numerator_re [expr {$numerator_re + $basis*($real - $third_re)}]
+        set numerator_im [expr {$numerator_im + $basis*($imaginary - $third_im)}]
+        set denominator [expr {$denominator + $basis**2}]
+    }
+    set c5 [list [expr {$numerator_re/$denominator/$scale**4}] [expr {$numerator_im/$denominator/$scale**4}]]
+    return [list [expr {hypot([lindex $c1 0], [lindex $c1 1])}] [complex_divide $c5 $c1]]
+}
