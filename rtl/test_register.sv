@@ -10,38 +10,47 @@ module test_register (
     input  logic [2:0] fuse_code,
     output logic       sdo,
     output logic [2:0] code,
+    output logic [1:0] gain,
     output logic       test_en
 );
 
-    localparam logic [3:0] RESET_FRAME = 4'b0100;
+    localparam int FRAME_BITS = 6;
 
-    logic [3:0] shift;
-    logic [2:0] loaded_code;
-    logic       loaded;
+    logic [FRAME_BITS-1:0] shift;
+    logic [2:0]            loaded_code;
+    logic                  loaded;
 
     // Shift frame in, MSB first
     always_ff @(posedge sck or negedge rst_n) begin
         if (!rst_n)
-            shift <= RESET_FRAME;
+            shift <= '0;
         else if (!csb)
-            shift <= {shift[2:0], sdi};
+            shift <= {shift[FRAME_BITS-2:0], sdi};
     end
 
     // Load outputs on rising csb
+    // Only a frame with test_en set loads the code, so that a mode frame
+    // leaves the fused code on the tank.
     always_ff @(posedge csb or negedge rst_n) begin
         if (!rst_n) begin
-            {test_en, loaded_code} <= RESET_FRAME;
+            test_en <= 1'b0;
+            gain <= 2'b00;
+            loaded_code <= 3'd0;
             loaded <= 1'b0;
         end else begin
-            {test_en, loaded_code} <= shift;
-            loaded <= 1'b1;
+            test_en <= shift[FRAME_BITS-1];
+            gain <= shift[4:3];
+            if (shift[FRAME_BITS-1]) begin
+                loaded_code <= shift[2:0];
+                loaded <= 1'b1;
+            end
         end
     end
 
-    // The fused code holds the tank until the first frame after reset
+    // Drive the tank from the fuses until a test frame
     assign code = loaded ? loaded_code : fuse_code;
 
     // Read back the shift register MSB
-    assign sdo = shift[3];
+    assign sdo = shift[FRAME_BITS-1];
 
 endmodule

@@ -4,14 +4,15 @@
 
 // Icarus under d_cosim takes one input vector and one output vector, so the
 // pins are packed here as pins_in = {rst_n, sck, csb, sdi, fuse_code[2:0]}
-// and pins_out = {sdo, test_en, code[2:0]}.
+// and pins_out = {sdo, test_en, gain[1:0], code[2:0]}.
 module test_register_cosim (
     input  wire [6:0] pins_in,
-    output wire [4:0] pins_out
+    output wire [6:0] pins_out
 );
 
     wire       sdo;
     wire       test_en;
+    wire [1:0] gain;
     wire [2:0] code;
 
     test_register register (
@@ -22,9 +23,10 @@ module test_register_cosim (
         .fuse_code(pins_in[2:0]),
         .sdo      (sdo),
         .code     (code),
+        .gain     (gain),
         .test_en  (test_en)
     );
 
-    assign pins_out = {sdo, test_en, code};
+    assign pins_out = {sdo, test_en, gain, code};
 
 endmodule
