@@ -7,7 +7,7 @@ module test_register_reset_tb;
     // Cover every value of sck, csb, sdi and fuse_code, each known or
     // unknown before the reset
     localparam int PATTERNS = 1024;
-    localparam int WIDTH = 5;
+    localparam int WIDTH = 7;
 
     logic rst_n = 1'bx;
     logic resolved = 1'b0;
@@ -26,6 +26,7 @@ module test_register_reset_tb;
         wire [2:0] fuse_code = (UNKNOWN[3] && !resolved) ? 3'bxxx : FUSE;
         wire       sdo;
         wire [2:0] code;
+        wire [1:0] gain;
         wire       test_en;
 
         test_register register (
@@ -36,10 +37,11 @@ module test_register_reset_tb;
             .fuse_code(fuse_code),
             .sdo      (sdo),
             .code     (code),
+            .gain     (gain),
             .test_en  (test_en)
         );
 
-        assign outputs[WIDTH * pattern +: WIDTH] = {sdo, test_en, code};
+        assign outputs[WIDTH * pattern +: WIDTH] = {sdo, test_en, gain, code};
     end
 
     int unknown_outputs = 0;
