@@ -217,8 +217,9 @@ run_cases plots *.expect judge_plot
 
 # Register bench and flow report reading
 # A .case file gives, in its #case lines, the reading procedure, any further
-# arguments and either the answer or a failure. A .sv file is a register that
-# the reset test must find unknown outputs on.
+# arguments and either the answer or a failure with the words that its error
+# must contain. A .sv file is a register that the reset test must find
+# unknown outputs on.
 source [file join $here .. flow reports.tcl]
 source [file join $here .. tb icarus.tcl]
 
@@ -238,6 +239,7 @@ proc judge_logic {path} {
     set call ""
     set extra {}
     set expect ""
+    set says ""
     set corner ""
     set corners {}
     set body ""
@@ -245,6 +247,7 @@ proc judge_logic {path} {
         if {[regexp {^#case\s+parse\s+(\S+)\s*$} $line -> call]} {
         } elseif {[regexp {^#case\s+args\s+(.+)$} $line -> extra]} {
         } elseif {[regexp {^#case\s+expect\s+(.+)$} $line -> expect]} {
+        } elseif {[regexp {^#case\s+says\s+(.+?)\s*$} $line -> says]} {
         } elseif {[regexp {^#case\s+corner\s+(\S+)\s*$} $line -> name]} {
             if {$corner ne ""} {
                 dict set corners $corner $body
@@ -260,6 +263,9 @@ proc judge_logic {path} {
     if {$call eq "" || $expect eq ""} {
         return [list 0 "the case names no procedure or no answer"]
     }
+    if {($expect eq "fail") != ($says ne "")} {
+        return [list 0 "a case gives the words of its error exactly when it expects a failure"]
+    }
     if {$corner ne ""} {
         dict set corners $corner $body
         set input $corners
@@ -268,10 +274,13 @@ proc judge_logic {path} {
     }
     set status [catch {$call $input {*}$extra} got]
     if {$expect eq "fail"} {
-        if {$status} {
-            return [list 1 "failed as it must: $got"]
+        if {!$status} {
+            return [list 0 "read a bad report without an error: $got"]
         }
-        return [list 0 "read a bad report without an error: $got"]
+        if {[string first $says $got] < 0} {
+            return [list 0 "failed for another reason: $got"]
+        }
+        return [list 1 "failed as it must: $got"]
     }
     if {$status} {
         return [list 0 "reading failed: $got"]

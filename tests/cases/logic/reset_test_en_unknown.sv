@@ -11,32 +11,40 @@ module test_register (
     input  logic [2:0] fuse_code,
     output logic       sdo,
     output logic [2:0] code,
+    output logic [1:0] gain,
     output logic       test_en
 );
 
-    logic [3:0] shift;
-    logic [2:0] loaded_code;
-    logic       loaded;
+    localparam int FRAME_BITS = 6;
+
+    logic [FRAME_BITS-1:0] shift;
+    logic [2:0]            loaded_code;
+    logic                  loaded;
 
     always_ff @(posedge sck or negedge rst_n) begin
         if (!rst_n)
-            shift <= 4'b0100;
+            shift <= '0;
         else if (!csb)
-            shift <= {shift[2:0], sdi};
+            shift <= {shift[FRAME_BITS-2:0], sdi};
     end
 
-    // Reset clears the code but not test_en
+    // Reset clears gain and the code but not test_en
     always_ff @(posedge csb or negedge rst_n) begin
         if (!rst_n) begin
-            loaded_code <= 3'd4;
+            gain <= 2'b00;
+            loaded_code <= 3'd0;
             loaded <= 1'b0;
         end else begin
-            {test_en, loaded_code} <= shift;
-            loaded <= 1'b1;
+            test_en <= shift[FRAME_BITS-1];
+            gain <= shift[4:3];
+            if (shift[FRAME_BITS-1]) begin
+                loaded_code <= shift[2:0];
+                loaded <= 1'b1;
+            end
         end
     end
 
     assign code = loaded ? loaded_code : fuse_code;
-    assign sdo = shift[3];
+    assign sdo = shift[FRAME_BITS-1];
 
 endmodule
