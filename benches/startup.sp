@@ -10,8 +10,9 @@ vss vss 0 0
 ibias 0 ibias 20u
 rbias ibias 0 1meg
 
-* fused code 2 (binary 010), so that reset without a frame must leave the tank there
-vfuse2 fuse2_src 0 0
+* fused code 6 (binary 110), which reads as 3 with the fuse bits reversed, so
+* that reset without a frame must leave the tank there
+vfuse2 fuse2_src 0 pwl(0 0 1u {vdd})
 vfuse1 fuse1_src 0 pwl(0 0 1u {vdd})
 vfuse0 fuse0_src 0 0
 rfuse2 fuse2_src fuse2 50
@@ -69,7 +70,7 @@ meas tran out_diff_v avg out_diff from=4.8u to=5u
 let if_offset_mv = out_diff_v*1000
 print out_cm_v vcm_v cm_error_v out_cm_held_v cm_error_held_v out_cm_min_v out_cm_max_v if_offset_mv
 
-* tank code after reset with no frame sent, expected to be the fused 2
+* tank code after reset with no frame sent, expected to be the fused 6
 meas tran code2_v find v(xrx.code2) at=4.9u
 meas tran code1_v find v(xrx.code1) at=4.9u
 meas tran code0_v find v(xrx.code0) at=4.9u
