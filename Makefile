@@ -12,11 +12,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/bentune.toml
 
-.PHONY: all build netlists layout pex rtl model main flow test plots datasheet-plots twotone crossings mismatch clean
+.PHONY: all build netlists layout pex rtl frames model main flow test plots datasheet-plots twotone crossings mismatch clean
 
 all: main
 
-build: netlists layout pex rtl model
+build: netlists layout pex rtl frames model
 
 netlists: $(NETLISTS)
 
@@ -54,6 +54,15 @@ rtl: build/rtl/test_register_cosim.vvp
 build/rtl/test_register_cosim.vvp: rtl/test_register.sv rtl/test_register_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s test_register_cosim $^
+
+# write the serial port sources of the benches that send frames
+FRAMED := chain detector
+
+frames: $(FRAMED:%=build/frames/%.inc)
+
+build/frames/%.inc: benches/%.sp benches/serial_frames.tcl
+	@mkdir -p build/frames
+	tclsh benches/serial_frames.tcl $< $@
 
 # compile the chain model for ngspice
 model: build/model/bentune_chain.osdi

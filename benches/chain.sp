@@ -26,9 +26,9 @@ csdo sdo 0 1p
 
 * RF source, 100 ohm differential
 * The -30 dBm test tone at 2350 MHz is on through the procedure; the -50 dBm
-* tone at 2360 MHz is on once the final frame has put the IP in normal mode.
-venv_test env_test 0 pwl(0 1 2392n 1 2397n 0)
-venv_norm env_norm 0 pwl(0 0 2400n 0 2405n 1)
+* tone at 2360 MHz is on once the mode frame has put the IP in normal mode.
+venv_test env_test 0 pwl(0 1 2482n 1 2487n 0)
+venv_norm env_norm 0 pwl(0 0 2490n 0 2495n 1)
 brf_p rf_src_p 0 v = 0.5*(28.28m*v(env_test)*sin(2*pi*2350e6*time) + 2.828m*v(env_norm)*sin(2*pi*2360e6*time))
 brf_n rf_src_n 0 v = -0.5*(28.28m*v(env_test)*sin(2*pi*2350e6*time) + 2.828m*v(env_norm)*sin(2*pi*2360e6*time))
 rrf_p rf_src_p rf_p 50
@@ -36,47 +36,37 @@ rrf_n rf_src_n rf_n 50
 
 * LO, held off until normal mode, 1.2 V peak-to-peak a side, 50 ps edges
 .param lo_rise = 62.5p
-vlo_p lo_src_p 0 pulse(-0.6 0.6 2400n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
-vlo_n lo_src_n 0 pulse(0.6 -0.6 2400n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
+vlo_p lo_src_p 0 pulse(-0.6 0.6 2490n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
+vlo_n lo_src_n 0 pulse(0.6 -0.6 2490n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-* serial port through 50 ohm, 1 ns edges
-* Frames start every 250 ns from 100 ns: a dummy {1,0}, then {1,code} for
-* codes 7 down to 0, then {0,best}. sck runs at 100 MHz and rises 7 ns into
-* each 10 ns bit slot.
+* serial port through 50 ohm, 1 ns edges, from the frames below
+* A dummy frame, then a test frame for each code from 7 down to 0, every
+* 250 ns from 100 ns, then the best code and a mode frame carrying another.
+*frame  100 1 00 000
+*frame  350 1 00 111
+*frame  600 1 00 110
+*frame  850 1 00 101
+*frame 1100 1 00 100
+*frame 1350 1 00 011
+*frame 1600 1 00 010
+*frame 1850 1 00 001
+*frame 2100 1 00 000
+*frame 2350 1 00 best
+*frame 2420 0 00 other
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 50
-vsck sck_src 0 pulse(0 {vdd} 7n 1n 1n 4n 10n)
-rsck sck_src sck 50
-vcsb csb_src 0 pwl(0 {vdd} 100n {vdd} 101n 0 142n 0 143n {vdd} 350n {vdd} 351n 0 392n 0 393n {vdd}
-+ 600n {vdd} 601n 0 642n 0 643n {vdd} 850n {vdd} 851n 0 892n 0 893n {vdd} 1100n {vdd} 1101n 0 1142n 0 1143n {vdd}
-+ 1350n {vdd} 1351n 0 1392n 0 1393n {vdd} 1600n {vdd} 1601n 0 1642n 0 1643n {vdd} 1850n {vdd} 1851n 0 1892n 0 1893n {vdd}
-+ 2100n {vdd} 2101n 0 2142n 0 2143n {vdd} 2350n {vdd} 2351n 0 2392n 0 2393n {vdd})
-rcsb csb_src csb 50
-vsdi_fixed sdi_fixed 0 pwl(0n 0 102n 0 103n 1 112n 1 113n 0 352n 0 353n 1 392n 1 393n 0 602n 0 603n 1 632n 1 633n 0
-+ 852n 0 853n 1 872n 1 873n 0 882n 0 883n 1 892n 1 893n 0 1102n 0 1103n 1 1122n 1 1123n 0
-+ 1352n 0 1353n 1 1362n 1 1363n 0 1372n 0 1373n 1 1392n 1 1393n 0 1602n 0 1603n 1 1612n 1 1613n 0 1622n 0 1623n 1 1632n 1 1633n 0
-+ 1852n 0 1853n 1 1862n 1 1863n 0 1882n 0 1883n 1 1892n 1 1893n 0 2102n 0 2103n 1 2112n 1 2113n 0)
-
-* code bits of the final frame, set by the procedure below
-vsel2 sel2 0 0
-vsel1 sel1 0 0
-vsel0 sel0 0 0
-vwin2 win2 0 pwl(0 0 2362n 0 2363n 1 2372n 1 2373n 0)
-vwin1 win1 0 pwl(0 0 2372n 0 2373n 1 2382n 1 2383n 0)
-vwin0 win0 0 pwl(0 0 2382n 0 2383n 1 2392n 1 2393n 0)
-bsdi sdi_src 0 v = {vdd}*(v(sdi_fixed) + v(sel2)*v(win2) + v(sel1)*v(win1) + v(sel0)*v(win0))
-rsdi sdi_src sdi 50
+.include ../build/frames/chain.inc
 
 .control
-save v(test_out) v(if_p) v(if_n) v(rf_p) v(rf_n) v(vdd) i(vdd)
+save v(test_out) v(if_p) v(if_n) v(rf_p) v(rf_n) v(vdd) i(vdd) v(xrx.code2) v(xrx.code1) v(xrx.code0)
 save @m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrx.xdet.xmhf.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * run the tester procedure up to the last reading
 stop when time > 2346n
-tran 20p 3000n 0 20p
+tran 20p 3090n 0 20p
 
 * read test_out 225 to 245 ns after each frame
 meas tran read7 avg v(test_out) from=575n to=595n
@@ -104,17 +94,22 @@ let best = picked_code
 let bit2 = floor(best/4)
 let bit1 = floor(best/2) - 2*bit2
 let bit0 = best - 2*floor(best/2)
+let flipped2 = 1 - bit2
+let mode_frame_code = 4*flipped2 + 2*bit1 + bit0
 
-* load {0, best} and finish in normal mode
-alter vsel2 dc = $&bit2
-alter vsel1 dc = $&bit1
-alter vsel0 dc = $&bit0
+* load the best code, then a mode frame with its MSB flipped
+alter vbest_bit2 dc = $&bit2
+alter vbest_bit1 dc = $&bit1
+alter vbest_bit0 dc = $&bit0
+alter vother_bit2 dc = $&flipped2
+alter vother_bit1 dc = $&bit1
+alter vother_bit0 dc = $&bit0
 delete all
 resume
 
 * conversion gain at 10 MHz over two IF periods
-let window_from = 2800n
-let window_to = 3000n
+let window_from = 2890n
+let window_to = 3090n
 let wave = v(if_p) - v(if_n)
 let tone_hz = 10e6
 .include measure/tone_amplitude.inc
@@ -127,17 +122,24 @@ let gain_db = 20*log10(if_amp/rf_amp)
 
 * supply power in normal mode
 let supply_w = -v(vdd)*i(vdd)
-meas tran supply_avg avg supply_w from=2800n to=3000n
+meas tran supply_avg avg supply_w from=2890n to=3090n
 let power_mw = supply_avg*1000
 
 * detector supply current in normal mode, through its three devices on vdd
 let detector_supply = abs(@m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xrx.xdet.xmhf.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran detector_avg avg detector_supply from=2800n to=3000n
+meas tran detector_avg avg detector_supply from=2890n to=3090n
 let detector_normal_ua = detector_avg*1e6
+
+* tank code in normal mode, which the mode frame must leave at the best code
+meas tran normal_code2_v find v(xrx.code2) at=3000n
+meas tran normal_code1_v find v(xrx.code1) at=3000n
+meas tran normal_code0_v find v(xrx.code0) at=3000n
+meas tran supply_v find v(vdd) at=3000n
+let normal_code = 4*(normal_code2_v gt supply_v/2) + 2*(normal_code1_v gt supply_v/2) + (normal_code0_v gt supply_v/2)
 
 echo "reading per code, V (7 down to 0):"
 print read7 read6 read5 read4 read3 read2 read1 read0
-print picked_code picked_read
+print picked_code picked_read mode_frame_code normal_code
 print if_amp rf_amp gain_db power_mw detector_normal_ua
 .endc
 
