@@ -3,13 +3,18 @@
 current_design test_register
 
 # Clock the shift register at 100 MHz, the tester's rate
-create_clock -name sck -period 10.0 -waveform {0 5} [get_ports sck]
+set frame_bits 6
+set sck_period 10.0
+create_clock -name sck -period $sck_period -waveform [list 0 [expr {$sck_period / 2}]] [get_ports sck]
 
 # Load the frame on rising csb
-# A frame is four sck periods and a gap of one. csb rises 5 ns after the last
-# rising sck and falls 5 ns before the next frame's first rising sck, as the
-# tester procedure drives it.
-create_clock -name csb -period 50.0 -waveform {35 45} [get_ports csb]
+# Frames are timed back to back, tighter than the tester procedure sends
+# them: each frame is one sck period per bit and a gap of one, with csb
+# rising 5 ns after the last rising sck and falling 5 ns before the next
+# frame's first rising sck.
+set frame_period [expr {($frame_bits + 1) * $sck_period}]
+set csb_rise [expr {($frame_bits - 1) * $sck_period + 5.0}]
+create_clock -name csb -period $frame_period -waveform [list $csb_rise [expr {$csb_rise + $sck_period}]] [get_ports csb]
 
 # Propagate the clocks once the tree exists
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -36,8 +41,8 @@ set_output_delay -clock sck -min 0.0 [get_ports sdo]
 
 # Time the fused code and the outputs to the tank against the frame clock
 # fuse_code reaches code through the select mux, so this pair of delays also
-# bounds that combinational path to 30 ns.
+# bounds that combinational path to the frame period less 20 ns.
 set_input_delay -clock csb -max 10.0 [get_ports {fuse_code[*]}]
 set_input_delay -clock csb -min 0.0 [get_ports {fuse_code[*]}]
-set_output_delay -clock csb -max 10.0 [get_ports {code[*] test_en}]
-set_output_delay -clock csb -min 0.0 [get_ports {code[*] test_en}]
+set_output_delay -clock csb -max 10.0 [get_ports {code[*] gain[*] test_en}]
+set_output_delay -clock csb -min 0.0 [get_ports {code[*] gain[*] test_en}]

@@ -46,10 +46,13 @@ foreach tool {make openroad yosys timeout} {
 set config [file join $root flow config.mk]
 set sdc [file join $root flow constraint.sdc]
 set libraries [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+set rules [file join $env(PDK_ROOT) sky130A libs.tech openlane]
 set corners [dict create \
-    slow [file join $libraries sky130_fd_sc_hd__ss_100C_1v60.lib] \
-    fast [file join $libraries sky130_fd_sc_hd__ff_n40C_1v95.lib]]
-foreach path [list [file join $env(FLOW_HOME) Makefile] $config $sdc {*}[dict values $corners]] {
+    slow [list [file join $libraries sky130_fd_sc_hd__ss_100C_1v60.lib] \
+              [file join $rules rules.openrcx.sky130A.max.calibre]] \
+    fast [list [file join $libraries sky130_fd_sc_hd__ff_n40C_1v95.lib] \
+              [file join $rules rules.openrcx.sky130A.min.calibre]]]
+foreach path [list [file join $env(FLOW_HOME) Makefile] $config $sdc {*}[concat {*}[dict values $corners]]] {
     if {![file isfile $path]} {
         fail "missing file $path"
     }
@@ -70,7 +73,7 @@ puts stderr "logic_flow: flow finished in [expr {[clock seconds] - $start}] s"
 set results [file join $work results sky130hd test_register base]
 set reports [file join $work reports sky130hd test_register base]
 set logs [file join $work logs sky130hd test_register base]
-foreach name {6_final.odb 6_final.spef 6_final.gds} {
+foreach name {6_final.odb 6_final.gds} {
     if {![file isfile [file join $results $name]]} {
         fail "the flow wrote no $name"
     }
@@ -95,11 +98,14 @@ if {[catch {
     fail $message
 }
 
-# Time each corner alone
+# Time each corner alone on its own extraction
+# The sessions run in the work folder, where the extractor leaves its files.
 set env(REGISTER_SDC) $sdc
 set logs_by_corner {}
-dict for {corner library} $corners {
-    set env(REGISTER_LIB) $library
+cd $work
+dict for {corner views} $corners {
+    lassign $views env(REGISTER_LIB) env(REGISTER_RCX)
+    set env(REGISTER_SPEF) [file join $work $corner.spef]
     set text [run_logged [file join $work timing_$corner.log] 300 \
         openroad -exit -no_init -no_splash [file join $root flow corner_timing.tcl]]
     if {![regexp -line {^corner_timing done$} $text]} {
@@ -107,6 +113,7 @@ dict for {corner library} $corners {
     }
     dict set logs_by_corner $corner $text
 }
+cd $root
 if {[catch {timing_figures $logs_by_corner} figures]} {
     fail $figures
 }
