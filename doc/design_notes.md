@@ -75,9 +75,17 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **Frames scrambled in the whole channel.** In the `chain` bench the register loaded code 7 for a frame that carried code 3, and dropped test_en for code 1. The adc bridges had in_low at 0.35·vdd and in_high at 0.65·vdd, and a sample that lands between them is passed to Icarus as x. Verilog counts both 0 to x and x to 1 as a rising edge, so one sck edge could shift twice. With the small circuit of the first register check no time point landed in that band, so the fault showed only in the whole channel. The bridges now switch at a single threshold of vdd/2, and the `chain` run at tt loads every frame as sent.
 
-**Fused code lost after a reset.** In the plan rst_n set code 4 and nothing brought back the fused code, so a part fused at code 2 would run two codes low in the radio after every power-up. The register now has a fused-code input (fuse2 to fuse0 at the IP) that drives the array from reset until the first serial frame, and its code register still resets to 4. The `startup` bench puts code 2 on the fuse pins, sends no frame and reads back code 2 at every corner.
+**Fused code lost after a reset.** In the plan rst_n set code 4 and nothing brought back the fused code, so a part fused at code 2 would run two codes low in the radio after every power-up. The register now has a fused-code input (fuse2 to fuse0 at the IP) that drives the array from reset until the first frame with test_en set. The `startup` bench puts code 6 on the fuse pins, sends no frame and reads back code 6 at every corner.
 
 **Flow constrained at half the tester's rate.** The first constraints clocked sck at 50 MHz, while the tester procedure in the `chain` and `detector` benches shifts at 100 MHz. Slack at 50 MHz says nothing about the procedure. sck now has a 10 ns period and csb a 50 ns frame that rises 5 ns after the last rising sck, as the benches drive it. Setup slack fell from 3.67 to 1.77 ns and hold slack from 0.27 to 0.16 ns (development runs of `flow/logic_flow.tcl`).
+
+**Fused code read the same reversed.** The `startup` bench fused code 2 (binary 010), which reads the same with fuse2 and fuse0 swapped, and no row held the code that it read back. A fuse bus wired in reverse would have passed. The bench now fuses code 6 (binary 110), which reads as 3 reversed, and the row startup_code holds the read-back at 6 at every corner.
+
+**Mode frames replaced the fused code.** With the four-bit frame every frame loaded the code, so the first frame after reset took the array off the fuse pins. A radio that changes gain must send a frame but cannot know its part's fused code, and a part fused at 1 and written with code 4 runs about 230 MHz off tune. A frame now loads the code only when its test_en bit is 1, and a frame with test_en 0 sets only test_en and the gain. The testbench fuses code 2, resets, sends a mode frame carrying code 4 and finds the array still at 2, then checks that a later mode frame leaves a loaded code in place. On a register that loads every frame, as the four-bit one did, `tclsh tb/logic_bench.tcl` reports 5386 failures out of 56746 checks. The reset value of the shift register is now all zeros, so a frame sent with no bits right after reset is a mode frame in high gain and keeps the fused code.
+
+**Register testbench blind to some faults.** The testbench never reset the register with sck running or with csb moving, so a reset that let a clock edge through would have passed. It also counted no checks, so a loop cut short would still have ended with no failures, and it printed picosecond times labelled as ns. It now holds rst_n low across three sck edges at every point of a frame and releases it with sck running, raises and drops csb during the reset, and fails any group that makes fewer checks than its sequence must (56746 checks in all). Times print in ns.
+
+**Both flow corners timed on one extraction.** The stock flow extracts the routed register once with the platform's own RC rules, and the slow and fast corners were both timed on that extraction. Each corner is now extracted again with the kit's OpenRCX rules, the maximum set at the slow corner and the minimum set at the fast one. On the same routed six-bit register the slow setup slack moved from 1.645 to 1.635 ns and the fast hold slack from 0.117 to 0.115 ns (a development run of `make flow`, then the former timing script on its routed layout).
 
 ## Chain model
 
