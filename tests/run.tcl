@@ -215,13 +215,14 @@ proc judge_plot {expect} {
 
 run_cases plots *.expect judge_plot
 
-# Register bench and flow report reading
+# Register bench, flow report reading and frame writing
 # A .case file gives, in its #case lines, the reading procedure, any further
 # arguments and either the answer or a failure with the words that its error
 # must contain. A .sv file is a register that the reset test must find
 # unknown outputs on.
 source [file join $here .. flow reports.tcl]
 source [file join $here .. tb icarus.tcl]
+source [file join $here .. benches serial_frames.tcl]
 
 # compare a read figure with the expected one, to 1 ppm
 proc logic_same {got want} {
