@@ -5,8 +5,8 @@
 .subckt bentune_rx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss
 
 * signal path
-xlna rf_p rf_n dp dn code0 code1 code2 vss vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n vss vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xlna rf_p rf_n dp dn code0 code1 code2 gain1 vb_lna vcas vdd vss lna
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
 
 * bias and test
@@ -40,5 +40,8 @@ xbuf_g0 gain0_reg vss vss vdd vdd gain0 sky130_fd_sc_hd__buf_2
 xbuf_c2 code2_reg vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
 xbuf_c1 code1_reg vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
 xbuf_c0 code0_reg vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+
+* gain decode: low mode (gain1) steers the LNA, mid and low close the shunt
+xor_shunt gain1 gain0 vss vss vdd vdd shunt sky130_fd_sc_hd__or2_1
 
 .ends bentune_rx
