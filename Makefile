@@ -56,7 +56,7 @@ build/rtl/test_register_cosim.vvp: rtl/test_register.sv rtl/test_register_cosim.
 	iverilog -g2012 -o $@ -s test_register_cosim $^
 
 # write the serial port sources of the benches that send frames
-FRAMED := chain detector
+FRAMED := chain
 
 frames: $(FRAMED:%=build/frames/%.inc)
 

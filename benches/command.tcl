@@ -143,7 +143,7 @@ vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@L
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50}
 
-# whole channel, code on the fuse pins, LO running
+# whole channel, code on the fuse pins
 # The RF source goes in for @SOURCES@ and the serial port for @PORT@, and an
 # analysis follows.
 set whole_channel {.include @HEADER@
@@ -181,7 +181,6 @@ rrf_n rf_src_n rf_n 50
 
 @LO_SOURCE@
 }
-set whole_channel [string map [list @LO_SOURCE@ $lo_source] $whole_channel]
 
 # serial port idle, so that the register holds its reset state
 set idle_port {vcsb csb_src 0 @VDD@
@@ -191,13 +190,20 @@ rsck sck_src sck 50
 vsdi sdi_src 0 0
 rsdi sdi_src sdi 50}
 
-# fill the whole channel with its RF source lines and its serial port
-proc channel {sources {port ""}} {
-    global whole_channel idle_port
+# LO held off, its pins at vss through 50 ohm
+set lo_off {* LO off
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50}
+
+# fill the whole channel with its RF source lines, its serial port and its LO
+proc channel {sources {port ""} {lo on}} {
+    global whole_channel idle_port lo_source lo_off
     if {$port eq ""} {
         set port $idle_port
     }
-    return [string map [list @SOURCES@ [string trimright $sources "\n"] @PORT@ [string trimright $port "\n"]] $whole_channel]
+    set lo_lines [expr {$lo eq "on" ? $lo_source : $lo_off}]
+    return [string map [list @SOURCES@ [string trimright $sources "\n"] @PORT@ [string trimright $port "\n"] \
+        @LO_SOURCE@ $lo_lines] $whole_channel]
 }
 
 # find the code that the tester procedure picks, by a test-mode AC search

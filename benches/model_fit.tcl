@@ -8,18 +8,17 @@ set far_tone_hz 2450e6
 set far_if_hz 100e6
 set load_farad 1e-12
 
-# Two-tone test of the model, as the transistor two-tone of the chain
-set chain_tones {2360e6 2361e6}
+# Two-tone test of the model, as the transistor two-tone of the chain, its
+# tones 2 MHz apart for a 500 ns window
+set chain_tones {2360e6 2362e6}
 set chain_levels {-50 -45}
 
 # LNA sweep levels (available power of one tone), its two-tone levels and
 # tones, and mixer sweep levels (differential tank amplitude)
-# The LNA's two tones are read 10 dB above the chain's, where its IM3
-# products stand clear of the simulator's tolerances, 5 MHz apart for a
-# 200 ns window.
+# The LNA's two tones are 5 MHz apart for a 200 ns window.
 set lna_levels {-50 -30 -22 -16 -12 -9 -6}
 set lna_tones {2360e6 2365e6}
-set lna_two_tone_levels {-40 -35}
+set lna_two_tone_levels {-50 -45}
 set mixer_levels {0.02 0.1 0.18 0.26 0.35 0.5}
 
 # gain bits of each mode, as {low shunt gain1 gain0}
@@ -167,57 +166,11 @@ tran 20p @STOP@ 0 20p
     set tanks [figures $sweep tank $count]
     lassign [gain_phasors $sweep pin tank $count] reals imaginaries
 
-    # two tones at the tank, at tight tolerances
-    # At the default reltol of 1e-3 each node carries about a microvolt of
-    # error, as large as the IM3 products at these levels.
-    puts stderr "$bench: $corner, $mode mode, LNA two-tone at [join $lna_two_tone_levels { and }] dBm each"
-    set settle 100e-9
-    set window 200e-9
-    lassign $lna_tones low high
-    set low_product [expr {2*$low - $high}]
-    set high_product [expr {2*$high - $low}]
-    set count [llength $lna_two_tone_levels]
-    set pair [simulate lna_two_tone_$mode [deck "bentune $bench: LNA two-tone, $mode mode\n$front_end
-venv env 0 pwl(@ENVELOPE@)
-brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
-brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
-rrf_p rf_src_p rf_p 50
-rrf_n rf_src_n rf_n 50
-.options reltol=1e-5 vntol=1e-9
-
-.control
-save v(rf_p) v(rf_n) v(dp) v(dn)
-tran 20p @STOP@ 0 20p
-@READINGS@
-.endc
-.end
-" {*}$levels @ENVELOPE@ [envelope [lmap level $lna_two_tone_levels {emf $level}] $settle $window] \
-        @LOW@ $low @HIGH@ $high @STOP@ [expr {$count*($settle + $window) + 1e-9}] \
-        @READINGS@ [tone_readings $count $settle $window 0 [list \
-            pin_low {v(rf_p) - v(rf_n)} $low pin_high {v(rf_p) - v(rf_n)} $high \
-            tank_low {v(dp) - v(dn)} $low tank_high {v(dp) - v(dn)} $high \
-            im3_low {v(dp) - v(dn)} $low_product im3_high {v(dp) - v(dn)} $high_product]]]]
-
-    # third order of each level, then the mean of the two
-    set thirds {}
-    set firsts {}
-    set slopes {}
-    for {set index 0} {$index < $count} {incr index} {
-        fitted "LNA two-tone" {
-            lassign [third_order [reading $pair pin_low $index] [reading $pair pin_high $index] \
-                [reading $pair tank_low $index] [reading $pair tank_high $index] \
-                [reading $pair im3_low $index] [reading $pair im3_high $index]] first third
-        }
-        lappend firsts $first
-        lappend thirds $third
-    }
-    set step [expr {[lindex $lna_two_tone_levels 1] - [lindex $lna_two_tone_levels 0]}]
-    set im3_slope [expr {20*log10(([figure $pair im3_low_1] + [figure $pair im3_high_1])/([figure $pair im3_low_0] + [figure $pair im3_high_0]))/$step}]
-    set c1 [complex_mean $firsts]
-    set c3 [complex_mean $thirds]
-    set k3 [complex_divide $c3 $c1]
-    dict set fit two_tone_slope $im3_slope
-    dict set fit iip3_dbm [emf_dbm [expr {2*sqrt(4.0/3/hypot([lindex $k3 0], [lindex $k3 1]))}]]
+    # small-signal third order from two tones
+    set pair [lna_two_tone $code $mode]
+    set k3 [dict get $pair k3]
+    dict set fit two_tone_slope [dict get $pair slope]
+    dict set fit iip3_dbm [dict get $pair iip3_dbm]
 
     # fifth order from the compression sweep, the third held
     fitted "LNA" {
@@ -231,6 +184,64 @@ tran 20p @STOP@ 0 20p
     dict set fit k5 $k5
     dict set fit fit_levels [llength $fit_pins]
     return $fit
+}
+
+# LNA two-tone at the tank in one mode, on even 10 ps steps
+# Gives a dict of the relative third order k3 ({re im}), the IM3 slope
+# between the two levels and the IIP3 that k3 sets.
+# Where the step control shortens the steps on the beat's crests, the
+# integration's phase error follows the 5 MHz beat and puts sidebands about
+# 53 dB down on every tone, far above the IM3 products. Steps held at 10 ps,
+# below what reltol 1e-4 asks for, keep them even.
+proc lna_two_tone {code mode} {
+    global front_end corner bench vdd lna_tones lna_two_tone_levels
+    set levels [concat [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] \
+        @B2@ [expr {(($code >> 2) & 1)*$vdd}]] [mode_levels $mode]]
+    puts stderr "$bench: $corner, $mode mode, LNA two-tone at [join $lna_two_tone_levels { and }] dBm each"
+    set settle 100e-9
+    set window 200e-9
+    lassign $lna_tones low high
+    set low_product [expr {2*$low - $high}]
+    set high_product [expr {2*$high - $low}]
+    set count [llength $lna_two_tone_levels]
+    set pair [simulate lna_two_tone_$mode [deck "bentune $bench: LNA two-tone, $mode mode\n$front_end
+venv env 0 pwl(@ENVELOPE@)
+brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
+brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+.options reltol=1e-4 vntol=1e-9
+
+.control
+save v(rf_p) v(rf_n) v(dp) v(dn)
+tran 10p @STOP@ 0 10p
+@READINGS@
+.endc
+.end
+" {*}$levels @ENVELOPE@ [envelope [lmap level $lna_two_tone_levels {emf $level}] $settle $window] \
+        @LOW@ $low @HIGH@ $high @STOP@ [expr {$count*($settle + $window) + 1e-9}] \
+        @READINGS@ [tone_readings $count $settle $window 0 [list \
+            pin_low {v(rf_p) - v(rf_n)} $low pin_high {v(rf_p) - v(rf_n)} $high \
+            tank_low {v(dp) - v(dn)} $low tank_high {v(dp) - v(dn)} $high \
+            im3_low {v(dp) - v(dn)} $low_product im3_high {v(dp) - v(dn)} $high_product]]]]
+
+    # third order of each level, then the mean of the two
+    set thirds {}
+    set firsts {}
+    for {set index 0} {$index < $count} {incr index} {
+        fitted "LNA two-tone" {
+            lassign [third_order [reading $pair pin_low $index] [reading $pair pin_high $index] \
+                [reading $pair tank_low $index] [reading $pair tank_high $index] \
+                [reading $pair im3_low $index] [reading $pair im3_high $index]] first third
+        }
+        lappend firsts $first
+        lappend thirds $third
+    }
+    set step [expr {[lindex $lna_two_tone_levels 1] - [lindex $lna_two_tone_levels 0]}]
+    set slope [expr {20*log10(([figure $pair im3_low_1] + [figure $pair im3_high_1])/([figure $pair im3_low_0] + [figure $pair im3_high_0]))/$step}]
+    set k3 [complex_divide [complex_mean $thirds] [complex_mean $firsts]]
+    set iip3 [emf_dbm [expr {2*sqrt(4.0/3/hypot([lindex $k3 0], [lindex $k3 1]))}]]
+    return [dict create k3 $k3 slope $slope iip3_dbm $iip3]
 }
 
 # Two-pole band-pass from its peak and its two -3 dB points
@@ -388,7 +399,7 @@ tran 20p @STOP@ 0 20p
 # Reset leaves high mode, and a frame sets each other mode, carrying the
 # complement of the fused code, which the array must ignore. The IF gains
 # settle within 0.003 dB by 250 ns after the LO starts, and a later mode
-# gets 150 ns after its frame. A window of 100 ns holds whole periods of
+# gets 158 ns after its frame's rising csb. A window of 100 ns holds whole periods of
 # both IFs, the LO and both tones. Gives a dict of figures for each mode.
 proc chain_gains {code modes_run} {
     global corner bench vdd tone_hz far_tone_hz lo_hz if_hz far_if_hz modes
@@ -402,7 +413,7 @@ proc chain_gains {code modes_run} {
         lassign [dict get $modes $mode] low shunt gain1 gain0
         if {$mode ne "high"} {
             lappend frames [list $frame_at 0 $gain1$gain0 $other]
-            set from [expr {max($from, $frame_at + 62 + 150)}]
+            set from [expr {max($from, $frame_at + 220)}]
         } elseif {[llength $frames] > 0} {
             error "chain_gains: high mode must come first"
         }
@@ -410,7 +421,7 @@ proc chain_gains {code modes_run} {
         set frame_at [expr {$from + $window + 10}]
         set from [expr {$from + $window}]
     }
-    set stop $from
+    set stop [expr {$from + 1}]
     set port [expr {[llength $frames] ? [serial_frames::sources $frames] : ""}]
     set readings ""
     set index 0
@@ -557,7 +568,7 @@ proc model_two_tone {model name levels {table ""}} {
     global chain_tones lo_hz corner
     lassign $chain_tones low high
     set settle 50e-9
-    set window 1e-6
+    set window 500e-9
     set readings "let source_ohm = 100\n"
     set index 0
     foreach level $levels {

@@ -24,16 +24,15 @@ set other [format %03b [expr {$code ^ 7}]]
 
 # Reset leaves high mode. The LO starts with the run, and high mode gets
 # 250 ns before its window for the PMA and its common-mode loop to settle.
-# A mode frame then loads 10 ns after each window, and the next window
-# starts 150 ns after the frame's rising csb. Every window of 100 ns holds
-# one IF period, 235 LO periods and 236 tone periods.
+# A mode frame then starts 10 ns after each window, and the next window
+# starts 220 ns after the frame, 158 ns after its rising csb. Every window
+# of 100 ns holds one IF period, 235 LO periods and 236 tone periods.
 set window 100
-set settle 150
 set high_from 250
 set mid_frame [expr {$high_from + $window + 10}]
-set mid_from [expr {$mid_frame + 62 + $settle}]
+set mid_from [expr {$mid_frame + 220}]
 set low_frame [expr {$mid_from + $window + 10}]
-set low_from [expr {$low_frame + 62 + $settle}]
+set low_from [expr {$low_frame + 220}]
 set stop [expr {$low_from + $window}]
 set port [serial_frames::sources [list [list $mid_frame 0 01 $other] [list $low_frame 0 10 $other]]]
 
@@ -48,11 +47,11 @@ let window_from = ${from}n
 let window_to = ${to}n
 let wave = v(if_p) - v(if_n)
 let tone_hz = 10e6
-.include @MEASURE@/tone_amplitude.inc
+.include $measure/tone_amplitude.inc
 let if_amp = tone_amp
 let wave = v(rf_p) - v(rf_n)
 let tone_hz = 2360e6
-.include @MEASURE@/tone_amplitude.inc
+.include $measure/tone_amplitude.inc
 let gain_${mode}_db = 20*log10(if_amp/tone_amp)
 meas tran supply_$mode avg supply_w from=${from}n to=${to}n
 let power_${mode}_mw = supply_$mode*1000
@@ -70,18 +69,18 @@ let supply_w = -v(vdd)*i(vdd)
 @READINGS@
 
 * array code and gain bits at the end, from the register's drivers
-meas tran code2_v find v(xrx.code2) at=@STOP@n
-meas tran code1_v find v(xrx.code1) at=@STOP@n
-meas tran code0_v find v(xrx.code0) at=@STOP@n
-meas tran gain1_v find v(xrx.gain1) at=@STOP@n
-meas tran gain0_v find v(xrx.gain0) at=@STOP@n
+meas tran code2_v find v(xrx.code2) at=@END@n
+meas tran code1_v find v(xrx.code1) at=@END@n
+meas tran code0_v find v(xrx.code0) at=@END@n
+meas tran gain1_v find v(xrx.gain1) at=@END@n
+meas tran gain0_v find v(xrx.gain0) at=@END@n
 let final_code = 4*(code2_v gt @VDD@/2) + 2*(code1_v gt @VDD@/2) + (code0_v gt @VDD@/2)
 let final_gain = 2*(gain1_v gt @VDD@/2) + (gain0_v gt @VDD@/2)
 print final_code final_gain
 .endc
 .end
 " @F2@ [expr {$bit2*$vdd}] @F1@ [expr {$bit1*$vdd}] @F0@ [expr {$bit0*$vdd}] \
-    @HALF@ [expr {[emf -50]/2}] @LO@ 2.35e9 @STOP@ $stop @READINGS@ $readings]]
+    @HALF@ [expr {[emf -50]/2}] @LO@ 2.35e9 @STOP@ [expr {$stop + 1}] @END@ $stop @READINGS@ $readings]]
 
 # the array must still hold the fused code, and the register low mode
 set final_code [figure $output final_code]
