@@ -2,8 +2,10 @@ bentune lna_core: input match and transconductance of the LNA core alone
 
 .include ../spice/ind_q8.spice
 
-xcore gp gn sp sn dp dn vcas vss lna_core
+* core in high mode: M2b's gate line on vcas, M2c's on vss
+xcore gp gn sp sn dp dn vcas vcas vss vdd vss lna_core
 
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * drains on a fixed AC ground, sensed for current

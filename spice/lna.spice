@@ -28,7 +28,8 @@ xld_n vdd dn ind_q8 l=4n
 xcd_lna vb_lna vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
 xcd_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
 
-xcore gp gn sp sn dp dn vcas vss lna_core
+xcore gp gn sp sn dp dn vcas gate_b gate_c vdd vss lna_core
+xsteer low gate_b gate_c vcas vdd vss lna_steer
 xtune dp dn b0 b1 b2 vdd vss tune_array
 
 * wire loads outside the drawn core and array, estimated
@@ -41,5 +42,8 @@ cwg_n gn vss 10f
 * source runs to Ls
 cws_p sp vss 5f
 cws_n sn vss 5f
+* cascode gate lines from the switches, placed beside the core
+cwl_b gate_b vss 5f
+cwl_c gate_c vss 5f
 
 .ends lna
