@@ -1,9 +1,10 @@
 bentune lna_core: input match and transconductance of the LNA core alone
 
-.include ../spice/ind_q8.spice
+.include ../spice/lna.spice
 
 * core in high mode: M2b's gate line on vcas, M2c's on vss
 xcore gp gn sp sn dp dn vcas vcas vss vdd vss lna_core
+xinput rf_p rf_n gp gn sp sn vb_lna vss lna_input
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,26 +13,13 @@ vss vss 0 0
 vdp dp 0 {vdd}
 vdn dn 0 {vdd}
 
-* input network of the LNA: DC blocks, gate and source inductors, gate bias
-xcb_p rf_p ip sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mf=1 m=1
-xcb_n rf_n in sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mf=1 m=1
-xlg_p ip gp ind_q8 l=9n
-xlg_n in gn ind_q8 l=9n
-xls_p sp vss ind_q8 l=0.8n
-xls_n sn vss ind_q8 l=0.8n
-xrb_p gp vb_lna vss sky130_fd_pr__res_high_po w=0.35 l=20 mult=1 m=1
-xrb_n gn vb_lna vss sky130_fd_pr__res_high_po w=0.35 l=20 mult=1 m=1
-xcd_lna vb_lna vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
-
 * Servo the gate bias to 2.3 mA a side at every corner. The 1 H choke keeps
 * the servo out of the AC run.
 bservo servo 0 v = 0.8 + 2e4*(4.6e-3 + i(vdp) + i(vdn))
 lchoke servo vb_lna 1
 
 * cascode gate at the bias cell's level (1.27 to 1.32 V over the corners)
-vcas_src vcas_src 0 1.3
-rcas vcas_src vcas 1k
-xcd_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
+vcas vcas 0 1.3
 
 * 1 V differential source, 50 ohm a side
 vrf_p rf_src_p 0 dc 0 ac 0.5

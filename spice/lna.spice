@@ -2,7 +2,8 @@
 
 .include ind_q8.spice
 
-.subckt lna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lg=9n ls=0.8n
+* Input network of the LNA, also driven alone by the core's own bench
+.subckt lna_input rf_p rf_n gp gn sp sn vb_lna vss lg=9n ls=0.8n
 
 * input DC blocks, 4 pF, absorbed into the input resonance
 xcb_p rf_p ip sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mf=1 m=1
@@ -20,12 +21,20 @@ xrb_n gn vb_lna vss sky130_fd_pr__res_high_po w=0.35 l=20 mult=1 m=1
 xls_p sp vss ind_q8 l={ls}
 xls_n sn vss ind_q8 l={ls}
 
+* gate bias decoupling, 2 pF
+xcd_lna vb_lna vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
+
+.ends lna_input
+
+.subckt lna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss
+
+xinput rf_p rf_n gp gn sp sn vb_lna vss lna_input
+
 * tank inductors to the supply
 xld_p vdd dp ind_q8 l=4n
 xld_n vdd dn ind_q8 l=4n
 
-* bias decoupling, 2 pF each
-xcd_lna vb_lna vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
+* cascode gate decoupling, 2 pF
 xcd_cas vcas vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1 m=1
 
 xcore gp gn sp sn dp dn vcas gate_b gate_c vdd vss lna_core
