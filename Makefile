@@ -38,8 +38,8 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/gds/$*.log; exit 1; }
 
-# extract the LNA core flat and merge its fingers, so that its 116 finger
-# devices simulate as the schematic's six
+# extract the LNA core flat and merge its fingers, so that its 146 finger
+# devices simulate as the schematic's eight transistors
 pex: build/pex/lna_core.spice
 
 build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/pex.tcl layout/merge_fingers.tcl
