@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -320 180 0 0 {name=l6 lab=low}
 C {devices/lab_pin.sym} -280 210 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} -280 180 0 0 {name=l8 lab=vss}
 T {gate_b is vcas while low is at vss (high and mid modes) and vss in low mode; gate_c is its complement} 0 -300 0 0 0.2 0.2 {}
-T {MPB, MPC: lvt from vcas, because at 1.27 V an NMOS would have only 0.3 V of Vgs on a 1.62 V supply; 2 um takes a line of about 0.2 pF to within 1 mV of vcas in about 5 ns} 0 -270 0 0 0.2 0.2 {}
+T {MPB, MPC: lvt from vcas, because at 1.27 V an NMOS would have only 0.3 V of Vgs on a 1.62 V supply; 2 um takes a line of about 0.2 pF to within 1 mV of vcas in 5 to 7 ns} 0 -270 0 0 0.2 0.2 {}
 T {MNB, MNC: 1 um holds the off line at vss} 0 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -100 0 0 {name=MPB W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l9 lab=gate_b}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=gate_c}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 lab=low_n}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
-T {CDB, CDC: 0.8 pF of vcas decoupling at each line PMOS, four times the gate load that a line switches, so that a mode change dips vcas by about 40 mV rather than 60 mV; more would slow the recovery through the bias cell} 0 120 0 0 0.2 0.2 {}
+T {CDB, CDC: 0.8 pF of vcas decoupling at each line PMOS, four times the gate load that a line switches, so that a mode change dips vcas by 50 to 60 mV rather than 80 to 95 mV and the tank gain settles to 0.02 dB within 140 ns} 0 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=CDB W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 170 0 0 {name=l25 lab=vcas}
 C {devices/lab_pin.sym} 100 230 0 0 {name=l26 lab=vss}
