@@ -18,6 +18,14 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **Extracted core simulated twice as slowly.** Magic extracts every finger of the core as a device, 116 in all with the dummies, against four in the schematic. The `chain` bench at tt took 8.5 minutes on that netlist against 4 minutes on the schematic, which would have put the whole sign-off run over 30 minutes. `make pex` extracts the core flat with Magic and merges the fingers that share gate, bulk, length, width and diffusion nets into one device with nf fingers and the junction area and perimeter of each net summed, and drops the dummies. In `signoff sim signoff/bentune.toml chain --corner tt`, run on both netlists with Cex at 12.6 um, the merged one gave 35.59 dB of conversion gain against 35.63 dB, detector readings within 0.4 mV, and took 4.4 minutes. Every coupling capacitance is kept (197.8 fF in both). The merged netlist also draws one mismatch sample for each device over its whole area, as the schematic does.
 
+**Tank and vdd straps left open in the first split layout.** The split cascode's tank and vdd straps reach their metal4 stubs through stacked via2 and via3. With the via3 areas drawn 0.28 um wide, as the via2 areas are, Magic wrote no via3 cut, and `signoff extract signoff/lna_core.toml lna_core` reported dp, dn and vdd each lacking the drains of two devices. Magic needs 0.32 um for a via3 area (0.2 um cut and its enclosures), which the risers now have.
+
+**Via2 enclosure at the M2a gate pads.** The vcas line runs in metal3 over the row's upper gate pads and drops to each M2a pad through stacked via1 and via2. Drawn exactly over the 0.33 um pads with 0.32 um metal2 landings, it failed KLayout's via2.5 and m3.4 and Magic's via2.4a at all ten M2a pads (`signoff run signoff/lna_core.toml --only drc`). The landings are now 0.4 um wide, and the line is 25 nm taller on each side and runs 0.3 um past the last pad.
+
+**Mode change dipped vcas by up to 94 mV.** A gate line that turns on takes about 0.2 pF of charge from vcas, which the bias cell feeds from a 20 uA branch. Without decoupling in the steering cell, vcas dipped 77 mV at ss_hot and 94 mV at ff_cold, and at ff_cold the tank gain took 210 to 240 ns to settle within 0.02 dB. This came from a scratch copy of the `s11` deck on the extracted core, with low stepped up at 100 ns and down at 400 ns under a -40 dBm tone at 2350 MHz. Each line PMOS now has 0.8 pF of MIM on vcas, which holds the dip to 48 to 59 mV and settles the tank gain within 0.1 dB in 24 to 59 ns and within 0.02 dB in 105 to 140 ns at the four corners. The switched line itself follows vcas within 1 mV after 7 ns at most. Note that more decoupling is not better: 1.8 pF a line cut the dip to 33 to 41 mV but settled the gain to 0.02 dB no faster, because vcas still recovers through the same 20 uA branch.
+
+**Low-mode tank peak a sixth of a code higher.** With M2b off, each tank node loses about 7.5 fF of M2b's drain capacitance and sees M2a's cascode output conductance alone, 536 uS against 126 uS in high mode at tt (an AC drive of dp in a scratch copy of the core's bench). The tank therefore peaks 2.5 to 10 MHz higher in low mode, and the gain step reads -12.2 to -12.5 dB rather than the width ratio's -12.04 dB. At tt, where codes 4 and 5 lie 0.05 dB apart in high mode, the AC search in low mode picks 5. The part keeps the code found in high mode and loses 0.05 dB of low-mode gain. Nothing was changed, because the shift comes with the steering itself.
+
 ## Tank array
 
 **Unequal loads on dp and dn.** As first drawn in the schematic, the fixed capacitor had its bottom plate on dn, and each unit had its dp capacitor's top plate on dp but its dn capacitor's bottom plate on dn. The bottom plate carries the larger parasitic to the substrate, so dn saw more capacitance than dp. Both unit capacitors now have their bottom plates on the switch nodes, and the fixed capacitor is two antiparallel halves of 8.15 um square (the same total of about 278 fF with the perimeter term). The extracted rails carry 9.46 and 9.38 fF to vss.
