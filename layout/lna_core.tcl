@@ -65,8 +65,13 @@ foreach {device count} {a 5 b 15 c 15} {
 }
 for {set finger 0} {$finger + 1 < $m2_fingers} {incr finger 2} {
     set pair [string range $m2_pattern $finger [expr {$finger + 1}]]
-    if {[regexp {c[ab]|[ab]c} $pair] || [string index $pair 0] eq "a"} {
+    if {[regexp {c[ab]|[ab]c} $pair]} {
         error "fingers $finger and [expr {$finger + 1}] cannot share a drain strip as $pair"
+    }
+}
+foreach finger [lsearch -all [split $m2_pattern ""] a] {
+    if {$finger % 2 == 0} {
+        error "M2a finger $finger has its gate contact below the row, where vcas does not run"
     }
 }
 
