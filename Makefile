@@ -6,7 +6,7 @@ $(error PDK_ROOT must point at the process kits)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := lna_core tune_array mixer pma bias detector
+CELLS := lna_core lna_steer tune_array mixer pma bias detector
 DRAWN := lna_core tune_array
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
@@ -38,8 +38,8 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/gds/$*.log; exit 1; }
 
-# extract the LNA core flat and merge its fingers, so that its 116 finger
-# devices simulate as the schematic's six
+# extract the LNA core flat and merge its fingers, so that its 146 finger
+# devices simulate as the schematic's eight transistors
 pex: build/pex/lna_core.spice
 
 build/pex/%.spice: build/gds/%.gds build/xschem/%.spice layout/pex.tcl layout/merge_fingers.tcl
