@@ -105,6 +105,7 @@ rrf_n rf_src_n rf_n 50
 save v(dp) v(dn)
 op
 print @m.xmix.xm1p.msky130_fd_pr__nfet_01v8\[delvto\]
+setplot const
 let supply = @VDD@
 let gains = 0*vector(8)
 let code = 0

@@ -15,8 +15,11 @@ set chain_levels {-50 -45}
 
 # LNA sweep levels (available power of one tone), its two-tone levels and
 # tones, and mixer sweep levels (differential tank amplitude)
+# In low mode the tank swings a quarter as far, so the LNA's sweep runs on
+# to +3 dBm to pass its 1 dB point.
 # The LNA's two tones are 5 MHz apart for a 200 ns window.
 set lna_levels {-50 -30 -22 -16 -12 -9 -6}
+set lna_levels_low {-50 -30 -22 -16 -12 -9 -6 -3 0 3}
 set lna_tones {2360e6 2365e6}
 set lna_two_tone_levels {-50 -45}
 set mixer_levels {0.02 0.1 0.18 0.26 0.35 0.5}
@@ -97,7 +100,8 @@ proc fitted {what script} {
 # the gain phasor c1 and the relative third and fifth orders k3 and k5 as
 # {re im}, and the 1 dB point.
 proc fit_lna {code mode} {
-    global front_end corner bench vdd tone_hz lna_levels lna_tones lna_two_tone_levels
+    global front_end corner bench vdd tone_hz lna_levels lna_levels_low lna_tones lna_two_tone_levels
+    set sweep_levels [expr {$mode eq "low" ? $lna_levels_low : $lna_levels}]
     set code_levels [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] @B2@ [expr {(($code >> 2) & 1)*$vdd}]]
     set levels [concat $code_levels [mode_levels $mode]]
     set fit {}
@@ -142,10 +146,10 @@ print tank_f0 tank_q tank_gain zin_real zin_imag
     # single-tone sweep into compression, at the tank
     # Each level settles for 25 ns, long enough for the gate bias to follow
     # the rectified current, then 25 ns holds 59 periods of the tone.
-    puts stderr "$bench: $corner, $mode mode, LNA sweep from [lindex $lna_levels 0] to [lindex $lna_levels end] dBm"
+    puts stderr "$bench: $corner, $mode mode, LNA sweep from [lindex $sweep_levels 0] to [lindex $sweep_levels end] dBm"
     set settle 25e-9
     set window 25e-9
-    set count [llength $lna_levels]
+    set count [llength $sweep_levels]
     set sweep [simulate lna_sweep_$mode [deck "bentune $bench: LNA single-tone sweep, $mode mode\n$front_end
 venv env 0 pwl(@ENVELOPE@)
 brf_p rf_src_p 0 v = 0.5*v(env)*sin(2*pi*@TONE@*time)
@@ -159,7 +163,7 @@ tran 20p @STOP@ 0 20p
 @READINGS@
 .endc
 .end
-" {*}$levels @ENVELOPE@ [envelope [lmap level $lna_levels {emf $level}] $settle $window] @TONE@ $tone_hz \
+" {*}$levels @ENVELOPE@ [envelope [lmap level $sweep_levels {emf $level}] $settle $window] @TONE@ $tone_hz \
         @STOP@ [expr {$count*($settle + $window) + 1e-9}] \
         @READINGS@ [tone_readings $count $settle $window 0 [list pin {v(rf_p) - v(rf_n)} $tone_hz tank {v(dp) - v(dn)} $tone_hz]]]]
     set pins [figures $sweep pin $count]

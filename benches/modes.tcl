@@ -22,17 +22,19 @@ lassign $bits bit2 bit1 bit0
 # must ignore because test_en is 0.
 set other [format %03b [expr {$code ^ 7}]]
 
-# Reset leaves high mode. The LO starts with the run, and high mode gets
-# 250 ns before its window for the PMA and its common-mode loop to settle.
-# A mode frame then starts 10 ns after each window, and the next window
-# starts 220 ns after the frame, 158 ns after its rising csb. Every window
-# of 100 ns holds one IF period, 235 LO periods and 236 tone periods.
+# Reset leaves high mode, and the LO starts with the run. A mode frame
+# starts 10 ns after each window, and the next window starts 170 ns after
+# the frame, 108 ns after its rising csb. The steps are held to 2 dB, so a
+# mode needs its gain within a few hundredths of a dB, which the LNA's
+# steering reaches within 60 ns and the PMA's loops within 150 ns of the LO
+# starting. Every window of 100 ns holds one IF period, 235 LO periods and
+# 236 tone periods.
 set window 100
-set high_from 250
+set high_from 150
 set mid_frame [expr {$high_from + $window + 10}]
-set mid_from [expr {$mid_frame + 220}]
+set mid_from [expr {$mid_frame + 170}]
 set low_frame [expr {$mid_from + $window + 10}]
-set low_from [expr {$low_frame + 220}]
+set low_from [expr {$low_frame + 170}]
 set stop [expr {$low_from + $window}]
 set port [serial_frames::sources [list [list $mid_frame 0 01 $other] [list $low_frame 0 10 $other]]]
 

@@ -100,7 +100,7 @@ tran 10p @STOP@n 0 10p
 .endc
 .end
 " @F2@ [expr {(($code >> 2) & 1)*$vdd}] @F1@ [expr {(($code >> 1) & 1)*$vdd}] @F0@ [expr {($code & 1)*$vdd}] \
-    @ENVELOPE@ $envelope @LOW@ $low @HIGH@ $high @LO@ $lo_hz @STOP@ $stop @READINGS@ $readings]]
+    @ENVELOPE@ $envelope @LOW@ $low @HIGH@ $high @LO@ $lo_hz @STOP@ [expr {$stop + 1}] @READINGS@ $readings]]
 
 # IIP3 as the mean of a mode's two levels, and the IM3 slope between them
 proc mode_figures {mode stage} {

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the channel was reviewed before any design work, by reviewers who worked concrete cases through it at the worst corner. The table keeps each fault that they showed, with its failing case, its severity, the fix and the test or run that covers it. DR1 to DR11 are the first review of the plan. R2-1 and R2-2 come from a second reading of the plan and the specification. R3-1 to R3-5 come from a review of the first whole channel, read from its netlists and benches with simulations of the landed design.
+The plan of the channel was reviewed before any design work, by reviewers who worked concrete cases through it at the worst corner. The table keeps each fault that they showed, with its failing case, its severity, the fix and the test or run that covers it. DR1 to DR11 are the first review of the plan. R2-1 and R2-2 come from a second reading of the plan and the specification. R3-1 to R3-5 come from a review of the first whole channel, read from its netlists and benches with simulations of the landed design. R4-1 to R4-6 come from a review of the channel with its drawn core, read from its netlists, benches and CI logs. P2-1 to P2-4 come from a review of the plan's second phase, the gain modes and the Q channel.
 
-A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI. No case waits for later work.
+A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI. P2-2 to P2-4 belong to the Q channel, which is not built yet, and wait for it.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +104,53 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - low
      - Fixed. Every LO is written from its exact period, ``{1/2.35e9}``.
      - Covered now: ``chain``, ``startup`` and ``model`` write the LO from its exact period at every corner, and the cubic test cases of the two-tone reading check a product of known size. ``make twotone``, outside CI, reads its tones and products in exact 1 MHz bins.
+   * - R4-1
+     - The ``stability`` bench opened R2 and RS4 inside the PMA and carried each loop through copies written in the bench, so a changed R2 left the bench measuring the old loop.
+     - high
+     - Fixed. Each loop is broken inside the PMA cell by a zero-volt source, in series with R2 on each side and with RS4 at the error amplifier's gate, and the bench injects voltage through those sources and current beside them. It holds no copy of a circuit value.
+     - Covered now: ``stability`` (rows pma_stability, cmfb_stability and stability_modes). The planted fault ``pma_feedback_resistor_short`` draws R2 2.46 um long, which the new bench reads as 46.2 deg at ff_cold against 62.4 deg, and which the old bench read as 62.4 deg. It still meets the specification's 45 deg, so a test of the PMA's 60 deg design target at ff_cold catches it.
+   * - R4-2
+     - The ``model`` bench read the mixer's pole against its held-quad gain at 1 MHz, on the skirt of the mixer's 5 MHz input high-pass, and put the pole at 1.3 to 3.5 GHz.
+     - medium
+     - Fixed. The bench reads the held-quad response as a two-pole band-pass from its peak and both -3 dB points, which give the passband gain, the high-pass and the output pole exactly. The switching gain must lie between 0.35 of the passband gain and 2/pi of it, or the bench stops. model_gain is the worse of the model's errors at 10 and 100 MHz IF.
+     - Covered now: ``model`` and ``model_modes`` at every corner (rows model_gain and model_gain_modes), and the band-pass test cases in ``tests/cases/model``.
+   * - R4-3
+     - ``s11``, ``lna_nf``, ``chain_nf`` and ``model`` picked their code with the detector off the tank, one code above the tester procedure's pick at three corners, and the tuning reference saw the detector's test-mode loading.
+     - medium
+     - Fixed. Every bench that does not run the procedure finds its code by a test-mode AC search with the detector on the tank (``benches/measure/code_search.inc``), and takes its rows with the detector off, as in normal mode. The tuning reference is the AC gain peak of the same part with the detector off, read in a second process that draws the same mismatch sample, which the bench checks.
+     - Covered now: ``detector`` prints the procedure's pick, the search's code and the reference at every corner and sample (rows tuning and tuning_mismatch). ``make crossings`` holds the search to the procedure's pick at every crossing.
+   * - R4-4
+     - The IM3 slope between -50 and -45 dBm was 2.43 to 2.80 on transistors and bounded nowhere.
+     - low
+     - Fixed. The low slope came from the simulator's step control, which shortened the steps on the beat's crests and put sidebands about 53 dB down on every tone (see the design notes). Two-tone runs on transistors take even 10 ps steps, and every IIP3 is printed with its slope, held to 2.8 to 3.2 by a row.
+     - Covered now: ``model`` and ``model_modes`` (rows iip3_slope and iip3_low_slope). ``make twotone`` holds the transistor chain's and the LNA's slopes in both modes, outside CI.
+   * - R4-5
+     - ``make crossings`` and ``make mismatch`` simulated the raw extraction of the core, and the crossings left the ``model`` bench out.
+     - low
+     - Fixed. Both sweeps simulate the merged extraction that sign-off simulates, and the crossings run every bench of the channel, the model and mode benches included.
+     - ``make crossings`` and ``make mismatch``, outside CI, recorded in the README and ``doc/crossings.md``.
+   * - R4-6
+     - The register's bench never reset with sck running or csb moving, required no count of checks and labelled picosecond times as ns, and a timed-out case passed without its guard. The fuse check used code 2, which reads the same reversed. The flow timed both corners on one extraction.
+     - low
+     - Fixed. The bench resets with sck running and with csb moving, fails unless each group makes its count of checks, and prints times in ns. Every expect-fail case names the error it stands for. The fused code is 6, and each flow corner is extracted with the kit's minimum or maximum RC rules.
+     - Covered now: ``logic_bench``, ``logic_reset``, ``logic_flow`` and ``startup`` (row startup_code), with the logic test cases.
+   * - P2-1
+     - Every frame carried code[2:0], so a radio that changes gain must overwrite its fused code, which it cannot know.
+     - high
+     - Fixed. A frame loads the code only when its test_en bit is 1, so a mode frame leaves the fused code in place.
+     - Covered now: ``logic_bench`` fuses 2, resets, sends a mode frame carrying 4 and finds the array at 2. ``chain`` and ``detector`` end with a mode frame that carries another code, and ``modes`` sets each mode by a frame that carries the complement of the fused code, and stops unless the array still holds it.
+   * - P2-2
+     - A bias branch of its own for each of the I and Q paths gives about 2.3 deg and 0.5 dB of I/Q error one sigma.
+     - medium
+     - One diode node per bias line for both paths, q_en switching only decoupled taps.
+     - Not covered yet: the Q channel is not built.
+   * - P2-3
+     - Mode segments and a Q split in ``chain`` and whole-channel I/Q samples would take CI to about 40 minutes.
+     - medium
+     - Short benches: the mode steps in ``modes``, one transient with a window per mode, and the mode fits in ``model_modes``.
+     - Covered now for the gain modes by ``modes`` and ``model_modes``. The I/Q part waits for the Q channel.
+   * - P2-4
+     - The phase row's sign convention decides between a pass and a reading 180 deg off.
+     - medium
+     - iq_phase_error = abs(phase(Q) - phase(I) - 90 deg) for the tone above the LO, with known-answer tests.
+     - Not covered yet: the Q channel is not built.

@@ -6,6 +6,8 @@
 * The detector is on while the search runs, because its followers load the
 * tank by about a code in test mode, where the tester reads it. It is off
 * again afterwards, as in normal mode, where every row is taken.
+* Keep the results in the constants plot, which outlives each AC plot.
+setplot const
 let search_on = supply
 alter vdet dc = $&search_on
 let search_gains = 0*vector(8)

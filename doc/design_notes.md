@@ -123,6 +123,14 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
 
+**LNA's IM3 read from the step control.** The LNA's two-tone had read an IIP3 of -12 to -17 dBm at -40 and -35 dBm a tone, with an IM3 slope near 2.6. At -50 and -45 dBm the same bench at reltol 1e-5 read -23.5 and -19.2 dBm, a slope of 1.3, and the bins 10 and 15 MHz from the tones held products a quarter and a ninth of the IM3's, the harmonics of a rectified beat. Reading the tones on a uniform grid (`linearize`) changed nothing, so the error was in the solution. Where the step control shortens the steps on the beat's crests, the trapezoidal rule's phase error follows the 5 MHz beat and puts sidebands about 53 dB down on every tone, whatever its level. With the steps held at 10 ps, below what reltol 1e-4 asks for, the LNA read -10.2 and -10.4 dBm with a slope of 3.08, and at 5 ps with the default reltol -10.2 and -10.4 dBm again (development runs of a scratch copy of the LNA's two-tone at tt). Every two-tone run on transistors now takes even 10 ps steps. The LNA alone is about 4 dB more linear than the earlier readings said.
+
+**A joint fit lost the LNA's small-signal gain.** With the third order held at the two-tone's value, a least-squares fit of the first and fifth orders to the compression sweep gave a first order of 19.5 against a small-signal gain of 22.0 at tt, because the fifth order cannot follow the LNA's gain as it rises and turns before it compresses. The first order now comes from the sweep's lowest level, and the fifth from the other levels, so the model's small-signal gain is exact and its large-signal shape is approximate near the LNA's own 1 dB point, 22 dB above the chain's in high mode.
+
+**Mixer pole read on the skirt of its high-pass.** The held-quad gain at 1 MHz lies on the mixer's input high-pass (1.6 pF into about 20 kohm, a pole near 4.6 MHz), so the pole found from it was 2087 MHz at tt. The bench now reads the held-quad response as a two-pole band-pass from its peak and both -3 dB points, which gives a passband gain of 2.04, a high-pass at 4.63 MHz and an output pole at 377 MHz at tt (development run of the `model` bench). The model's gain at a 100 MHz IF is compared with the transistors' as well, 0.21 dB apart at tt.
+
+**Low-mode LNA sweep ended before compression.** In low mode the tank swings a quarter as far, and the LNA's sweep to -6 dBm compressed by only 0.59 dB at tt, so the fit stopped. The low-mode sweep runs on to +3 dBm.
+
 ## Measurement
 
 **A negative reading merged into its neighbour.** The code pick first built its vector with `compose ... values`, which parses its list as an expression, so `2.9 -1` became one element of 1.9 and the vector lost a code. A test with a negative reading caught it through the length check in `benches/measure/pick_code.inc`. Readings are now assigned element by element.
@@ -134,3 +142,9 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 **Cubic test case with no IM3.** A B source written as `v(x) - 100*v(x)^3` gave no third-order products, because ngspice's `^` does not keep the sign of a negative base. The test decks multiply the voltage out.
 
 **Tuning compared two different parts.** The `detector` bench compared the pick of the channel under test with the AC gain peak of a second copy of the LNA, which drew its own mismatch in each sample. The bench now sweeps the same channel's code through the register after the procedure, with the tone at -50 dBm, and reads its tank gain 7 to 47 ns after each frame. The second copy is gone.
+
+**Phasors read as integrals.** The model bench kept each tone's in-phase and quadrature integrals as its phasor, which is enough for a gain, a ratio of two readings in one window. The two-tone's third order multiplies three phasors, so the first LNA fit came out 10^13 too large. The readings are now scaled to volts.
+
+**Placeholder shared by two meanings.** The first mode decks used @LOW@ both for the low-mode input of the LNA and for the lower tone of a two-tone, and `string map` took the first, so a tone ran at 0 Hz. The mode levels are now @STEER@ and @SHUNT@.
+
+**Search results lost after an operating point.** A vector made with `let` belongs to the current plot. After an `op`, the code search's vector went into the operating point's plot, each AC run then wrote a vector of its own, and every tank gain read zero. The search include now works in the constants plot.
