@@ -79,6 +79,13 @@ main: build
 flow:
 	SIGNOFF_DIR=build/flow tclsh flow/logic_flow.tcl
 
+# Each planted fault reruns its rows on an even share of -j, so with six
+# faults on eight cores the model bench's four corners ran one after another
+# and set the length of CI. Twice the core count gives each fault two. Every
+# ngspice run is single-threaded, so the specification's runs only share the
+# cores more finely.
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 # own tests, then the open rows, then every sign-off configuration whole
 test: build
 	tclsh tests/run.tcl
@@ -86,7 +93,7 @@ test: build
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # layout pictures for the README, under a virtual display

@@ -34,10 +34,9 @@ brf_n rf_src_n 0 v = -0.5*(28.28m*v(env_test)*sin(2*pi*2350e6*time) + 2.828m*v(e
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
-* LO, held off until normal mode, 1.2 V peak-to-peak a side, 50 ps edges
-.param lo_rise = 62.5p
-vlo_p lo_src_p 0 pulse(-0.6 0.6 2490n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
-vlo_n lo_src_n 0 pulse(0.6 -0.6 2490n {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
+* LO, held off until normal mode, 1.2 V peak-to-peak a side, 49 ps tanh edges
+blo_p lo_src_p 0 v = time < 2490e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*(time - 2490e-9)))/tanh(3)
+blo_n lo_src_n 0 v = time < 2490e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*(time - 2490e-9)))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
@@ -66,7 +65,7 @@ save @m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * run the tester procedure up to the last reading
 stop when time > 2346n
-tran 20p 3090n 0 20p
+tran 20p 2891n 0 20p
 
 * read test_out 225 to 245 ns after each frame
 meas tran read7 avg v(test_out) from=575n to=595n
@@ -107,9 +106,10 @@ alter vother_bit0 dc = $&bit0
 delete all
 resume
 
-* conversion gain at 10 MHz over two IF periods
-let window_from = 2890n
-let window_to = 3090n
+* conversion gain at 10 MHz over one IF period
+* The gain settles within 0.003 dB by 300 ns after the LO starts.
+let window_from = 2790n
+let window_to = 2890n
 let wave = v(if_p) - v(if_n)
 let tone_hz = 10e6
 .include measure/tone_amplitude.inc
@@ -122,19 +122,19 @@ let gain_db = 20*log10(if_amp/rf_amp)
 
 * supply power in normal mode
 let supply_w = -v(vdd)*i(vdd)
-meas tran supply_avg avg supply_w from=2890n to=3090n
+meas tran supply_avg avg supply_w from=2790n to=2890n
 let power_mw = supply_avg*1000
 
 * detector supply current in normal mode, through its three devices on vdd
 let detector_supply = abs(@m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xrx.xdet.xmhf.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran detector_avg avg detector_supply from=2890n to=3090n
+meas tran detector_avg avg detector_supply from=2790n to=2890n
 let detector_normal_ua = detector_avg*1e6
 
 * tank code in normal mode, which the mode frame must leave at the best code
-meas tran normal_code2_v find v(xrx.code2) at=3000n
-meas tran normal_code1_v find v(xrx.code1) at=3000n
-meas tran normal_code0_v find v(xrx.code0) at=3000n
-meas tran supply_v find v(vdd) at=3000n
+meas tran normal_code2_v find v(xrx.code2) at=2890n
+meas tran normal_code1_v find v(xrx.code1) at=2890n
+meas tran normal_code0_v find v(xrx.code0) at=2890n
+meas tran supply_v find v(vdd) at=2890n
 let normal_code = 4*(normal_code2_v gt supply_v/2) + 2*(normal_code1_v gt supply_v/2) + (normal_code0_v gt supply_v/2)
 
 echo "reading per code, V (7 down to 0):"

@@ -80,11 +80,13 @@ let vdd_value = @vsup[dc]
 let vb_lo = vdd_value / 3
 let lo_period = 1 / 2.35e9
 let lo_ramp = 62.5e-12
+let lo_edge_gain = 3
 let lo_amplitude = 0.6
 let rsource = 100
 let tref = 290
 
-* phase grid, 16 points on each edge and 4 on each plateau
+* phase grid, 16 points in the 62.5 ps about each crossing and 4 on each plateau
+* The LO is the transient benches' tanh-edged square wave (49 ps from 10 to 90 %).
 let nramp = 16
 let nflat = 4
 let nphase = 2 * nramp + 2 * nflat
@@ -185,24 +187,21 @@ while mode lt 3
     if k lt nramp
       let t = (k + 0.5) * dt_ramp
       let w = dt_ramp / lo_period
-      let lo = -lo_amplitude + 2 * lo_amplitude * (k + 0.5) / nramp
     else
       if k lt nramp + nflat
         let t = lo_ramp + (k - nramp + 0.5) * dt_flat
         let w = dt_flat / lo_period
-        let lo = lo_amplitude
       else
         if k lt 2 * nramp + nflat
           let t = lo_period / 2 + (k - nramp - nflat + 0.5) * dt_ramp
           let w = dt_ramp / lo_period
-          let lo = lo_amplitude - 2 * lo_amplitude * (k - nramp - nflat + 0.5) / nramp
         else
           let t = lo_period / 2 + lo_ramp + (k - 2 * nramp - nflat + 0.5) * dt_flat
           let w = dt_flat / lo_period
-          let lo = -lo_amplitude
         end
       end
     end
+    let lo = lo_amplitude * tanh(lo_edge_gain * sin(2 * pi * (t - lo_ramp / 2) / lo_period)) / tanh(lo_edge_gain)
     let phase_weight[k] = w
     let phase_angle[k] = 2 * pi * t / lo_period
     alter vgate_p dc = vb_lo + lo_coupling * lo

@@ -136,10 +136,12 @@ rb2 b2_src b2 100
 }
 
 # LO at its exact period from 50 ohm a side, frequency @LO@
-set lo_source {* LO at its exact period, 1.2 V peak-to-peak a side, 50 ps edges
-.param lo_rise = 62.5p
-vlo_p lo_src_p 0 pulse(-0.6 0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
-vlo_n lo_src_n 0 pulse(0.6 -0.6 0 {lo_rise} {lo_rise} {0.5/@LO@ - lo_rise} {1/@LO@})
+# The edges are tanh-shaped, 49 ps from 10 to 90 %, so that the source sets
+# no breakpoints. A pulse source's four breakpoints a period cut every step
+# near them to a tenth of the edge and tripled the transient's time points.
+set lo_source {* LO at its exact period, 1.2 V peak-to-peak a side, 49 ps edges
+blo_p lo_src_p 0 v = -0.6*tanh(3*cos(2*pi*@LO@*time))/tanh(3)
+blo_n lo_src_n 0 v = 0.6*tanh(3*cos(2*pi*@LO@*time))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50}
 

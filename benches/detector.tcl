@@ -14,12 +14,12 @@ copy_levels
 
 # Procedure frames start every 250 ns from 100 ns: a dummy, then a test
 # frame for each code from 0 up to 7, each read 170 to 180 ns after its
-# rising csb. The picked code and a mode frame carrying another end it.
+# rising csb. The run ends with the last reading, because the `chain` bench
+# fuses the pick and the `modes` bench holds the array through mode frames.
 set frames {{100 1 00 000}}
 for {set code 0} {$code < 8} {incr code} {
     lappend frames [list [expr {350 + 250*$code}] 1 00 [format %03b $code]]
 }
-lappend frames {2350 1 00 picked} {2420 0 00 other}
 set readings ""
 foreach name {dummy code0 code1 code2 code3 code4 code5 code6 code7} from {333 583 833 1083 1333 1583 1833 2083 2333} {
     append readings "meas tran reading_$name avg v(test_out) from=${from}n to=[expr {$from + 10}]n\n"
@@ -32,11 +32,10 @@ brf_p rf_src_p 0 v = @HALF@*sin(2*pi*2350e6*time)
 brf_n rf_src_n 0 v = -@HALF@*sin(2*pi*2350e6*time)
 } [serial_frames::sources $frames] off]
 .control
-save v(test_out) v(vdd) v(xrx.code2) v(xrx.code1) v(xrx.code0)
+save v(test_out)
 
 * run the procedure up to the last reading
-stop when time > 2345n
-tran 20p 2620n 0 20p
+tran 20p 2345n 0 20p
 @READINGS@
 
 * pick the highest reading, the lower code on a tie
@@ -53,43 +52,14 @@ let reads\[7\] = reading_code7
 .include @MEASURE@/pick_code.inc
 let picked = picked_code
 let detector_v = picked_read
-
-* load the picked code, then a mode frame with its MSB flipped
-let bit2 = floor(picked/4)
-let bit1 = floor(picked/2) - 2*bit2
-let bit0 = picked - 2*floor(picked/2)
-let flipped2 = 1 - bit2
-let mode_frame_code = 4*flipped2 + 2*bit1 + bit0
-alter vpicked_bit2 dc = \$&bit2
-alter vpicked_bit1 dc = \$&bit1
-alter vpicked_bit0 dc = \$&bit0
-alter vother_bit2 dc = \$&flipped2
-alter vother_bit1 dc = \$&bit1
-alter vother_bit0 dc = \$&bit0
-delete all
-resume
-meas tran normal_v avg v(test_out) from=2600n to=2620n
-
-* tank code in normal mode, which the mode frame must leave at the pick
-meas tran normal_code2_v find v(xrx.code2) at=2620n
-meas tran normal_code1_v find v(xrx.code1) at=2620n
-meas tran normal_code0_v find v(xrx.code0) at=2620n
-meas tran supply_v find v(vdd) at=2620n
-let normal_code = 4*(normal_code2_v gt supply_v/2) + 2*(normal_code1_v gt supply_v/2) + (normal_code0_v gt supply_v/2)
 print reading_dummy reading_code0 reading_code1 reading_code2 reading_code3
 print reading_code4 reading_code5 reading_code6 reading_code7
-print picked detector_v normal_v mode_frame_code normal_code
+print picked detector_v
 print @m.xrx.xmix.xm1p.msky130_fd_pr__nfet_01v8\[delvto\]
 .endc
 .end
 " @F2@ $vdd @F1@ 0 @F0@ 0 @HALF@ [expr {[emf -30]/2}] @LO@ 2.35e9 @READINGS@ $readings]]
 set picked [figure $procedure picked]
-set normal_code [figure $procedure normal_code]
-if {$normal_code != $picked} {
-    puts stderr "$bench: the mode frame moved the tank from code $picked to $normal_code"
-    exit 1
-}
-
 # AC tank gain of the same part at each code, detector off as in normal
 # mode, then the test-mode search
 # This deck holds the channel's analog blocks in the channel's order, so
@@ -152,7 +122,7 @@ for {set code 0} {$code < 8} {incr code} {
 close $handle
 
 # figures
-foreach name {reading_dummy reading_code0 reading_code1 reading_code2 reading_code3 reading_code4 reading_code5 reading_code6 reading_code7 detector_v normal_v mode_frame_code normal_code} {
+foreach name {reading_dummy reading_code0 reading_code1 reading_code2 reading_code3 reading_code4 reading_code5 reading_code6 reading_code7 detector_v} {
     puts "$name = [figure $procedure $name]"
 }
 puts "picked_code = [expr {int($picked)}]"

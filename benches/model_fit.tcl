@@ -343,7 +343,10 @@ print mixer_peak mixer_low_edge mixer_high_edge pma_flat pma_pole
     # sweep with the LO running
     # The LO needs 220 ns before the first window for the PMA and its
     # common-mode loop to settle; each later level gets 30 ns, and a 100 ns
-    # window holds one IF period, 235 LO periods and 236 tone periods.
+    # window holds one IF period, 235 LO periods and 236 tone periods. Steps
+    # of 10 ps keep the LO's mixing products within 0.1 dB of their values
+    # at 5 ps, where 20 ps steps lose 0.1 dB at a 10 MHz IF and 0.2 to 0.4 dB
+    # at 100 MHz.
     puts stderr "$bench: $corner, $mode mode, mixer and PMA sweep from [lindex $mixer_levels 0] to [lindex $mixer_levels end] V"
     set start 220e-9
     set settle 30e-9
@@ -359,7 +362,7 @@ $lo_source
 
 .control
 save v(dp) v(dn) v(m_p) v(m_n) v(if_p) v(if_n)
-tran 20p @STOP@ 0 20p
+tran 10p @STOP@ 0 10p
 @READINGS@
 .endc
 .end
@@ -403,8 +406,9 @@ tran 20p @STOP@ 0 20p
 # Reset leaves high mode, and a frame sets each other mode, carrying the
 # complement of the fused code, which the array must ignore. The IF gains
 # settle within 0.003 dB by 250 ns after the LO starts, and a later mode
-# gets 158 ns after its frame's rising csb. A window of 100 ns holds whole periods of
-# both IFs, the LO and both tones. Gives a dict of figures for each mode.
+# gets 158 ns after its frame's rising csb. A window of 100 ns holds whole
+# periods of both IFs, the LO and both tones. Steps are 10 ps, as in the
+# mixer's sweep. Gives a dict of figures for each mode.
 proc chain_gains {code modes_run} {
     global corner bench vdd tone_hz far_tone_hz lo_hz if_hz far_if_hz modes
     set window 100
@@ -444,7 +448,7 @@ brf_n rf_src_n 0 v = -@HALF@*(sin(2*pi*@TONE@*time) + sin(2*pi*@FAR@*time))
 } $port]
 .control
 save v(rf_p) v(rf_n) v(xrx.dp) v(xrx.dn) v(xrx.m_p) v(xrx.m_n) v(if_p) v(if_n) v(vdd) i(vdd)
-tran 20p @STOP@n 0 20p
+tran 10p @STOP@n 0 10p
 let supply_w = -v(vdd)*i(vdd)
 @READINGS@
 .endc

@@ -30,12 +30,11 @@ rrf_p rf_p 0 50
 rrf_n rf_n 0 50
 
 * LO held through the ramp and settling, then running from 4.5 us,
-* 1.2 V peak-to-peak a side, 50 ps edges
+* 1.2 V peak-to-peak a side, 49 ps tanh edges
 * Starting the LO late keeps the 2350 MHz edges to the last 0.5 us, which is
 * where nearly all the time steps go.
-.param lo_rise = 62.5p
-vlo_p lo_src_p 0 pulse(-0.6 0.6 4.5u {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
-vlo_n lo_src_n 0 pulse(0.6 -0.6 4.5u {lo_rise} {lo_rise} {0.5/2.35e9 - lo_rise} {1/2.35e9})
+blo_p lo_src_p 0 v = time < 4.5e-6 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*(time - 4.5e-6)))/tanh(3)
+blo_n lo_src_n 0 v = time < 4.5e-6 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*(time - 4.5e-6)))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
