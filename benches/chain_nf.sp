@@ -7,8 +7,8 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * RF source, 100 ohm differential, 1 V EMF for AC
-vsp src_p 0 dc 0 ac 0.5
-vsn src_n 0 dc 0 ac -0.5
+vrf_p src_p 0 dc 0 ac 0.5 sin(0 0 2350meg)
+vrf_n src_n 0 dc 0 ac -0.5 sin(0 0 2350meg)
 rsp src_p rf_p 50
 rsn src_n rf_n 50
 
@@ -108,8 +108,8 @@ echo "chain_nf: code $&best_code chosen"
 * measure the LO swing that reaches the quad gates, at the crossing
 alter vgate_p dc = vb_lo
 alter vgate_n dc = vb_lo
-alter vsp ac = 0
-alter vsn ac = 0
+alter vrf_p ac = 0
+alter vrf_n ac = 0
 alter vlo_src_p ac = 1
 ac lin 1 2350meg 2350meg
 set last = $curplot
@@ -117,8 +117,8 @@ setplot const
 let lo_coupling = mag({$last}.v(xmix.glp))
 destroy all
 alter vlo_src_p ac = 0
-alter vsp ac = 0.5
-alter vsn ac = -0.5
+alter vrf_p ac = 0.5
+alter vrf_n ac = -0.5
 echo "chain_nf: LO coupling to the gates $&lo_coupling"
 
 * run every gain mode, high first for the locked row
@@ -136,7 +136,7 @@ while mode lt 3
   let temp_k = @rsp[temp] + 273.15
   alter vgate_p dc = vb_lo - lo_coupling * lo_amplitude
   alter vgate_n dc = vb_lo + lo_coupling * lo_amplitude
-  noise v(xmix.gp, xmix.gn) vsp lin 1 2350meg 2350meg 1
+  noise v(xmix.gp, xmix.gn) vrf_p lin 1 2350meg 2350meg 1
   set last = $curplot
   setplot const
   let total_rf = {$last}.onoise_spectrum^2
@@ -234,8 +234,8 @@ while mode lt 3
     destroy all
 
     * IF transfer from the quad sources
-    alter vsp ac = 0
-    alter vsn ac = 0
+    alter vrf_p ac = 0
+    alter vrf_n ac = 0
     alter iinj_x acmag = 1
     ac lin 1 1meg 1meg
     set last = $curplot
@@ -260,13 +260,13 @@ while mode lt 3
       alter iinj_$dev acmag = 0
       let i = i + 1
     end
-    alter vsp ac = 0.5
-    alter vsn ac = -0.5
+    alter vrf_p ac = 0.5
+    alter vrf_n ac = -0.5
 
     * record the 1 MHz output noise and its flicker parts
     * The source and the Gm gate resistors are left out here because they
     * act at RF, where the RF-side factor above counts them.
-    noise v(if_p, if_n) vsp lin 1 1meg 1meg 1
+    noise v(if_p, if_n) vrf_p lin 1 1meg 1meg 1
     set last = $curplot
     setplot const
     let output_noise[k] = {$last}.onoise_spectrum^2

@@ -212,8 +212,8 @@ proc channel {sources {port ""} {lo on}} {
 proc search_code {} {
     global front_end bench
     set search [simulate code_search [deck "bentune $bench: tank code search\n$front_end
-vrf_p rf_src_p 0 dc 0 ac 0.5
-vrf_n rf_src_n 0 dc 0 ac 0.5 180
+vrf_p rf_src_p 0 dc 0 ac 0.5 sin(0 0 2350meg)
+vrf_n rf_src_n 0 dc 0 ac 0.5 180 sin(0 0 2350meg)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 

@@ -66,8 +66,8 @@ set picked [figure $procedure picked]
 # each device draws the same mismatch sample as in the procedure.
 puts stderr "$bench: $corner, tank gain of the same part at each code"
 set gains [simulate tank_gain [deck "bentune $bench: tank gain at each code\n$front_end
-vrf_p rf_src_p 0 dc 0 ac 0.5
-vrf_n rf_src_n 0 dc 0 ac 0.5 180
+vrf_p rf_src_p 0 dc 0 ac 0.5 sin(0 0 2350meg)
+vrf_n rf_src_n 0 dc 0 ac 0.5 180 sin(0 0 2350meg)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 

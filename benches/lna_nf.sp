@@ -41,8 +41,8 @@ rb2 b2_src b2 100
 * The source resistors are noiseless here, and their noise at 290 K is added
 * from the measured transfer, because an instance temp= on a resistor is
 * taken relative to TNOM in ngspice.
-vrf_p rf_src_p 0 dc 0 ac 0.5
-vrf_n rf_src_n 0 dc 0 ac 0.5 180
+vrf_p rf_src_p 0 dc 0 ac 0.5 sin(0 0 2350meg)
+vrf_n rf_src_n 0 dc 0 ac 0.5 180 sin(0 0 2350meg)
 rrf_p rf_src_p rf_p 50 noisy=0
 rrf_n rf_src_n rf_n 50 noisy=0
 

@@ -16,12 +16,14 @@ set chain_levels {-50 -45}
 # LNA sweep levels (available power of one tone), its two-tone levels and
 # tones, and mixer sweep levels (differential tank amplitude)
 # In low mode the tank swings a quarter as far, so the LNA's sweep runs on
-# to +3 dBm to pass its 1 dB point.
+# to +3 dBm to pass its 1 dB point, and its two-tone reads 10 dB higher,
+# because at -50 dBm its IM3 lies 100 dB under the tones, where the
+# solution's error bent the slope to 2.72 at ss_hot.
 # The LNA's two tones are 5 MHz apart for a 200 ns window.
 set lna_levels {-50 -30 -22 -16 -12 -9 -6}
 set lna_levels_low {-50 -30 -22 -16 -12 -9 -6 -3 0 3}
 set lna_tones {2360e6 2365e6}
-set lna_two_tone_levels {-50 -45}
+set lna_two_tone_levels {high {-50 -45} mid {-50 -45} low {-40 -35}}
 set mixer_levels {0.02 0.1 0.18 0.26 0.35 0.5}
 
 # gain bits of each mode, as {low shunt gain1 gain0}
@@ -100,7 +102,7 @@ proc fitted {what script} {
 # the gain phasor c1 and the relative third and fifth orders k3 and k5 as
 # {re im}, and the 1 dB point.
 proc fit_lna {code mode} {
-    global front_end corner bench vdd tone_hz lna_levels lna_levels_low lna_tones lna_two_tone_levels
+    global front_end corner bench vdd tone_hz lna_levels lna_levels_low lna_tones
     set sweep_levels [expr {$mode eq "low" ? $lna_levels_low : $lna_levels}]
     set code_levels [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] @B2@ [expr {(($code >> 2) & 1)*$vdd}]]
     set levels [concat $code_levels [mode_levels $mode]]
@@ -199,15 +201,16 @@ tran 20p @STOP@ 0 20p
 # below what reltol 1e-4 asks for, keep them even.
 proc lna_two_tone {code mode} {
     global front_end corner bench vdd lna_tones lna_two_tone_levels
+    set pair_levels [dict get $lna_two_tone_levels $mode]
     set levels [concat [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] \
         @B2@ [expr {(($code >> 2) & 1)*$vdd}]] [mode_levels $mode]]
-    puts stderr "$bench: $corner, $mode mode, LNA two-tone at [join $lna_two_tone_levels { and }] dBm each"
+    puts stderr "$bench: $corner, $mode mode, LNA two-tone at [join $pair_levels { and }] dBm each"
     set settle 100e-9
     set window 200e-9
     lassign $lna_tones low high
     set low_product [expr {2*$low - $high}]
     set high_product [expr {2*$high - $low}]
-    set count [llength $lna_two_tone_levels]
+    set count [llength $pair_levels]
     set pair [simulate lna_two_tone_$mode [deck "bentune $bench: LNA two-tone, $mode mode\n$front_end
 venv env 0 pwl(@ENVELOPE@)
 brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
@@ -222,7 +225,7 @@ tran 10p @STOP@ 0 10p
 @READINGS@
 .endc
 .end
-" {*}$levels @ENVELOPE@ [envelope [lmap level $lna_two_tone_levels {emf $level}] $settle $window] \
+" {*}$levels @ENVELOPE@ [envelope [lmap level $pair_levels {emf $level}] $settle $window] \
         @LOW@ $low @HIGH@ $high @STOP@ [expr {$count*($settle + $window) + 1e-9}] \
         @READINGS@ [tone_readings $count $settle $window 0 [list \
             pin_low {v(rf_p) - v(rf_n)} $low pin_high {v(rf_p) - v(rf_n)} $high \
@@ -241,7 +244,7 @@ tran 10p @STOP@ 0 10p
         lappend firsts $first
         lappend thirds $third
     }
-    set step [expr {[lindex $lna_two_tone_levels 1] - [lindex $lna_two_tone_levels 0]}]
+    set step [expr {[lindex $pair_levels 1] - [lindex $pair_levels 0]}]
     set slope [expr {20*log10(([figure $pair im3_low_1] + [figure $pair im3_high_1])/([figure $pair im3_low_0] + [figure $pair im3_high_0]))/$step}]
     set k3 [complex_divide [complex_mean $thirds] [complex_mean $firsts]]
     set iip3 [emf_dbm [expr {2*sqrt(4.0/3/hypot([lindex $k3 0], [lindex $k3 1]))}]]

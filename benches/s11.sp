@@ -38,8 +38,8 @@ rb1 b1_src b1 100
 rb2 b2_src b2 100
 
 * 1 V differential source, 50 ohm a side
-vrf_p rf_src_p 0 dc 0 ac 0.5
-vrf_n rf_src_n 0 dc 0 ac 0.5 180
+vrf_p rf_src_p 0 dc 0 ac 0.5 sin(0 0 2350meg)
+vrf_n rf_src_n 0 dc 0 ac 0.5 180 sin(0 0 2350meg)
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 

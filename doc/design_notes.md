@@ -121,6 +121,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **CI over 30 minutes.** With the `twotone` bench in CI and the model bench settling 400 ns, `.ci/run` took 40 minutes at commit 6f008f2. The faults run with a share of the cores each (two of eight for three faults), so the model bench ran twice in turn under its planted fault. `twotone` moved to `make twotone`, and the model bench's settling was cut to 250 ns for the chain (where the IF gain is within 0.003 dB of its value at 400 ns) and 30 ns between sweep levels, with the sweeps at the default tolerances. The bench then took about 2 minutes a corner in CI, and `.ci/run` 16.1 minutes at commit ffb75e5.
 
+**CI over 30 minutes with the gain modes.** With the mode benches and six planted faults, the clean-clone `.ci/run` on which the gain modes landed took 82 minutes. The tuning row's 14 runs of the procedure, each 2620 ns at 20 ps on the whole channel, made up 40 % of the specification's CPU time, and the faults ran on one core each, so the planted PMA fault ran the `model` bench's four corners in turn. Three causes were found in `signoff sim` runs at tt. The register's co-simulation made ngspice cut trtol from 7 to 1 for the whole circuit, a setting meant for analog code models. The pulse LO set four breakpoints a period, after each of which the step fell to a tenth of the edge. And 20 ps steps under trtol 7 were not enough for the LO's mixing products. On a 60 ns whole-channel run with the LO running, trtol 7 cut the time from 13.8 to 8.7 s and a tanh-edged LO to 4.8 s. Against 5 ps steps (35.81 dB at 10 MHz and 34.25 dB at 100 MHz), 20 ps steps read 35.74 and 34.02 dB at trtol 1 and 35.74 and 33.84 dB at trtol 7, and 10 ps steps at trtol 7 read 35.80 and 34.17 dB in 55 s against 89 s for the old deck. trtol stays at 7 (`set xtrtol=7` in `[spice] init`), every LO is tanh-edged with the same 49 ps edges and exact period (`chain_nf` uses the same waveform), and the model benches' mixer sweep and chain tones take 10 ps steps. The procedure's readings, with the LO off, moved by at most 0.2 mV with trtol 7, while 40 ps steps moved them by 8 to 11 mV, so the procedure keeps 20 ps. `chain` reads its gain over one IF period from 300 ns after the LO starts (0.003 dB from its settled value), `detector` ends its run with the last reading, and `make test` runs signoff with twice the core count, which gives each fault two cores. At tt `model` went from 216 to 198 s, `model_modes` from 362 to 330 s with its more accurate steps, `chain` from 377 to 275 s, `detector` from 247 to 200 s, `modes` from 184 to 80 s and `startup` from 126 to 51 s (`signoff sim` at tt, one core each, seven benches at once, on commits a655ebf and 4ef167a).
+
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
 
 **LNA's IM3 read from the step control.** The LNA's two-tone had read an IIP3 of -12 to -17 dBm at -40 and -35 dBm a tone, with an IM3 slope near 2.6. At -50 and -45 dBm the same bench at reltol 1e-5 read -23.5 and -19.2 dBm, a slope of 1.3, and the bins 10 and 15 MHz from the tones held products a quarter and a ninth of the IM3's, the harmonics of a rectified beat. Reading the tones on a uniform grid (`linearize`) changed nothing, so the error was in the solution. Where the step control shortens the steps on the beat's crests, the trapezoidal rule's phase error follows the 5 MHz beat and puts sidebands about 53 dB down on every tone, whatever its level. With the steps held at 10 ps, below what reltol 1e-4 asks for, the LNA read -10.2 and -10.4 dBm with a slope of 3.08, and at 5 ps with the default reltol -10.2 and -10.4 dBm again (development runs of a scratch copy of the LNA's two-tone at tt). Every two-tone run on transistors now takes even 10 ps steps. The LNA alone is about 4 dB more linear than the earlier readings said.
