@@ -117,12 +117,12 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
    * - R4-3
      - ``s11``, ``lna_nf``, ``chain_nf`` and ``model`` picked their code with the detector off the tank, one code above the tester procedure's pick at three corners, and the tuning reference saw the detector's test-mode loading.
      - medium
-     - Fixed. Every bench that does not run the procedure finds its code by a test-mode AC search with the detector on the tank (``benches/measure/code_search.inc``), and takes its rows with the detector off, as in normal mode. The tuning reference is the AC gain peak of the same part with the detector off, read in a second process that draws the same mismatch sample, which the bench checks.
-     - Covered now: ``detector`` prints the procedure's pick, the search's code and the reference at every corner and sample (rows tuning and tuning_mismatch). ``make crossings`` holds the search to the procedure's pick at every crossing.
+     - Fixed. Every bench that does not run the procedure finds its code by a test-mode AC search with the detector on the tank (``benches/measure/code_search.inc``), and takes its rows with the detector off, as in normal mode. Where a neighbour's gain lies within 2 % of the best, the search reads both codes at the procedure's -30 dBm tone on test_out and keeps the higher, because at ss_hot codes 2 and 3 lie 0.24 % apart and the procedure picks 2 where the AC search alone picked 3. The tuning reference is the AC gain peak of the same part with the detector off, read in a second process that draws the same mismatch sample, which the bench checks.
+     - Covered now: ``detector`` prints the procedure's pick, the search's code and the reference at every corner and sample (rows tuning, tuning_mismatch, search and search_mismatch). ``make crossings`` holds the search to the procedure's pick at every crossing. The near-tie cases in ``tests/cases/measure`` take each order of AC gain and reading.
    * - R4-4
      - The IM3 slope between -50 and -45 dBm was 2.43 to 2.80 on transistors and bounded nowhere.
      - low
-     - Fixed. The low slope came from the simulator's step control, which shortened the steps on the beat's crests and put sidebands about 53 dB down on every tone (see the design notes). Two-tone runs on transistors take even 10 ps steps, and every IIP3 is printed with its slope, held to 2.8 to 3.2 by a row.
+     - Fixed. The low slope came from the simulator's step control, which shortened the steps on the beat's crests and put sidebands about 53 dB down on every tone (see the design notes). Two-tone runs on transistors take even 10 ps steps, and every IIP3 is printed with its slope, held to 2.8 to 3.2 by a row. The LNA's low-mode two-tone reads at -40 and -35 dBm, since at -50 dBm its IM3 lay 100 dB under the tones and its slope came out 2.72 at ss_hot.
      - Covered now: ``model`` and ``model_modes`` (rows iip3_slope and iip3_low_slope). ``make twotone`` holds the transistor chain's and the LNA's slopes in both modes, outside CI.
    * - R4-5
      - ``make crossings`` and ``make mismatch`` simulated the raw extraction of the core, and the crossings left the ``model`` bench out.
@@ -138,7 +138,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - Every frame carried code[2:0], so a radio that changes gain must overwrite its fused code, which it cannot know.
      - high
      - Fixed. A frame loads the code only when its test_en bit is 1, so a mode frame leaves the fused code in place.
-     - Covered now: ``logic_bench`` fuses 2, resets, sends a mode frame carrying 4 and finds the array at 2. ``chain`` and ``detector`` end with a mode frame that carries another code, and ``modes`` sets each mode by a frame that carries the complement of the fused code, and stops unless the array still holds it.
+     - Covered now: ``logic_bench`` fuses 2, resets, sends a mode frame carrying 4 and finds the array at 2. ``chain`` ends its procedure with a mode frame that carries another code, and ``modes`` sets each mode by a frame that carries the complement of the fused code, and stops unless the array still holds it.
    * - P2-2
      - A bias branch of its own for each of the I and Q paths gives about 2.3 deg and 0.5 dB of I/Q error one sigma.
      - medium
@@ -148,7 +148,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - Mode segments and a Q split in ``chain`` and whole-channel I/Q samples would take CI to about 40 minutes.
      - medium
      - Short benches: the mode steps in ``modes``, one transient with a window per mode, and the mode fits in ``model_modes``.
-     - Covered now for the gain modes by ``modes`` and ``model_modes``. The I/Q part waits for the Q channel.
+     - Covered now for the gain modes by ``modes`` and ``model_modes``. With them and six planted faults ``.ci/run`` first took 82 minutes, and it was brought back under 30 by faster transients and two cores for each fault (see the design notes and the README for the timed run). The I/Q part waits for the Q channel.
    * - P2-4
      - The phase row's sign convention decides between a pass and a reading 180 deg off.
      - medium

@@ -24,6 +24,7 @@ while search_index < 8
   ac lin 1 2350meg 2350meg
   let search_gains[search_index] = mag(v(dp) - v(dn))
   destroy
+  setplot const
   let search_index = search_index + 1
 end
 compose codes values 0 1 2 3 4 5 6 7

@@ -1,7 +1,8 @@
 search: a near tie read at the tone, the lower code reading higher
 
 * The AC gain peaks at code 3, with code 2 0.2 % lower. The tone reading of
-* code 2 is 2 % above code 3's, so the search must settle on 2.
+* code 2 is 2 % above code 3's, so the search must settle on 2. An operating
+* point before the search leaves a plot behind, as in the detector bench.
 * expect search_code 2 0
 * expect search_tie 1 0
 
@@ -21,6 +22,8 @@ vdn dn 0 0
 bout test_out 0 v = abs(v(rf_p) - v(rf_n))*(1 + -0.02*(v(code) - 2.5))
 
 .control
+op
+setplot const
 let supply = 1.8
 .include ../../../benches/measure/code_search.inc
 print search_code search_tie

@@ -133,6 +133,10 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Low-mode LNA sweep ended before compression.** In low mode the tank swings a quarter as far, and the LNA's sweep to -6 dBm compressed by only 0.59 dB at tt, so the fit stopped. The low-mode sweep runs on to +3 dBm.
 
+**Search and procedure apart at ss_hot.** With the extracted core the test-mode AC search picked code 3 at ss_hot, where the tester procedure picks 2. The two codes' AC gains lie 0.24 % apart with the detector on and 0.09 % apart with it off, and the procedure reads 1.0167 V at code 2 against 1.0154 V at code 3 (`signoff sim` of `detector` at ss_hot on commit 4ef167a). The detector's large-signal loading at -30 dBm tips the balance, which no AC analysis sees. The search now reads both codes of a near tie (within 2 %) with the procedure's tone on test_out, and picks 2 at ss_hot, as the procedure does. Rows search and search_mismatch hold the two to the same code.
+
+**Low-mode LNA slope at the simulation's floor.** `make twotone` on commit 4ef167a read the LNA's low-mode IM3 slope as 2.72 at ss_hot, outside its 2.8 to 3.2, with its IIP3 near 0 dBm. At -50 dBm a tone the products lay 100 dB under the tones. The LNA's low-mode two-tone now reads at -40 and -35 dBm.
+
 ## Measurement
 
 **A negative reading merged into its neighbour.** The code pick first built its vector with `compose ... values`, which parses its list as an expression, so `2.9 -1` became one element of 1.9 and the vector lost a code. A test with a negative reading caught it through the length check in `benches/measure/pick_code.inc`. Readings are now assigned element by element.
