@@ -77,7 +77,7 @@ meas tran read2 avg v(test_out) from=1825n to=1845n
 meas tran read1 avg v(test_out) from=2075n to=2095n
 meas tran read0 avg v(test_out) from=2325n to=2345n
 
-* pick the highest reading
+* pick the highest reading, within the tester's 0.5 mV the lowest code
 compose codes values 7 6 5 4 3 2 1 0
 let reads = 0*vector(8)
 let reads[0] = read7
@@ -88,6 +88,7 @@ let reads[4] = read3
 let reads[5] = read2
 let reads[6] = read1
 let reads[7] = read0
+let pick_tolerance = 0.5e-3
 .include measure/pick_code.inc
 let best = picked_code
 let bit2 = floor(best/4)

@@ -38,7 +38,7 @@ save v(test_out)
 tran 20p 2345n 0 20p
 @READINGS@
 
-* pick the highest reading, the lower code on a tie
+* pick the highest reading, within the tester's 0.5 mV the lowest code
 compose codes values 0 1 2 3 4 5 6 7
 let reads = 0*vector(8)
 let reads\[0\] = reading_code0
@@ -49,6 +49,7 @@ let reads\[4\] = reading_code4
 let reads\[5\] = reading_code5
 let reads\[6\] = reading_code6
 let reads\[7\] = reading_code7
+let pick_tolerance = 0.5e-3
 .include @MEASURE@/pick_code.inc
 let picked = picked_code
 let detector_v = picked_read
@@ -93,6 +94,7 @@ while code < 8
 end
 compose codes values 0 1 2 3 4 5 6 7
 let reads = gains
+let pick_tolerance = 0
 .include @MEASURE@/pick_code.inc
 let ac_peak_code = picked_code
 @GAINS@

@@ -29,6 +29,7 @@ while search_index < 8
 end
 compose codes values 0 1 2 3 4 5 6 7
 let reads = search_gains
+let pick_tolerance = 0
 .include pick_code.inc
 let search_code = picked_code
 
@@ -38,7 +39,8 @@ let search_code = picked_code
 * ss_hot codes 2 and 3 lie 0.24 % apart and the procedure picks 2). Both
 * codes are then read as the tester reads them, a -30 dBm tone at 2350 MHz
 * for 300 ns with test_out averaged over the last 10 ns, and the higher
-* reading wins, the lower code on a tie. The tone goes in through the sin()
+* reading wins. Within the tester's 0.5 mV the lower code wins, as in the
+* procedure. The tone goes in through the sin()
 * terms of the sources vrf_p and vrf_n, and is read back on rf_p.
 let search_tie = 0
 let search_tie_reads = 0*vector(2)
@@ -93,7 +95,7 @@ if search_gains[search_other] >= 0.98*search_gains[search_code]
     let search_slot = search_slot + 1
   end
   let search_code = search_pair[0]
-  if search_tie_reads[1] > search_tie_reads[0]
+  if search_tie_reads[1] > search_tie_reads[0] + 0.5e-3
     let search_code = search_pair[1]
   end
 end

@@ -5,6 +5,7 @@ r1 a 0 1
 .control
 op
 compose codes values 0 1 2
+let pick_tolerance = 0
 .include ../../../benches/measure/pick_code.inc
 print picked_code
 .endc

@@ -15,6 +15,7 @@ let reads[4] = 0.2
 let reads[5] = 3
 let reads[6] = 2.9
 let reads[7] = -1
+let pick_tolerance = 0
 .include ../../../benches/measure/pick_code.inc
 print picked_code picked_read
 .endc

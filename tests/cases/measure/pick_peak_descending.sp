@@ -7,6 +7,7 @@ r1 a 0 1
 op
 compose codes values 7 6 5 4 3 2 1 0
 compose reads values 0.01 0.02 0.031 0.03 0.02 0.01 0 0
+let pick_tolerance = 0
 .include ../../../benches/measure/pick_code.inc
 print picked_code picked_read
 .endc

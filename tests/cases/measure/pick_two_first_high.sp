@@ -6,6 +6,7 @@ r1 a 0 1
 op
 compose codes values 3 4
 compose reads values 2 1
+let pick_tolerance = 0
 .include ../../../benches/measure/pick_code.inc
 print picked_code
 .endc

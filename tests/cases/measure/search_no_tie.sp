@@ -18,7 +18,7 @@ rdet det_src det 100
 bcode code 0 v = 4*v(b2)/1.8 + 2*v(b1)/1.8 + v(b0)/1.8
 bdp dp 0 v = (v(rf_p) - v(rf_n))/(1 + 0.2*(v(code) - 2.4)*(v(code) - 2.4))
 vdn dn 0 0
-bout test_out 0 v = abs(v(rf_p) - v(rf_n))*(1 + 0.02*(v(code) - 2.5))
+bout test_out 0 v = 50*abs(v(rf_p) - v(rf_n))*(1 + 0.02*(v(code) - 2.5))
 
 .control
 let supply = 1.8

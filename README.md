@@ -1,12 +1,12 @@
 # bentune
 
-bentune is the I channel of a direct-conversion receiver for 2300 to 2400 MHz on SKY130. It takes a 100 ohm differential antenna signal and a 2350 MHz LO, and gives a differential IF at a 0.9 V common mode with at least 28 dB of conversion gain. A production test mode lets a tester step the LNA's 3-bit tank code through a serial register, read the tank amplitude on a DC pin, and fuse the best code.
+bentune is the I channel of a direct-conversion receiver for 2300 to 2400 MHz on SKY130. It takes a 100 ohm differential antenna signal and a 2350 MHz LO, and gives a differential IF at a 0.9 V common mode with at least 28 dB of conversion gain. Three gain modes, 12 dB apart, are set through a serial register. A production test mode lets a tester step the LNA's 3-bit tank code through the same register, read the tank amplitude on a DC pin, and fuse the best code.
 
 ```
  rf_p/n ─ DC block ─ Lg ─┤ lna_core ├─ Ld ‖ tune_array ─┬─ AC couple ─┤ mixer ├─ m_p/n ─┤ pma ├─ if_p/n
                         Ls to vss        (tank at vdd)  │             lo_p/n ┘                  └ CMFB to vcm
                                                         └─┤ detector ├─ buffer ─ test_out
- sck sdi csb rst_n fuse2..0 ─┤ test_register ├─ code to tune_array, test_en to detector and bias, sdo
+ sck sdi csb rst_n fuse2..0 ─┤ test_register ├─ code to tune_array, gain to LNA steering and mixer shunt, test_en to detector and bias, sdo
  ibias ─┤ bias ├─ every bias voltage, vcm, and the LO gate bias per side
 ```
 
@@ -66,7 +66,7 @@ The model reads up to 0.80 dB above the transistors, inside the 1 dB that the tw
 
 `model/bentune_chain.va` is a Verilog-A model of the channel that OpenVAF compiles in `make model`. Its input is the LNA's input admittance at the tone. The LNA drives a parallel RLC tank at the corner's tuned frequency and Q, the mixer multiplies the tank voltage by the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through the output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order, with quadrature parts for AM-PM, and the PMA a real one. Each stage holds its input at the first turning point of its polynomial, so that it compresses and never folds back.
 
-The `model` bench fits it at each corner from transistor block benches and then compares. It finds the tank code as the tester's AC search does, reads the LNA's small signal (tank response and input impedance) and sweeps it with one tone at 2360 MHz into compression, with the mixer held in one switching state and the detector as load. It reads the mixer and PMA's poles with the quad held, and sweeps them with the LO running from a 50 ohm source into the mixer's 1 dB point. It runs the whole transistor channel at the same code, set on the fuse pins, for its conversion gain at -50 dBm. Then it simulates the model for its gain, its compression and a two-tone test at -50 and -45 dBm.
+The `model` bench fits it at each corner from transistor block benches and then compares. It finds the tank code by the test-mode search, which picks the tester procedure's code (rows search and search_mismatch). It reads the LNA's small signal (tank response and input impedance), its third order from a two-tone test at -50 and -45 dBm a tone, and its compression from one tone at 2360 MHz, with the mixer held in one switching state and the detector as load. It reads the mixer and PMA's passband, input high-pass and poles with the quad held, and sweeps them with the LO running from a 50 ohm source into the mixer's 1 dB point. It runs the whole transistor channel at the same code, set on the fuse pins, for its conversion gain at -50 dBm at 10 and 100 MHz of IF. Then it simulates the model for its gain at both IFs, its compression and a two-tone test at -50 and -45 dBm. The `model_modes` bench does the same in mid and low mode, with the LNA's low-mode two-tone at -40 and -35 dBm.
 
 | Fitted figure (`model`) | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
@@ -124,18 +124,18 @@ Over the ten mismatch samples at tt the procedure picked code 4 every time, with
 
 ### Mismatch at the supply ends
 
-`make mismatch` runs `signoff run sweeps/mismatch.toml`, 30 fixed-seed samples of `startup` at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI. Both rows met their window on the design of commit 74b40da (54 minutes on 8 cores, beside the crossings).
+`make mismatch` runs `signoff run sweeps/mismatch.toml`, 30 fixed-seed samples of `startup` at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI. Both rows met their window on commit 4ef167a (SIGNOFF PASS, 12.4 minutes on 4 cores). The `startup` bench and the blocks that it simulates are the same at the commit of the CI run.
 
 | Figure (`startup`, 30 samples) | ss_hot | ff_cold |
 | --- | --- | --- |
-| IF common mode, least to greatest, V | 0.80825 to 0.81311 | 0.98852 to 0.99383 |
-| IF common mode, sigma, mV | 1.25 | 1.19 |
-| vcm, sigma, mV | 0.49 | 0.60 |
-| common-mode error from vcm, sigma, mV | 1.31 | 1.22 |
-| IF differential offset, least to greatest, mV | -35.5 to 33.4 | -35.8 to 35.0 |
-| IF differential offset, sigma, mV | 18.5 | 17.9 |
+| IF common mode, least to greatest, V | 0.80735 to 0.81413 | 0.98775 to 0.99461 |
+| IF common mode, sigma, mV | 1.61 | 1.63 |
+| vcm, sigma, mV | 0.67 | 0.83 |
+| common-mode error from vcm, sigma, mV | 1.41 | 1.32 |
+| IF differential offset, least to greatest, mV | -28.7 to 27.1 | -33.4 to 27.9 |
+| IF differential offset, sigma, mV | 13.5 | 13.5 |
 
-The worst sample keeps 8.3 mV to the window at ss_hot and 6.2 mV at ff_cold. Before the vcm divider and the CMFB load were enlarged, the same sweep at ss_hot (the only corner it then ran) spread from 0.80319 to 0.81629 V, 3.2 mV inside the window, with sigmas of 2.0 mV on vcm and 3.4 mV on the error from vcm. The differential offset comes from the mixer and the PMA, and is not held by any row.
+The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The differential offset comes from the mixer and the PMA, and is not held by any row.
 
 ### Crossings
 
@@ -172,11 +172,22 @@ The datasheet, `doc/datasheet.md`, gives the ports, the register, the test proce
 
 ## Test register
 
-A frame is four bits, {test_en, code[2:0]}, sent MSB first. Bits are shifted on the rising edge of sck while csb is low, and the frame is applied on the rising edge of csb. rst_n is asynchronous and active low. It clears test_en and returns the tank to the fused code on fuse2 to fuse0 until the next frame. An unfused part must tie the fuse pins to code 4 (fuse2 high), the nominal code. sdo reads back the MSB of the shift register. The datasheet has the timing.
+A frame is six bits, {test_en, gain[1:0], code[2:0]}, sent MSB first. Bits are shifted on the rising edge of sck while csb is low, and the frame is applied on the rising edge of csb. A frame with test_en at 1 also loads its code into the tank, and a frame with test_en at 0 sets only test_en and the gain, so that a mode change leaves the fused code in place. rst_n is asynchronous and active low. It clears test_en, sets high gain and returns the tank to the fused code on fuse2 to fuse0 until the next frame with test_en at 1. An unfused part must tie the fuse pins to code 4 (fuse2 high), the nominal code. sdo reads back the MSB of the shift register. The datasheet has the timing, and a frame can be loaded every 70 ns.
+
+## Gain modes
+
+| gain[1:0] | Mode | LNA | Mixer output |
+| --- | --- | --- | --- |
+| 00 | high, after reset | M2a and M2b carry the whole current into the tank | open |
+| 01 | mid | as in high mode | shunt closed, load resistance cut to a quarter |
+| 10 | low | M2a carries a quarter of the current into the tank, M2c steers the rest to vdd | shunt closed |
+| 11 | low | as 10 | shunt closed |
+
+Each step is about 12 dB. The LNA's input stage, and so its input match, is the same in every mode. The steering transistors' gate lines are switched outside the core by a PMOS from vcas and an NMOS to vss, each line decoupled by a MIM capacitor. The mixer's shunt is an NMOS switch across four copies of the load resistor a side. The figures of each mode are in the results above.
 
 ## Tuning procedure
 
-The tester holds the LO off and drives a -30 dBm tone at 2350 MHz. It loads one dummy frame {1, 0}, then {1, code} for each of the eight codes, waits 200 ns after each frame and reads test_out. The code with the highest reading is fused, and {0, code} returns the part to normal mode. The `detector` bench runs this with the codes ascending and the `chain` bench with the codes descending, both through the register in one transient.
+The tester holds the LO off and drives a -30 dBm tone at 2350 MHz. It loads one dummy frame {1, 00, 000}, then {1, 00, code} for each of the eight codes, one frame every 250 ns, and averages test_out from 171 to 181 ns after each rising csb. The code with the highest reading is fused, the lowest code among readings within 0.5 mV of the highest, and a frame with test_en at 0 returns the part to normal mode. The `detector` bench runs this with the codes ascending and the `chain` bench with the codes descending, both through the register in one transient. The datasheet gives the steps and their times.
 
 ## Building and testing
 
@@ -190,15 +201,15 @@ The tests run the measurement tests and then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`.
+`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`, each with `-j` at twice the core count (`SIGNOFF_JOBS`). Each planted fault reruns its rows on an even share of `-j`, and twice the cores gives each of the six faults two, so that the `model` bench's four corners under its fault run two at a time. Every ngspice run is single-threaded.
 
 Longer runs are make targets outside CI, and their results are recorded above and in `doc/crossings.md`:
 
 | Target | What it runs |
 | --- | --- |
-| `make twotone` | the transistor chain's two-tone at the four sign-off corners (`sweeps/twotone.toml`), 40 CPU minutes |
+| `make twotone` | the transistor chain's two-tone in high and low mode at the four sign-off corners (`sweeps/twotone.toml`), 54 CPU minutes |
 | `make crossings` | every bench at six crossings (`sweeps/crossings.toml`), 260 CPU minutes |
-| `make mismatch` | 30 mismatch samples of `startup` at each end of the supply (`sweeps/mismatch.toml`), 213 CPU minutes |
+| `make mismatch` | 30 mismatch samples of `startup` at each end of the supply (`sweeps/mismatch.toml`), 44 CPU minutes |
 | `make plots` | the layout pictures in `doc/plots/`, which need `xvfb-run` |
 | `make datasheet-plots` | the datasheet's plots in `doc/plots/`, from the last `signoff run signoff/bentune.toml` in `build/signoff/bentune` |
 | `make pex` | the LNA core's flat extraction with its fingers merged, which the sign-off simulates |

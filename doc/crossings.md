@@ -4,7 +4,7 @@ The sign-off corners pair slow transistors with high resistors and capacitors at
 
     make crossings
 
-This runs `signoff run sweeps/crossings.toml`, whose corners and limits are in `sweeps/crossings.limits.toml`. It runs every bench of the channel at each crossing, with the LNA core and the tank array from their extracted layouts and every other block from its schematic. The rows are the specification's, plus a conversion gain of at least 31 dB, which the linearity change had to keep at every corner and crossing. The transistor IIP3 is printed as a stretch row.
+This runs `signoff run sweeps/crossings.toml`, whose corners and limits are in `sweeps/crossings.limits.toml`. It runs every bench of the channel at each crossing, the model, mode and two-tone benches included, with the LNA core and the tank array from their extracted layouts and every other block from its schematic. The rows are the specification's and the gain modes', the search row that holds the test-mode search to the tester procedure's pick, and a conversion gain of at least 31 dB, which the linearity change had to keep at every corner and crossing. The transistor IIP3 in high and low mode is printed as a stretch row.
 
 ## Corners
 

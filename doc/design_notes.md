@@ -135,6 +135,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Search and procedure apart at ss_hot.** With the extracted core the test-mode AC search picked code 3 at ss_hot, where the tester procedure picks 2. The two codes' AC gains lie 0.24 % apart with the detector on and 0.09 % apart with it off, and the procedure reads 1.0167 V at code 2 against 1.0154 V at code 3 (`signoff sim` of `detector` at ss_hot on commit 4ef167a). The detector's large-signal loading at -30 dBm tips the balance, which no AC analysis sees. The search now reads both codes of a near tie (within 2 %) with the procedure's tone on test_out, and picks 2 at ss_hot, as the procedure does. Rows search and search_mismatch hold the two to the same code.
 
+**Pick decided by 0.05 mV at ff_hot_lv.** In `make crossings` on commit 17c5094 the ascending procedure of `detector` read code 7 0.05 mV above code 6 and picked 7, the descending procedure of `chain` picked 6, and the search's tone readings put code 6 0.04 mV above 7, so the search row failed there. A tester cannot resolve 0.05 mV, and the pick hung on the order read. Readings within 0.5 mV of the highest now count as equal, and the lowest of their codes is fused, in the procedure and in the search's near-tie readings alike.
+
 **Low-mode LNA slope at the simulation's floor.** `make twotone` on commit 4ef167a read the LNA's low-mode IM3 slope as 2.72 at ss_hot, outside its 2.8 to 3.2, with its IIP3 near 0 dBm. At -50 dBm a tone the products lay 100 dB under the tones. The LNA's low-mode two-tone now reads at -40 and -35 dBm.
 
 ## Measurement
