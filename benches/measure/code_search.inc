@@ -40,7 +40,9 @@ let search_code = picked_code
 * codes are then read as the tester reads them, a -30 dBm tone at 2350 MHz
 * for 300 ns with test_out averaged over the last 10 ns, and the higher
 * reading wins. Within the tester's 0.5 mV the lower code wins, as in the
-* procedure. The tone goes in through the sin()
+* procedure. Every node is saved from here on, because a bench that saves
+* only its tank would lose test_out, and naming nodes would end the saving
+* of everything in a bench that saves all. The tone goes in through the sin()
 * terms of the sources vrf_p and vrf_n, and is read back on rf_p.
 let search_tie = 0
 let search_tie_reads = 0*vector(2)
@@ -66,7 +68,7 @@ if search_gains[search_other] >= 0.98*search_gains[search_code]
     let search_pair[0] = search_other
     let search_pair[1] = search_code
   end
-  save v(test_out) v(rf_p)
+  save all
   let search_tone = 0.01414
   let search_tone_n = -search_tone
   let search_rest = 0

@@ -2,9 +2,11 @@ search: a near tie read at the tone, the lower code reading higher
 
 * The AC gain peaks at code 3, with code 2 0.2 % lower. The tone reading of
 * code 2 is 2 % above code 3's, so the search must settle on 2. An operating
-* point before the search leaves a plot behind, as in the detector bench.
+* point before the search leaves a plot behind, as in the detector bench, and
+* one after it must still see every node, as chain_nf does.
 * expect search_code 2 0
 * expect search_tie 1 0
+* expect code_after 2 1e-6
 
 vrf_p rf_p 0 dc 0 ac 0.5 sin(0 0 2350meg)
 vrf_n rf_n 0 dc 0 ac 0.5 180 sin(0 0 2350meg)
@@ -27,5 +29,8 @@ setplot const
 let supply = 1.8
 .include ../../../benches/measure/code_search.inc
 print search_code search_tie
+op
+let code_after = v(code)
+print code_after
 .endc
 .end
