@@ -115,6 +115,14 @@ proc mode_figures {mode stage} {
 
 # figures
 puts "best_code = $code"
+
+# high-mode levels one by one, for the datasheet's two-tone plot
+foreach level [dict get $mode_levels high] name {first second} {
+    set tag high_m[expr {-$level}]
+    puts "tone_${name}_dbm = [format %.2f $level]"
+    puts "fund_${name}_v = [format %.6g [figure $chain if_fund_$tag]]"
+    puts "im3_${name}_v = [format %.6g [figure $chain if_im3_$tag]]"
+}
 foreach mode {high low} suffix {"" _low} {
     lassign [mode_figures $mode if] iip3 slope gain
     lassign [mode_figures $mode mixer] mixer_iip3

@@ -261,12 +261,12 @@ proc plot_curves {work name corners tables using style title} {
 proc plot_tank_gain {run work png caption} {
     global corners
     set tables [plot_by_corner $run detector tank_gain.dat $corners {plot_table_codes {code tank_gain}}]
-    set picks [plot_by_corner $run detector run.log $corners {plot_figures_value picked_code}]
+    set picks [plot_by_corner $run detector command.log $corners {plot_figures_value picked_code}]
     foreach corner $corners {
         dict set title $corner "$corner (picked [format %.0f [dict get $picks $corner]])"
     }
     set source [plot_source $run detector $corners]
-    set text [plot_start $png "$caption\n$source (detector bench, transient)\nsmall-signal tank gain of the whole channel at 2350 MHz, read after the tester procedure"]
+    set text [plot_start $png "$caption\n$source (detector bench, AC)\nsmall-signal tank gain of the same channel at 2350 MHz in normal mode, detector off"]
     append text "set xlabel \"tank code\"\nset ylabel \"tank gain at 2350 MHz (V/V)\"\nset xrange \[-0.3:7.3\]\nset xtics 1\n"
     append text "plot [join [plot_curves $work tank_gain $corners $tables 1:2 "linespoints pt 7 ps 0.7" $title] ", \\\n    "]\n"
     plot_draw $work tank_gain $text $png
@@ -279,7 +279,7 @@ proc plot_detector_reading {run work png caption} {
     for {set code 0} {$code < 8} {incr code} {
         lappend names reading_code$code
     }
-    set figures [plot_by_corner $run detector run.log $corners [list plot_figures [concat $names picked_code]]]
+    set figures [plot_by_corner $run detector command.log $corners [list plot_figures [concat $names picked_code]]]
     set tables {}
     foreach corner $corners {
         set rows {}
@@ -290,7 +290,7 @@ proc plot_detector_reading {run work png caption} {
         dict set title $corner "$corner (picked [format %.0f [dict get $figures $corner picked_code]])"
     }
     set source [plot_source $run detector $corners]
-    set text [plot_start $png "$caption\n$source (detector bench, transient)\ntest_out read 190 to 200 ns after each code loads, -30 dBm tone at 2350 MHz"]
+    set text [plot_start $png "$caption\n$source (detector bench, transient)\ntest_out averaged 171 to 181 ns after each rising csb, -30 dBm tone at 2350 MHz"]
     append text "set xlabel \"tank code\"\nset ylabel \"detector reading on test_out (V)\"\nset xrange \[-0.3:7.3\]\nset xtics 1\n"
     append text "plot [join [plot_curves $work detector_reading $corners $tables 1:2 "linespoints pt 7 ps 0.7" $title] ", \\\n    "]\n"
     plot_draw $work detector_reading $text $png
@@ -395,7 +395,7 @@ proc plot_model_two_tone {run work png caption} {
     plot_data $data $model
     set points [file join $work chain_two_tone.dat]
     set rows {}
-    foreach side {low high} {
+    foreach side {first second} {
         lappend rows [list [dict get $chain tone_${side}_dbm] \
             [expr {20*log10([dict get $chain fund_${side}_v])}] [expr {20*log10([dict get $chain im3_${side}_v])}]]
     }
@@ -408,7 +408,7 @@ proc plot_model_two_tone {run work png caption} {
     set top [expr {ceil(($level + 5)/10.0)*10}]
     plot_data $marker [list [list $model_iip3 $bottom] [list $model_iip3 $top]]
 
-    set tones [concat [lmap row $model {lindex $row 0}] [dict get $chain tone_low_dbm]]
+    set tones [concat [lmap row $model {lindex $row 0}] [dict get $chain tone_first_dbm]]
     set left [expr {[tcl::mathfunc::min {*}$tones] - 2}]
     set right [expr {max([tcl::mathfunc::max {*}$tones], $iip3, $model_iip3) + 3}]
     set text [plot_start $png "$caption\nlines: chain model at tt (model bench); points: transistor chain at its best code (twotone bench), slopes 1 and 3 through them\ntransistor chain: $source, output levels in dBV of the IF amplitude\ntransistor points: $twotone_caption"]
@@ -432,12 +432,12 @@ proc plot_model_two_tone {run work png caption} {
 # The slope-1 and slope-3 lines pass through the mean of the two levels,
 # which gives the mean of the two single-level intercepts, as twotone prints.
 proc plot_chain {text} {
-    set names {tone_low_dbm fund_low_v im3_low_v tone_high_dbm fund_high_v im3_high_v iip3_dbm}
+    set names {tone_first_dbm fund_first_v im3_first_v tone_second_dbm fund_second_v im3_second_v iip3_dbm}
     set chain [plot_figures $names $text]
     set tone 0.0
     set fund 0.0
     set im3 0.0
-    foreach side {low high} {
+    foreach side {first second} {
         foreach name {fund im3} {
             if {[dict get $chain ${name}_${side}_v] <= 0} {
                 error "${name}_${side}_v is not positive"

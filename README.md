@@ -14,53 +14,101 @@ The LNA is a differential cascode with inductive source degeneration and a tank 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/bentune.toml` in a clean clone by `.ci/run`, at commit ffb75e5, with the verdict SIGNOFF PASS (16.1 minutes for the whole of `.ci/run` on 8 cores), unless a section names another run. A clean-clone `.ci/run` at commit 13ff4da, where the `twotone` and `model` benches share their whole-channel deck, gave every row the same figure and SIGNOFF PASS on all three configurations in 18.0 minutes. The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks.
+Every figure below comes from one clean-clone `.ci/run` at commit 7cd0ed0, unless a section names another run. It ended SIGNOFF PASS on all three configurations, with `signoff/pending` empty, and took 28.2 minutes on 8 cores (the specification's runs 20.8 minutes, the planted faults 7.0 minutes). The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks. Rows are taken in high mode, at the code that the tester procedure picks at each corner.
 
 | Row | Limit | tt | Worst corner | From | Run |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (whole channel works) | at least 28 dB | 35.88 dB | tt only | extracted core | `chain` |
-| conversion_gain at 10 MHz IF | at least 28 dB | 35.88 dB | 33.93 dB (ss_hot) | extracted core | `chain` |
-| s11, 2300 to 2400 MHz | at most -7 dB | -18.56 dB | -13.66 dB (ss_hot) | extracted core | `s11` |
-| s11_stretch | at most -10 dB | -18.56 dB | -13.66 dB (ss_hot) | extracted core | `s11` |
-| lna_nf at 2350 MHz | at most 4.5 dB | 2.61 dB | 3.44 dB (ss_hot) | extracted core | `lna_nf` |
-| lna_nf_stretch | at most 3.5 dB | 2.61 dB | 3.44 dB (ss_hot) | extracted core | `lna_nf` |
-| chain_nf, DSB at 1 MHz IF (an estimate from .noise at frozen LO phases) | at most 9 dB | 3.76 dB | 5.44 dB (ss_hot) | extracted core, schematic mixer | `chain_nf` |
-| power | at most 28 mW | 21.45 mW | tt only | extracted core | `chain` |
+| function_tt (whole channel works) | at least 28 dB | 35.76 dB | tt only | extracted core | `chain` |
+| conversion_gain at 10 MHz IF | at least 28 dB | 35.76 dB | 33.85 dB (ss_hot) | extracted core | `chain` |
+| s11, 2300 to 2400 MHz | at most -7 dB | -18.47 dB | -13.62 dB (ss_hot) | extracted core | `s11` |
+| s11_stretch | at most -10 dB | -18.47 dB | -13.62 dB (ss_hot) | extracted core | `s11` |
+| lna_nf at 2350 MHz | at most 4.5 dB | 2.63 dB | 3.47 dB (ss_hot) | extracted core | `lna_nf` |
+| lna_nf_stretch | at most 3.5 dB | 2.63 dB | 3.47 dB (ss_hot) | extracted core | `lna_nf` |
+| chain_nf, DSB at 1 MHz IF (an estimate from .noise at frozen LO phases) | at most 9 dB | 3.77 dB | 5.49 dB (ss_hot) | extracted core, schematic mixer | `chain_nf` |
+| power | at most 28 mW | 21.43 mW | tt only | extracted core | `chain` |
 | tuning, detector code against the tank gain peak | at most 1 code | 0 | 1 (ss_hot) | extracted core | `detector` |
 | tuning_mismatch, ten samples at tt | at most 1 code | | 0 (every sample) | extracted core | `detector` |
-| pma_stability, differential phase margin | at least 45 deg | 65.0 deg | 62.3 deg (ff_cold) | extracted core | `stability` |
-| cmfb_stability, CM phase margin | at least 45 deg | 64.7 deg | 61.1 deg (ff_cold) | extracted core | `stability` |
+| pma_stability, differential phase margin | at least 45 deg | 65.1 deg | 62.4 deg (ff_cold) | extracted core | `stability` |
+| cmfb_stability, CM phase margin | at least 45 deg | 64.8 deg | 61.2 deg (ff_cold) | extracted core | `stability` |
 | startup, IF common mode after a supply ramp | 0.8 to 1.0 V | 0.9004 V | 0.9906 V (ff_cold), 0.8100 V (ss_hot) | extracted core | `startup` |
-| iip3, chain model | at least -30 dBm | -22.47 dBm | -25.72 dBm (ff_cold) | model | `model` |
-| model_gain, model against the transistor chain | at most 1 dB | 0.28 dB | 0.45 dB (ff_cold) | model, extracted core | `model` |
-| logic_bench, failures of the register's testbench | 0 | 0 of 17504 checks | no corners | RTL | `logic_bench` |
-| logic_reset, unknown outputs after reset | 0 | 0 over 1024 input patterns | no corners | RTL | `logic_reset` |
+| iip3, chain model | at least -30 dBm | -22.11 dBm | -24.95 dBm (ff_cold) | model | `model` |
+| model_gain, model against the transistor chain at 10 and 100 MHz IF | at most 1 dB | 0.36 dB | 0.37 dB (ss_hot) | model, extracted core | `model` |
+| logic_bench, failures of the register's testbench | 0 | 0 of 56746 checks | no corners | RTL | `logic_bench` |
+| logic_reset, unknown outputs after reset | 0 | 0 of 7168 output bits | no corners | RTL | `logic_reset` |
 | logic_route, DRC, antenna and routing violations | 0 | 0 | no corners | routed layout | `logic_flow` |
-| logic_setup, worst setup slack, 5 % derate | at least 0 ns | | 1.773 ns (slow) | routed layout | `logic_flow` |
-| logic_hold, worst hold slack, 5 % derate | at least 0 ns | | 0.155 ns (fast) | routed layout | `logic_flow` |
+| logic_setup, worst setup slack, 5 % derate | at least 0 ns | | 1.635 ns (slow) | routed layout | `logic_flow` |
+| logic_hold, worst hold slack, 5 % derate | at least 0 ns | | 0.115 ns (fast) | routed layout | `logic_flow` |
 
-The four planted faults are caught: the PMA's Miller capacitors drawn 4 um square (pma_stability, 10.9 to 12.1 deg), its feedback resistors drawn 246 um long (iip3, -32.5 to -37.3 dBm on the model), the frame loaded on the falling edge of csb (logic_bench, 1467 failures) and an open gate in the tank array's layout (LVS of `signoff/tune_array.toml`). `signoff/pending` is empty.
+The project adds rows of its own in `signoff/bentune.toml`, all met:
 
-At ss_hot the band centre lies between codes 2 and 3. Their detector readings differ by 0.12 mV, and the procedure picks 3 where the tank gain peaks at 2, within the tuning row's one code.
+| Row | Limit | tt | Worst corner | From | Run |
+| --- | --- | --- | --- | --- | --- |
+| gain_step_mid, high minus mid mode | 10 to 14 dB | 12.29 dB | 11.98 dB (ss_hot), 12.48 dB (ff_cold) | extracted core | `modes` |
+| gain_step_low, high minus low mode | 21 to 27 dB | 24.62 dB | 24.19 dB (ss_hot), 25.00 dB (ff_cold) | extracted core | `modes` |
+| s11_modes, mid and low modes | at most -7 dB | -18.47 dB | -13.62 dB (ss_hot) | extracted core | `s11` |
+| stability_modes, least PMA margin in mid and low modes | at least 45 deg | 64.8 deg | 61.2 deg (ff_cold) | extracted core | `stability` |
+| iip3_low, chain model in low mode | at least -21 dBm | -10.17 dBm | -12.96 dBm (ff_cold) | model | `model_modes` |
+| model_gain_modes, mid and low modes at 10 and 100 MHz IF | at most 1 dB | 0.11 dB | 0.19 dB (ff_cold) | model, extracted core | `model_modes` |
+| iip3_slope, IM3 slope beside iip3 | 2.8 to 3.2 | 3.00 | 2.995 to 3.009 | model | `model` |
+| iip3_low_slope, IM3 slope beside iip3_low | 2.8 to 3.2 | 3.03 | 3.012 to 3.040 | model | `model_modes` |
+| search, test-mode search against the procedure's pick | 0 codes | 0 | 0 at every corner | extracted core | `detector` |
+| search_mismatch, ten samples at tt | 0 codes | | 0 (every sample) | extracted core | `detector` |
+| startup_code, tank code after reset with code 6 fused | 6 | 6 | 6 at every corner | RTL in the channel | `startup` |
+
+The six planted faults are caught, each by a row at every corner where a corner applies:
+
+| Planted fault (`tests/faults/`) | Caught by | Figure with the fault |
+| --- | --- | --- |
+| PMA Miller capacitors drawn 4 um square | pma_stability | 11.3 to 12.5 deg |
+| PMA feedback resistors drawn 246 um long | iip3, on the model | -32.1 to -35.3 dBm |
+| PMA feedback resistors drawn 2.46 um long | the PMA's 60 deg design target at ff_cold (`tests/faults/pma_margin_target.tcl`) | below the target |
+| frame loaded on the falling edge of csb | logic_bench | 3858 failures |
+| code loaded by every frame, test_en or not | logic_bench | 5386 failures |
+| mixer shunt switched by gain0 alone | gain_step_low | 12.1 to 12.5 dB |
+
+An open gate in the tank array's layout is caught by the LVS of `signoff/tune_array.toml` in the same run.
+
+### Gain modes
+
+| Figure, by mode | Min | Typ (tt) | Max | Run |
+| --- | --- | --- | --- | --- |
+| conversion gain, high, dB | 33.75 (ss_hot) | 35.72 | 37.85 (ff_cold) | `modes` |
+| conversion gain, mid, dB | 21.76 (ss_hot) | 23.43 | 25.37 (ff_cold) | `modes` |
+| conversion gain, low, dB | 9.55 (ss_hot) | 11.10 | 12.85 (ff_cold) | `modes` |
+| worst S11, high and mid, dB | -18.47 (tt) | -18.47 | -13.62 (ss_hot) | `s11` |
+| worst S11, low, dB | -21.05 (tt) | -21.05 | -14.35 (ss_hot) | `s11` |
+| chain DSB noise figure at 1 MHz IF, high, dB (estimate) | 2.41 (ff_cold) | 3.77 | 5.49 (ss_hot) | `chain_nf` |
+| chain DSB noise figure at 1 MHz IF, mid, dB (estimate) | 6.87 (ff_cold) | 10.13 | 13.08 (ss_hot) | `chain_nf` |
+| chain DSB noise figure at 1 MHz IF, low, dB (estimate) | 18.06 (ff_cold) | 21.86 | 24.98 (ss_hot) | `chain_nf` |
+| IIP3 of the chain model, high, dBm | -24.95 (ff_cold) | -22.11 | -20.50 (ss_hot) | `model` |
+| IIP3 of the chain model, mid, dBm | -25.02 (ff_cold) | -22.14 | -20.50 (ss_hot) | `model_modes` |
+| IIP3 of the chain model, low, dBm | -12.96 (ff_cold) | -10.17 | -8.67 (ss_hot) | `model_modes` |
+| input 1 dB compression of the chain model, high, dBm | -34.24 (ff_cold) | -31.69 | -29.92 (ss_hot) | `model` |
+| input 1 dB compression of the chain model, mid, dBm | -34.28 (ff_cold) | -31.71 | -29.91 (ss_hot) | `model_modes` |
+| input 1 dB compression of the chain model, low, dBm | -21.96 (ff_cold) | -19.52 | -18.09 (ss_hot) | `model_modes` |
+| supply power, high, mW | 17.71 (ss_cold) | 21.45 | 24.87 (ff_cold) | `modes` |
+| supply power, mid, mW | 17.70 (ss_cold) | 21.44 | 24.87 (ff_cold) | `modes` |
+| supply power, low, mW | 17.72 (ss_cold) | 21.48 | 24.98 (ff_cold) | `modes` |
+
+Mid mode loads the mixer's output and leaves the LNA and the mixer's transconductor as in high mode, so its input compression and IIP3 stay at high mode's, and its noise figure rises by 4.5 to 7.6 dB, as the PMA's noise counts for more. Low mode also steers three quarters of the LNA's current away from the tank, which moves the chain's IIP3 and compression up by about 12 dB. The current is steered, not switched off, so the power is the same in every mode. The noise figures of mid and low mode are estimates from .noise at frozen LO phases, as the high-mode row.
 
 ### Linearity
 
-The specification judges IIP3 on the chain model, and `make twotone` (`signoff run sweeps/twotone.toml`) holds the transistor chain itself to a design target of -27 dBm. The `twotone` bench finds the corner's best code with eight AC points, puts it on the fuse pins, and drives two tones 1 MHz apart at 2360 and 2361 MHz through the whole channel at -50 and -45 dBm each. It also drives the LNA alone at -40 and -35 dBm. It takes 40 CPU minutes over the four corners, so it runs outside CI. Its figures below come from `make twotone` on commit ffb75e5 (SIGNOFF PASS, 10.2 minutes on 4 cores). The CI run at commit 6f008f2, which still held the bench, gave figures within 0.03 dB of these on the same circuit. The IIP3 at the mixer output equals the one at the IF pins, so the PMA does not limit, and the LNA alone is 8.6 to 10.7 dB more linear than the chain. The mixer's transconductor, degenerated by 50 ohm across its split tail, sets the chain's IIP3. The chain figure carries about 0.3 dB of uncertainty from ngspice's default tolerances (see the design notes).
+The specification judges IIP3 on the chain model, and `make twotone` (`signoff run sweeps/twotone.toml`) holds the transistor chain itself to a design target of -27 dBm in high mode and -21 dBm in low mode. The `twotone` bench finds the corner's code with the test-mode search, puts it on the fuse pins, and drives two tones 2 MHz apart at 2360 and 2362 MHz through the whole channel, at -50 and -45 dBm each in high mode and at -40 and -35 dBm in low mode. It also drives the LNA alone in each mode, on even 10 ps steps. Its figures below come from `make twotone` on commit 21983bf (SIGNOFF PASS, 14.4 minutes on 4 cores). Between that commit and the CI run only the code search changed, and it gives the same codes at these corners. The IIP3 at the mixer output equals the one at the IF pins, so the PMA does not limit. The mixer's transconductor, degenerated by 50 ohm across its split tail, sets the chain's IIP3.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| code on the fuse pins (both benches) | 4 | 3 | 3 | 7 |
-| IIP3 of the chain model, dBm (`model`) | -22.47 | -22.44 | -20.57 | -25.72 |
-| IIP3 of the transistor chain at the IF pins, mean of both levels, dBm (`twotone`) | -22.92 | -23.23 | -21.25 | -25.45 |
-| model against transistors, dB | +0.45 | +0.80 | +0.68 | -0.26 |
-| IIP3 of the transistor chain at -50 and -45 dBm a tone, dBm | -23.16, -22.68 | -23.53, -22.94 | -21.84, -20.66 | -25.66, -25.25 |
-| IM3 slope between the two levels, transistors (model) | 2.79 (3.00) | 2.74 (3.02) | 2.51 (2.99) | 2.80 (2.99) |
-| IIP3 at the mixer output, transistors, dBm | -22.91 | -23.23 | -21.22 | -25.46 |
-| IIP3 of the LNA alone, transistors, dBm | -14.11 | -12.53 | -12.32 | -16.89 |
-| IF fundamental and IM3 at -50 dBm a tone, transistors, mV and uV | 89.2, 184.8 | 100.3, 226.1 | 69.2, 105.8 | 117.8, 433.3 |
-| input 1 dB compression point of the chain model, dBm | -32.00 | -31.94 | -29.91 | -34.79 |
+| code on the fuse pins | 4 | 2 | 2 | 7 |
+| IIP3 of the chain model, high mode, dBm (`model`, CI) | -22.11 | -22.80 | -20.50 | -24.95 |
+| IIP3 of the transistor chain, high mode, mean of both levels, dBm (`twotone`) | -22.24 | -23.07 | -20.89 | -25.01 |
+| IM3 slope of the transistor chain, high mode | 2.98 | 2.97 | 2.96 | 2.98 |
+| IIP3 of the chain model, low mode, dBm (`model_modes`, CI) | -10.17 | -10.79 | -8.67 | -12.96 |
+| IIP3 of the transistor chain, low mode, dBm (`twotone`) | -10.43 | -11.21 | -9.01 | -12.89 |
+| IM3 slope of the transistor chain, low mode | 3.09 | 3.10 | 3.16 | 3.14 |
+| IIP3 of the LNA alone at the tank, high and low mode, dBm (`twotone`) | -10.30, 0.79 | -6.13, 0.10 | -7.99, 2.39 | -12.91, -1.72 |
+| IM3 slope of the LNA alone, high and low mode | 3.06, 2.97 | 3.01, 3.01 | 3.08, 2.90 | 3.15, 2.98 |
 
-The model reads up to 0.80 dB above the transistors, inside the 1 dB that the two may differ, and on the optimistic side at every corner but ff_cold. The difference is the LNA's small-signal IM3. Its two-tone IIP3 of -12 to -17 dBm, added coherently to the mixer's, accounts for about 0.5 dB of the chain's, while the polynomial that the compression sweep gives the LNA is far more linear at small signals, because the LNA's gain first rises and turns in phase before it compresses near -9 dBm. The design notes give the details. Before the transconductor was degenerated, the `twotone` bench gave -29.0 dBm at ff_cold and -26.0 dBm at tt on the schematic core.
+The model reads within 0.39 dB of the transistors in high mode and within 0.42 dB in low mode, at every corner. In low mode the LNA's gain is 12 dB lower ahead of the mixer's transconductor, which still sets the chain's IIP3, so the chain's IIP3 rises by about 12 dB, to about 8 dB above the plan's estimate of -18.5 dBm. The LNA alone reads -1.7 to 2.4 dBm in low mode.
 
 ### Chain model
 
@@ -70,40 +118,43 @@ The `model` bench fits it at each corner from transistor block benches and then 
 
 | Fitted figure (`model`) | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| tank peak, MHz, and Q | 2362.5, 6.65 | 2307.5, 6.48 | 2307.5, 6.52 | 2350.0, 7.17 |
-| input impedance at 2360 MHz, ohm | 100.9 + j14.7 | 104.9 + j31.2 | 93.9 + j32.2 | 110.6 - j9.8 |
-| LNA gain, pins to tank, V/V, and its 1 dB point, dBm | 22.41, -9.73 | 20.87, -10.01 | 18.80, -10.01 | 26.43, -9.25 |
-| mixer gain, tank to mixer output, V/V, and its 1 dB point, V at the tank | 0.996, 0.257 | 1.137, 0.237 | 0.910, 0.264 | 1.106, 0.211 |
-| PMA gain, V/V, and closed-loop pole, MHz | 2.882, 230 | 2.891, 227 | 2.887, 175 | 2.876, 321 |
-| conversion gain of the transistor chain, dB | 35.88 | 36.52 | 33.66 | 38.00 |
-| conversion gain of the model, dB | 36.15 | 36.70 | 33.85 | 38.45 |
+| tank peak, MHz, and Q | 2357.5, 6.63 | 2360.0, 6.25 | 2362.5, 6.26 | 2345.0, 7.14 |
+| input impedance at 2360 MHz, ohm | 101.8 + j14.9 | 104.0 + j30.8 | 93.5 + j31.9 | 111.4 - j9.6 |
+| LNA gain, pins to tank, V/V, and its 1 dB point, dBm | 21.73, -9.05 | 21.17, -10.18 | 19.03, -9.92 | 25.03, -8.90 |
+| LNA IIP3 from its two-tone, dBm | -10.29 | -6.13 | -8.00 | -12.91 |
+| mixer passband gain with the quad held, input high-pass and output pole, MHz | 2.04, 4.63, 377 | 2.37, 3.76, 318 | 2.10, 3.60, 292 | 1.99, 6.13, 507 |
+| mixer switching gain, tank to mixer output, V/V, and its share of the held passband gain | 0.997, 0.489 | 1.141, 0.482 | 0.913, 0.435 | 1.107, 0.557 |
+| mixer 1 dB point, V at the tank | 0.257 | 0.234 | 0.265 | 0.213 |
+| PMA gain, V/V, and closed-loop pole, MHz | 2.882, 230 | 2.892, 227 | 2.887, 174 | 2.877, 321 |
+| conversion gain of the transistor chain at 10 and 100 MHz IF, dB | 35.80, 34.17 | 36.77, 34.90 | 33.88, 31.81 | 37.92, 36.28 |
+| conversion gain of the model at 10 and 100 MHz IF, dB | 35.88, 33.81 | 36.84, 34.78 | 33.98, 31.44 | 37.96, 35.97 |
 
-The model's gain is 0.19 to 0.45 dB high. The LNA's block bench holds the quad in one switching state, and the chain's tank gain with the LO running is 0.1 to 0.5 dB lower (`chain_lna_gain` against `lna_a1`). The bench also writes the model's two-tone over -60 to -24 dBm and its gain from 1 to 200 MHz of IF, which the datasheet plots.
+The model's gain is within 0.11 dB of the transistors' at 10 MHz and up to 0.37 dB low at 100 MHz. The bench also writes the model's two-tone over -60 to -24 dBm and its gain from 1 to 200 MHz of IF, which the datasheet plots.
 
 ### Test register
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| testbench checks: fused codes, every frame, sdo read-back, short and long frames, reset in mid-frame, 400 seeded random frames | 17504, 0 failures | `logic_bench` |
-| input patterns driven through reset, outputs x or z after it | 1024, 0 | `logic_reset` |
+| testbench checks: fused codes, every frame and gain value, sdo read-back, short, exact and long frames, reset in mid-frame and with sck running and csb moving, a mode frame after a fused code, seeded random frames | 56746, 0 failures | `logic_bench` |
+| output bits driven through reset, x or z after it | 7168, 0 | `logic_reset` |
 | routed violations: detailed-route DRC, antenna, unrouted nets | 0, 0, 0 | `logic_flow` |
-| setup slack at the slow and fast corners, ns | 1.773, 2.412 | `logic_flow` |
-| hold slack at the slow and fast corners, ns | 0.488, 0.155 | `logic_flow` |
+| setup slack at the slow and fast corners, ns | 1.635, 2.350 | `logic_flow` |
+| hold slack at the slow and fast corners, ns | 0.276, 0.115 | `logic_flow` |
 
-The flow is the stock OpenROAD flow on sky130hd, with sck clocked at 100 MHz and csb loading a frame every 50 ns, as the tester procedure drives them. Each corner (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C) is timed alone on the routed netlist with a 5 % derate. Both corners read the flow's one parasitic extraction.
+The flow is the stock OpenROAD flow on sky130hd, with sck clocked at 100 MHz and csb loading a frame every 70 ns. Each corner (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C) is timed alone on its own parasitic extraction with a 5 % derate.
 
 ### Tuning on the extracted core
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| code picked by the tester procedure (`chain`, `detector`) | 4 | 2 | 2, 3 | 7 |
-| tank gain peak of the same channel (`detector`) | 4 | 2 | 2 | 7 |
-| codes left below and above the pick (`detector`) | 4, 3 | 2, 5 | 3, 4 | 7, 0 |
-| detector reading at the pick, V (`detector`) | 1.168 | 0.837 | 1.015 | 1.328 |
-| downward shift of the tank that code 0 can still bring back, MHz (`s11`) | 310 | 195 | 205 | 435 |
-| upward shift that code 7 can still bring back, MHz (`s11`) | 125 | 245 | 235 | -5 |
+| code picked by the tester procedure (`chain`, `detector`) and by the search | 4 | 2 | 2 | 7 |
+| tank gain peak of the same channel in normal mode (`detector`) | 4 | 2 | 3 | 7 |
+| codes left below and above the pick (`detector`) | 4, 3 | 2, 5 | 2, 5 | 7, 0 |
+| detector reading at the pick, V (`detector`) | 1.171 | 0.842 | 1.017 | 1.331 |
+| downward shift of the tank that code 0 can still bring back, MHz (`s11`) | 300 | 185 | 195 | 425 |
+| upward shift that code 7 can still bring back, MHz (`s11`) | 130 | 250 | 245 | 5 |
 
-Extraction moved every corner down by about one code against the schematic core (5, 3, 3 and 7). Silicon is expected to move the tank's peak down further, and the array can follow a downward shift of at least 195 MHz at every corner, about three codes. At ff_cold the peak of code 7 lies at 2355 MHz, 5 MHz above the band centre (a 5 MHz sweep step), so the array reaches no higher there, but every downward shift is covered. The AC search of the `s11`, `lna_nf` and `chain_nf` benches, which leave the detector off the tank, finds code 5 at tt, where the tester procedure finds 4. The two codes' AC gains at 2350 MHz differ by 0.2 % there. The `model` and `twotone` benches load the tank with the detector as in normal mode, and their AC search finds 4.
+Silicon is expected to move the tank's peak down, and the array can follow a downward shift of at least 185 MHz at every corner, about three codes. At ff_cold the peak of code 7 lies 5 MHz above the band centre, so the array reaches no higher there, but every downward shift is covered. At ss_hot codes 2 and 3 lie 0.09 % apart in normal-mode gain, and the procedure picks 2, within the tuning row's one code of the peak at 3. The test-mode search, which every bench that does not run the procedure uses, reads such a near tie at the procedure's tone and picks 2 too. Over the ten mismatch samples at tt the procedure and the search picked code 4 every time, with the detector reading between 1.167 and 1.180 V.
 
 ### Other figures
 
@@ -111,16 +162,9 @@ The benches also print figures that no row judges. These come from the same CI r
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| supply power in normal mode, mW (`chain`) | 21.45 | 17.71 | 18.14 | 24.88 |
-| detector supply current in normal mode, uA (`chain`) | 0.016 | 0.0004 | 0.033 | 0.003 |
-| PMA input-pair tail Vds margin, V (`stability`) | 0.47 | 0.27 | 0.27 | 0.66 |
-| CMFB tail Vds margin, V (`stability`) | 0.24 | 0.14 | 0.17 | 0.33 |
-| PMA gain-bandwidth, MHz (`stability`) | 455 | 481 | 371 | 589 |
+| detector supply current in normal mode, uA (`chain`) | 0.015 | 0.0005 | 0.032 | 0.003 |
 | IF common-mode error from vcm after start-up, mV (`startup`) | 0.38 | 0.19 | 0.04 | 0.60 |
-| tank code after reset with code 2 on the fuse pins and no frame (`startup`) | 2 | 2 | 2 | 2 |
-| chain_nf white, flicker and RF-side parts, dB (`chain_nf`) | 3.61, 0.34, 2.55 | 2.95, 0.25, 2.20 | 5.26, 0.57, 3.39 | 2.29, 0.18, 1.83 |
-
-Over the ten mismatch samples at tt the procedure picked code 4 every time, with the detector reading between 1.157 and 1.180 V.
+| chain_nf white, flicker and RF-side parts, dB (`chain_nf`) | 3.62, 0.33, 2.57 | 2.97, 0.25, 2.22 | 5.31, 0.57, 3.42 | 2.30, 0.18, 1.84 |
 
 ### Mismatch at the supply ends
 
@@ -139,13 +183,13 @@ The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The
 
 ### Crossings
 
-`make crossings` runs every bench at six crossings of process, supply, temperature and passives, outside CI. Every row was met, and the lowest conversion gain was 32.4 dB (ff_hot_lv). The figures are in `doc/crossings.md`.
+`make crossings` runs every bench at six crossings of process, supply, temperature and passives, outside CI. Its run on commit 17c5094 missed the search row at ff_hot_lv, where two codes read 0.05 mV apart, and lost `chain_nf` at four crossings to a bug of the search's near-tie readings. Both were fixed, and `detector`, `chain` and `chain_nf` ran again at every crossing on the CI run's commit. With those runs every row was met at every crossing, and the lowest conversion gain was 32.4 dB (ff_hot_lv). The figures are in `doc/crossings.md`.
 
 ### Drawn cells
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
-| lna_core | 932.7 um2 | no error (KLayout and Magic) | match | 195.6 fF | worst S11 of the core alone, at most -10 dB: -14.7 dB extracted (ff_cold) |
+| lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
 | tune_array | 2677.1 um2 | no error (KLayout and Magic) | match | 197.6 fF | worst array Q over the codes, at least 20: 33.9 extracted (ff_cold) |
 
 These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the same CI run, both SIGNOFF PASS. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.

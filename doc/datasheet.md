@@ -29,9 +29,9 @@ The supply is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every log
 | Pin | Direction | Level or drive | Load | Notes |
 | --- | --- | --- | --- | --- |
 | rf_p, rf_n | input | 100 ohm differential source (50 ohm a side) | S11 at most -7 dB against 100 ohm from 2300 to 2400 MHz | DC-blocked on chip by 4 pF a side |
-| lo_p, lo_n | input | 2350 MHz square wave, 1.2 V peak-to-peak a side in antiphase from 50 ohm a side, 50 ps edges | quad gates through 1.6 pF a side | AC-coupled on chip. Hold the LO still while test_en is high. |
+| lo_p, lo_n | input | 2350 MHz square wave, 1.2 V peak-to-peak a side in antiphase from 50 ohm a side, about 50 ps edges (49 ps tanh-shaped edges in the benches) | quad gates through 1.6 pF a side | AC-coupled on chip. Hold the LO still while test_en is high. |
 | if_p, if_n | output | differential IF, common mode vdd/2 | 1 pF a side | |
-| test_out | output | buffered detector voltage, 0.837 to 1.328 V at the picked code over the CI corners | 10 pF tester load | Pulled to vss while test_en is low |
+| test_out | output | buffered detector voltage, 0.842 to 1.331 V at the picked code over the CI corners | 10 pF tester load | Pulled to vss while test_en is low |
 | ibias | input | 20 uA pushed into the pin from a bench source with 1 Mohm in parallel | | Biases every block |
 | sck | input | CMOS | buf_2 input | Shifts sdi on its rising edge while csb is low |
 | sdi | input | CMOS | buf_2 input | Frame data, MSB first |
@@ -99,77 +99,85 @@ Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-The limits are those of the bentune specification, its binding and stretch rows. Min and max are taken over the four CI corners, with the corner in parentheses. A blank cell is a figure that the run does not record. The crossings column gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 74b40da, which ran outside CI and met every row. Every other figure comes from the CI run at commit ffb75e5, which ended SIGNOFF PASS with every row met.
+The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode rows. Min and max are taken over the four CI corners, with the corner in parentheses. A blank cell is a figure that the run does not record. The crossings column gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 17c5094, with `chain`, `detector` and `chain_nf` run again at every crossing on commit 7cd0ed0. Every other figure comes from the CI run at commit 7cd0ed0, which ended SIGNOFF PASS with every row met. Figures are in high mode unless a row names another.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, -50 dBm at 2360 MHz to a 10 MHz IF, pins to pins, dB | 33.93 (ss_hot) | 35.88 | | at least 28 | 32.37 to 38.51 | extracted core | `chain` |
-| S11, worst from 2300 to 2400 MHz, dB | | -18.56 | -13.66 (ss_hot) | at most -7, stretch -10 | -19.60 to -14.54 | extracted core | `s11` |
-| LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | | 2.61 | 3.44 (ss_hot) | at most 4.5, stretch 3.5 | 1.99 to 3.16 | extracted core | `lna_nf` |
-| Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | | 3.76 | 5.44 (ss_hot) | at most 9 | 2.60 to 5.69 | extracted core, schematic mixer | `chain_nf` |
-| Supply power in normal mode, LO running, mW | 17.71 (ss_cold) | 21.45 | 24.88 (ff_cold) | at most 28 at tt | 17.82 to 24.83 | extracted core | `chain` |
-| Detector pick against the tank gain peak, codes | 0 | 0 | 1 (ss_hot) | at most 1 | 0 to 1 | extracted core | `detector` |
+| Conversion gain, -50 dBm at 2360 MHz to a 10 MHz IF, pins to pins, after the procedure, dB | 33.85 (ss_hot) | 35.76 | 37.86 (ff_cold) | at least 28 | @@XGAIN@@ | extracted core | `chain` |
+| Conversion gain in high, mid and low mode, dB | 33.75, 21.76, 9.55 (ss_hot) | 35.72, 23.43, 11.10 | 37.85, 25.37, 12.85 (ff_cold) | | 32.35 to 38.50, 20.34 to 26.19, 7.84 to 13.69 | extracted core | `modes` |
+| Gain step from high to mid mode, dB | 11.98 (ss_hot) | 12.29 | 12.48 (ff_cold) | 10 to 14 | 12.02 to 12.38 | extracted core | `modes` |
+| Gain step from high to low mode, dB | 24.19 (ss_hot) | 24.62 | 25.00 (ff_cold) | 21 to 27 | 24.41 to 24.82 | extracted core | `modes` |
+| S11, worst from 2300 to 2400 MHz, high and mid mode, dB | | -18.47 | -13.62 (ss_hot) | at most -7, stretch -10 | -19.29 to -14.55 | extracted core | `s11` |
+| S11, worst from 2300 to 2400 MHz, low mode, dB | | -21.05 | -14.35 (ss_hot) | at most -7 | | extracted core | `s11` |
+| LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | 1.87 (ff_cold) | 2.63 | 3.47 (ss_hot) | at most 4.5, stretch 3.5 | 2.01 to 3.25 | extracted core | `lna_nf` |
+| Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | 2.41 (ff_cold) | 3.77 | 5.49 (ss_hot) | at most 9 | @@XNF@@ | extracted core, schematic mixer | `chain_nf` |
+| Chain DSB noise figure, mid and low mode, same estimate, dB | 6.87, 18.06 (ff_cold) | 10.13, 21.86 | 13.08, 24.98 (ss_hot) | | | extracted core, schematic mixer | `chain_nf` |
+| Supply power in normal mode, LO running, mW | 17.68 (ss_cold) | 21.43 | 24.87 (ff_cold) | at most 28 at tt | @@XPOWER@@ | extracted core | `chain` |
+| Supply power in mid and low mode, mW | 17.70, 17.72 (ss_cold) | 21.44, 21.48 | 24.87, 24.98 (ff_cold) | | | extracted core | `modes` |
+| Detector pick against the tank gain peak, codes | 0 | 0 | 1 (ss_hot) | at most 1 | @@XTUNE@@ | extracted core | `detector` |
 | Detector pick against the tank gain peak, ten mismatch samples at tt, codes | 0 | 0 | 0 | at most 1 | | extracted core | `detector` |
-| test_out at the picked code, V | 0.837 (ss_cold) | 1.168 | 1.328 (ff_cold) | | 0.827 to 1.314 | extracted core | `detector` |
-| test_out at the picked code, ten mismatch samples at tt, V | 1.157 | | 1.180 | | | extracted core | `detector` |
-| Detector supply current in normal mode, uA | 0.0004 (ss_cold) | 0.016 | 0.033 (ss_hot) | | | extracted core | `chain` |
-| PMA differential phase margin, 1 pF a side, deg | 62.3 (ff_cold) | 65.0 | | at least 45 | 62.9 to 67.8 | extracted core | `stability` |
-| CMFB phase margin, 1 pF a side, deg | 61.1 (ff_cold) | 64.7 | | at least 45 | 63.4 to 67.0 | extracted core | `stability` |
+| Test-mode search against the procedure's pick, at the corners and over ten samples at tt, codes | 0 | 0 | 0 | 0 | @@XSEARCH@@ | extracted core | `detector` |
+| test_out at the picked code, V | 0.842 (ss_cold) | 1.171 | 1.331 (ff_cold) | | @@XDETV@@ | extracted core | `detector` |
+| test_out at the picked code, ten mismatch samples at tt, V | 1.167 | | 1.180 | | | extracted core | `detector` |
+| Detector supply current in normal mode, uA | 0.0005 (ss_cold) | 0.015 | 0.032 (ss_hot) | | | extracted core | `chain` |
+| PMA differential phase margin, 1 pF a side, deg | 62.4 (ff_cold) | 65.1 | | at least 45 | 63.0 to 68.0 | extracted core | `stability` |
+| CMFB phase margin, 1 pF a side, deg | 61.2 (ff_cold) | 64.8 | | at least 45 | 63.5 to 67.1 | extracted core | `stability` |
+| Least PMA margin in mid and low mode, shunt closed, deg | 61.2 (ff_cold) | 64.8 | | at least 45 | 63.5 to 67.1 | extracted core | `stability` |
 | IF common mode after a supply ramp from zero, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) | 0.8 to 1.0 | 0.8100 to 0.9907 | extracted core | `startup` |
 | IF common-mode error from vcm after start-up, mV | 0.04 (ss_hot) | 0.38 | 0.60 (ff_cold) | | | extracted core | `startup` |
-| Tank code after reset with code 2 on the fuse pins and no frame | 2 | 2 | 2 | | 2 at every crossing | extracted core | `startup` |
+| Tank code after reset with code 6 on the fuse pins and no frame | 6 | 6 | 6 | 6 | 6 at every crossing | extracted core | `startup` |
 
 ### Linearity
 
-The specification judges IIP3 on the chain model. The `model` bench fits the model at each corner to transistor block benches and simulates its two-tone test at -50 and -45 dBm a tone, 2360 and 2361 MHz. The `twotone` bench drives the same tones through the whole transistor channel, and the LNA alone at -40 and -35 dBm with tones at 2360 and 2365 MHz. Both benches put each corner's best code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. `twotone` runs outside CI, and its figures come from `make twotone` on commit ffb75e5. The model rows come from the CI run at commit ffb75e5. The transistor chain's IIP3 carries about 0.3 dB of uncertainty from the simulator's default tolerances.
+The specification judges IIP3 on the chain model. The `model` and `model_modes` benches fit the model at each corner to transistor block benches in each mode and simulate its two-tone test at -50 and -45 dBm a tone, 2360 and 2362 MHz. The `twotone` bench drives the same tones through the whole transistor channel, at -50 and -45 dBm in high mode and at -40 and -35 dBm in low mode, and the LNA alone. Both benches put each corner's code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. `twotone` runs outside CI, and its figures come from `make twotone` on commit 21983bf, where the search gave the same codes as at the CI run. The model rows come from the CI run at commit 7cd0ed0.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| IIP3 of the chain model, dBm | -25.72 (ff_cold) | -22.47 | -20.57 (ss_hot) | at least -30 | | model | `model`, commit ffb75e5 |
-| Conversion gain of the chain model, -50 dBm at 2360 MHz to a 10 MHz IF, dB | 33.85 (ss_hot) | 36.15 | 38.45 (ff_cold) | | | model | `model`, commit ffb75e5 |
-| Model gain against the transistor chain, absolute difference, dB | 0.19 (ss_cold) | 0.28 | 0.45 (ff_cold) | at most 1 | | model, extracted core | `model`, commit ffb75e5 |
-| Input 1 dB compression point of the chain model, dBm | -34.79 (ff_cold) | -32.00 | -29.91 (ss_hot) | | | model | `model`, commit ffb75e5 |
-| IIP3 of the transistor chain at the IF pins, mean of both levels, dBm | -25.45 (ff_cold) | -22.92 | -21.25 (ss_hot) | design target at least -27 | -24.06 to -21.41 | extracted core | `make twotone`, commit ffb75e5 |
-| IIP3 of the transistor chain at the mixer output, dBm | -25.46 (ff_cold) | -22.91 | -21.22 (ss_hot) | | | extracted core | `make twotone`, commit ffb75e5 |
-| IIP3 of the LNA alone, at the tank, dBm | -16.89 (ff_cold) | -14.11 | -12.32 (ss_hot) | | -14.93 to -12.16 | extracted core | `make twotone`, commit ffb75e5 |
-| Conversion gain of the transistor chain at -50 dBm a tone, dB | 33.66 (ss_hot) | 35.84 | 37.94 (ff_cold) | | | extracted core | `make twotone`, commit ffb75e5 |
-| IM3 slope of the transistor chain between the two levels | 2.51 (ss_hot) | 2.79 | 2.80 (ff_cold) | | 2.62 to 2.74 | extracted core | `make twotone`, commit ffb75e5 |
+| IIP3 of the chain model, high and mid mode, dBm | -24.95, -25.02 (ff_cold) | -22.11, -22.14 | -20.50, -20.50 (ss_hot) | at least -30 in high mode | -23.31 to -20.54 | model | `model`, `model_modes` |
+| IIP3 of the chain model, low mode, dBm | -12.96 (ff_cold) | -10.17 | -8.67 (ss_hot) | at least -21 | -11.26 to -8.96 | model | `model_modes` |
+| Model gain against the transistor chain at 10 and 100 MHz IF, worst absolute difference, dB | 0.11 (ss_cold) | 0.36 | 0.37 (ss_hot) | at most 1 | 0.11 to 0.67 | model, extracted core | `model` |
+| The same in mid and low mode, dB | 0.05 (ss_hot) | 0.11 | 0.19 (ff_cold) | at most 1 | 0.10 to 0.38 | model, extracted core | `model_modes` |
+| Input 1 dB compression point of the chain model, high, mid and low mode, dBm | -34.24, -34.28, -21.96 (ff_cold) | -31.69, -31.71, -19.52 | -29.92, -29.91, -18.09 (ss_hot) | | | model | `model`, `model_modes` |
+| IIP3 of the transistor chain at the IF pins, high mode, mean of both levels, dBm | -25.01 (ff_cold) | -22.24 | -20.89 (ss_hot) | design target at least -27 | -23.51 to -20.55 | extracted core | `make twotone`, commit 21983bf |
+| IIP3 of the transistor chain at the IF pins, low mode, dBm | -12.89 (ff_cold) | -10.43 | -9.01 (ss_hot) | design target at least -21 | -11.63 to -9.42 | extracted core | `make twotone`, commit 21983bf |
+| IIP3 of the LNA alone, at the tank, high and low mode, dBm | -12.91, -1.72 (ff_cold) | -10.30, 0.79 | -6.13 (ss_cold), 2.39 (ss_hot) | | | extracted core | `make twotone`, commit 21983bf |
+| IM3 slope of the transistor chain between the two levels, high and low mode | 2.96 (ss_hot), 3.09 (tt) | 2.98, 3.09 | 2.98 (tt), 3.16 (ss_hot) | 2.8 to 3.2 | 2.95 to 3.00 in high mode | extracted core | `make twotone`, commit 21983bf |
 
-The crossings column of the linearity table comes from the crossings run on commit 74b40da, whose code search left the detector off the tank.
+The crossings column of the linearity table comes from the crossings run on commit 17c5094, whose codes equal those of the CI run's commit at every crossing.
 
 ### Mismatch at the supply ends
 
-The mismatch run on commit 74b40da ran 30 fixed-seed samples of the `startup` bench at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI, on the extracted core. Both start-up rows were met.
+The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` bench at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI, on the extracted core. The bench and its blocks are the same at the CI run's commit. Both start-up rows were met.
 
 | Parameter | ss_hot | ff_cold | Limit |
 | --- | --- | --- | --- |
-| IF common mode after start-up, least to greatest, V | 0.80825 to 0.81311 | 0.98852 to 0.99383 | 0.8 to 1.0 |
-| IF common mode, sigma, mV | 1.25 | 1.19 | |
-| IF differential offset, least to greatest, mV | -35.5 to 33.4 | -35.8 to 35.0 | |
-| IF differential offset, sigma, mV | 18.5 | 17.9 | |
+| IF common mode after start-up, least to greatest, V | 0.80735 to 0.81413 | 0.98775 to 0.99461 | 0.8 to 1.0 |
+| IF common mode, sigma, mV | 1.61 | 1.63 | |
+| IF differential offset, least to greatest, mV | -28.7 to 27.1 | -33.4 to 27.9 | |
+| IF differential offset, sigma, mV | 13.5 | 13.5 | |
 
 ### Drawn cells
 
-The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit ffb75e5.
+The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit 7cd0ed0.
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
-| lna_core | 932.7 um2 | no error (KLayout and Magic) | match | 195.6 fF | worst S11 of the core alone, at most -10 dB: -14.7 dB extracted (ff_cold) |
+| lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
 | tune_array | 2677.1 um2 | no error (KLayout and Magic) | match | 197.6 fF | worst array Q over the codes at 2350 MHz, at least 20: 33.9 extracted (ff_cold) |
 
 ## Chain model
 
-For long records, use the Verilog-A model `model/bentune_chain.va`, compiled by `make model` into `build/model/bentune_chain.osdi`. It has the ports rf_p, rf_n, if_p and if_n, presents the LNA's input admittance at the tone, and drives the IF pins about vcm through the PMA's output resistance, so you load it with 1 pF a side as the IP. It runs with a fixed internal LO at lo_freq, and ngspice loads it with `pre_osdi` or the `osdi` command. The `model` bench fits its parameters at every corner and writes them as the `.model` line of its model decks (`model_sweep.sp` in each corner's run folder). These are the parameters of the CI run at commit ffb75e5 at tt:
+For long records, use the Verilog-A model `model/bentune_chain.va`, compiled by `make model` into `build/model/bentune_chain.osdi`. It has the ports rf_p, rf_n, if_p and if_n, presents the LNA's input admittance at the tone, and drives the IF pins about vcm through the PMA's output resistance, so you load it with 1 pF a side as the IP. It runs with a fixed internal LO at lo_freq, and ngspice loads it with `pre_osdi` or the `osdi` command. The `model` bench fits its parameters at every corner and writes them as the `.model` line of its model decks (`model_sweep.sp` in each corner's run folder). These are the parameters of the CI run at commit 7cd0ed0 at tt, in high mode:
 
 ```
-.model chain_model bentune_chain rin=103.02 cin=0 inverse_lin=2.09936e+07 tone_freq=2.36e+09
-+ lna_gm=0.0224159 lna_k3=6.12073 lna_k5=-754.145 lna_q3=18.1901 lna_q5=-1048.97
-+ tank_f0=2.3625e+09 tank_q=6.65055 tank_r=1000 lo_freq=2.35e+09
-+ mix_gain=0.995666 mix_k3=-2.23214 mix_k5=0.744399 mix_q3=-0.530907 mix_q5=2.43497 mix_pole=2.08716e+09
-+ pma_gain=2.88438 pma_k3=-0.00572834 pma_k5=-0.0713616 pma_rout=692.16 vcm=0.9
+.model chain_model bentune_chain rin=104.013 cin=0 inverse_lin=2.08241e+07 tone_freq=2.36e+09
++ lna_gm=0.0217319 lna_k3=24.5856 lna_k5=-990.463 lna_q3=66.9638 lna_q5=-2133.73
++ tank_f0=2.3575e+09 tank_q=6.62876 tank_r=1000 lo_freq=2.35e+09
++ mix_gain=0.997716 mix_k3=-2.23218 mix_k5=0.807688 mix_q3=-0.506186 mix_q5=2.18224 mix_pole=3.76909e+08
++ pma_gain=2.88505 pma_k3=-0.00752622 pma_k5=-0.0615949 pma_rout=692.16 vcm=0.9
 ```
 
-The model's figures hold for tones near 2360 MHz, where its input admittance and AM-PM were fitted, and for an IF within the PMA's pole. It has no noise, no memory and no LO feedthrough, and it reads the IIP3 up to 0.80 dB high (see the known limits).
+The model's figures hold for tones near 2360 MHz, where its input admittance and AM-PM were fitted, and for an IF within the PMA's pole. It has no noise, no memory and no LO feedthrough. The `model_modes` bench writes the mid and low mode parameters the same way.
 
 ## Plots
 
@@ -213,23 +221,23 @@ Both noise figures are estimates from .noise. ngspice has no periodic noise anal
 
 Only the LNA core and the tank array are extracted, and with capacitance only. Every other block is simulated from its schematic, the wiring between the drawn cells and the inductors is an estimate, and every inductor is a lumped model with a Q of 8.
 
-Silicon is expected to move the tank's peak down. The codes below the pick absorb that shift, and the array can follow a downward shift of at least 195 MHz at every CI corner, about three codes. At ff_cold the peak of code 7 lies at 2355 MHz, so the array cannot tune higher there. At the ss_hot_rclow crossing the peak of code 7 lies 10 MHz above 2350 MHz, and at ff_hot_lv it sits at 2350 MHz.
+Silicon is expected to move the tank's peak down. The codes below the pick absorb that shift, and the array can follow a downward shift of at least 185 MHz at every CI corner, about three codes. At ff_cold the peak of code 7 lies 5 MHz above 2350 MHz, so the array cannot tune higher there.
 
 | Tuning on the extracted core | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| code picked by the tester procedure (`chain`, `detector`) | 4 | 2 | 2, 3 | 7 |
-| tank gain peak of the same channel (`detector`) | 4 | 2 | 2 | 7 |
-| downward shift that code 0 can still bring back, MHz (`s11`) | 310 | 195 | 205 | 435 |
-| upward shift that code 7 can still bring back, MHz (`s11`) | 125 | 245 | 235 | -5 |
+| code picked by the tester procedure (`chain`, `detector`) and by the search | 4 | 2 | 2 | 7 |
+| tank gain peak of the same channel in normal mode (`detector`) | 4 | 2 | 3 | 7 |
+| downward shift that code 0 can still bring back, MHz (`s11`) | 300 | 185 | 195 | 425 |
+| upward shift that code 7 can still bring back, MHz (`s11`) | 130 | 250 | 245 | 5 |
 
-These figures come from the CI run at commit ffb75e5. Near the band centre two adjacent codes can read almost the same. At ss_hot the readings of codes 2 and 3 differ by 0.12 mV, and the `detector` bench picks 3 where the tank gain peaks at 2, within the tuning row's one code. At three crossings the pick is one code from the peak, with readings under 0.1 % apart and the picked code's tank gain within 0.12 dB of the peak's. The AC search of the `s11`, `lna_nf` and `chain_nf` benches finds code 5 at tt, where the tester procedure finds 4, and the two codes' gains at 2350 MHz differ by 0.2 % there.
+These figures come from the CI run at commit 7cd0ed0. Near the band centre two adjacent codes can read almost the same. At ss_hot codes 2 and 3 lie 0.09 % apart in normal-mode gain, and the procedure reads code 2 1.3 mV above code 3 and picks it, within the tuning row's one code of the peak at 3. Readings within 0.5 mV of the highest count as equal, and the lowest of their codes is fused, so that the pick does not hang on the order in which the codes are read.
 
-On transistors, conversion gain is measured at one RF tone (2360 MHz) and one IF (10 MHz). The gain against IF frequency in the plots comes from the chain model, and no figure is recorded for the gain across the band.
+On transistors, conversion gain is measured at one RF tone in each mode (2360 MHz, a 10 MHz IF), and at 2450 MHz (a 100 MHz IF) in the `model` and `model_modes` benches. The gain against IF frequency in the plots comes from the chain model. Transients of the channel with the LO running take 10 ps steps in the model benches and 20 ps in `chain`, where the conversion gain reads about 0.08 dB under its value at 5 ps.
 
-The chain's transistor IIP3 comes from transient two-tone runs at the simulator's default tolerances. A development run of a copy of the bench with a tenfold tighter relative tolerance moved it by 0.16 to 0.34 dB at tt, ss_hot and ff_cold.
+The chain's transistor IIP3 comes from transient two-tone runs on even 10 ps steps at the simulator's default tolerances.
 
-The register's read-back on sdo is checked bit by bit in its Icarus testbench (`logic_bench`), not in the ngspice benches. The tuning row over mismatch runs at tt only, and the start-up row over mismatch runs at ss_hot and ff_cold outside CI. The IF differential offset, up to 35.8 mV over 30 mismatch samples, is held by no row.
+The register's read-back on sdo is checked bit by bit in its Icarus testbench (`logic_bench`), not in the ngspice benches. The tuning and search rows over mismatch run at tt only, and the start-up row over mismatch runs at ss_hot and ff_cold outside CI. The IF differential offset, up to 33.4 mV over 30 mismatch samples, is held by no row.
 
-The chain model's IIP3 reads up to 0.80 dB above the transistor chain's two-tone figure (see the linearity table), on the optimistic side at every corner but ff_cold. The LNA's small-signal IM3, which a single-tone sweep into compression does not resolve, is the main part of the difference. The model carries the LNA's and the mixer's AM-PM, and holds every stage at the turning point of its polynomial, but it has no memory, so any bias modulation at the tones' difference frequency is not in it.
+The chain model reads its IIP3 within 0.39 dB of the transistor chain's two-tone figure in high mode and within 0.42 dB in low mode (see the linearity table). It carries the LNA's and the mixer's AM-PM, and holds every stage at the turning point of its polynomial, but it has no memory, so any bias modulation at the tones' difference frequency is not in it.
 
-Every stretch row was met at every CI corner, and the transistor chain met its two-tone design target of -27 dBm (`make twotone`). The worst LNA noise figure (3.44 dB at ss_hot) lies 0.06 dB inside its 3.5 dB stretch limit.
+Every stretch row was met at every CI corner, and the transistor chain met its two-tone design targets of -27 dBm in high mode and -21 dBm in low mode (`make twotone`). The worst LNA noise figure (3.47 dB at ss_hot) lies 0.03 dB inside its 3.5 dB stretch limit.

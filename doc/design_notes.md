@@ -107,7 +107,7 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 The model in `model/bentune_chain.va` has four stages, each fitted by the `model` bench at its corner. The input admittance at the tone is a parallel R with C or L. The LNA is a transconductance into a parallel RLC tank at the tuned frequency and Q of the AC sweep. The mixer multiplies the tank voltage by twice the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through an output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order with in-phase and quadrature parts, the latter for AM-PM. The PMA's polynomial is real. Every polynomial holds its input at its first turning point, so that it compresses and never folds back.
 
-**Model IIP3 above the transistors'.** In the CI run at commit ffb75e5 the model's IIP3 reads 0.45 to 0.80 dB above the figures of `make twotone` on the same commit at tt, ss_cold and ss_hot, and 0.26 dB below at ff_cold. That is inside the 1 dB that the two are allowed to differ, but mostly on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for about 0.5 dB of the chain's. In development runs of the LNA sweep the LNA's gain first rose by up to 0.7 dB and turned by up to 9 degrees before it fell, and the fifth-order term that fits that shape leaves a small third-order term, which puts the polynomial's own IIP3 near -7 dBm. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB (development runs at tt and ss_hot). The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve.
+**Model IIP3 above the transistors'.** In the CI run at commit ffb75e5 the model's IIP3 reads 0.45 to 0.80 dB above the figures of `make twotone` on the same commit at tt, ss_cold and ss_hot, and 0.26 dB below at ff_cold. That is inside the 1 dB that the two are allowed to differ, but mostly on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for about 0.5 dB of the chain's. In development runs of the LNA sweep the LNA's gain first rose by up to 0.7 dB and turned by up to 9 degrees before it fell, and the fifth-order term that fits that shape leaves a small third-order term, which puts the polynomial's own IIP3 near -7 dBm. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB (development runs at tt and ss_hot). The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve. The model now takes the LNA's third order from its own two-tone on even 10 ps steps, and reads within 0.39 dB of `make twotone` in high mode and 0.42 dB in low mode (the CI run at commit 7cd0ed0 against `make twotone` at commit 21983bf).
 
 **LNA block read without the detector.** The first LNA block bench loaded the tank with the mixer alone, and its gain read 0.34 dB above the LNA's gain inside the chain at tt. The detector's follower gates hang on the tank too. The block bench now has the detector with its own test_en held low, as in normal mode, and the model's gain error at tt fell from 0.35 to 0.20 dB (development runs). The rest is the quad, which the block bench holds in one switching state and the chain switches.
 
@@ -121,7 +121,7 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **CI over 30 minutes.** With the `twotone` bench in CI and the model bench settling 400 ns, `.ci/run` took 40 minutes at commit 6f008f2. The faults run with a share of the cores each (two of eight for three faults), so the model bench ran twice in turn under its planted fault. `twotone` moved to `make twotone`, and the model bench's settling was cut to 250 ns for the chain (where the IF gain is within 0.003 dB of its value at 400 ns) and 30 ns between sweep levels, with the sweeps at the default tolerances. The bench then took about 2 minutes a corner in CI, and `.ci/run` 16.1 minutes at commit ffb75e5.
 
-**CI over 30 minutes with the gain modes.** With the mode benches and six planted faults, the clean-clone `.ci/run` on which the gain modes landed took 82 minutes. The tuning row's 14 runs of the procedure, each 2620 ns at 20 ps on the whole channel, made up 40 % of the specification's CPU time, and the faults ran on one core each, so the planted PMA fault ran the `model` bench's four corners in turn. Three causes were found in `signoff sim` runs at tt. The register's co-simulation made ngspice cut trtol from 7 to 1 for the whole circuit, a setting meant for analog code models. The pulse LO set four breakpoints a period, after each of which the step fell to a tenth of the edge. And 20 ps steps under trtol 7 were not enough for the LO's mixing products. On a 60 ns whole-channel run with the LO running, trtol 7 cut the time from 13.8 to 8.7 s and a tanh-edged LO to 4.8 s. Against 5 ps steps (35.81 dB at 10 MHz and 34.25 dB at 100 MHz), 20 ps steps read 35.74 and 34.02 dB at trtol 1 and 35.74 and 33.84 dB at trtol 7, and 10 ps steps at trtol 7 read 35.80 and 34.17 dB in 55 s against 89 s for the old deck. trtol stays at 7 (`set xtrtol=7` in `[spice] init`), every LO is tanh-edged with the same 49 ps edges and exact period (`chain_nf` uses the same waveform), and the model benches' mixer sweep and chain tones take 10 ps steps. The procedure's readings, with the LO off, moved by at most 0.2 mV with trtol 7, while 40 ps steps moved them by 8 to 11 mV, so the procedure keeps 20 ps. `chain` reads its gain over one IF period from 300 ns after the LO starts (0.003 dB from its settled value), `detector` ends its run with the last reading, and `make test` runs signoff with twice the core count, which gives each fault two cores. At tt `model` went from 216 to 198 s, `model_modes` from 362 to 330 s with its more accurate steps, `chain` from 377 to 275 s, `detector` from 247 to 200 s, `modes` from 184 to 80 s and `startup` from 126 to 51 s (`signoff sim` at tt, one core each, seven benches at once, on commits a655ebf and 4ef167a).
+**CI over 30 minutes with the gain modes.** With the mode benches and six planted faults, the clean-clone `.ci/run` on which the gain modes landed took 82 minutes. The tuning row's 14 runs of the procedure, each 2620 ns at 20 ps on the whole channel, made up 40 % of the specification's CPU time, and the faults ran on one core each, so the planted PMA fault ran the `model` bench's four corners in turn. Three causes were found in `signoff sim` runs at tt. The register's co-simulation made ngspice cut trtol from 7 to 1 for the whole circuit, a setting meant for analog code models. The pulse LO set four breakpoints a period, after each of which the step fell to a tenth of the edge. And 20 ps steps under trtol 7 were not enough for the LO's mixing products. On a 60 ns whole-channel run with the LO running, trtol 7 cut the time from 13.8 to 8.7 s and a tanh-edged LO to 4.8 s. Against 5 ps steps (35.81 dB at 10 MHz and 34.25 dB at 100 MHz), 20 ps steps read 35.74 and 34.02 dB at trtol 1 and 35.74 and 33.84 dB at trtol 7, and 10 ps steps at trtol 7 read 35.80 and 34.17 dB in 55 s against 89 s for the old deck. trtol stays at 7 (`set xtrtol=7` in `[spice] init`), every LO is tanh-edged with the same 49 ps edges and exact period (`chain_nf` uses the same waveform), and the model benches' mixer sweep and chain tones take 10 ps steps. The procedure's readings, with the LO off, moved by at most 0.2 mV with trtol 7, while 40 ps steps moved them by 8 to 11 mV, so the procedure keeps 20 ps. `chain` reads its gain over one IF period from 300 ns after the LO starts (0.003 dB from its settled value), `detector` ends its run with the last reading, and `make test` runs signoff with twice the core count, which gives each fault two cores. At tt `model` went from 216 to 198 s, `model_modes` from 362 to 330 s with its more accurate steps, `chain` from 377 to 275 s, `detector` from 247 to 200 s, `modes` from 184 to 80 s and `startup` from 126 to 51 s (`signoff sim` at tt, one core each, seven benches at once, on commits a655ebf and 4ef167a). The clean-clone `.ci/run` at commit 7cd0ed0 took 28.2 minutes, 20.8 of them for the specification's runs and 7.0 for the faults. The `model_modes` runs, which only the project's own rows ask for, are started last and set the tail of the specification's runs.
 
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
 
