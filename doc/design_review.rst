@@ -118,7 +118,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - ``s11``, ``lna_nf``, ``chain_nf`` and ``model`` picked their code with the detector off the tank, one code above the tester procedure's pick at three corners, and the tuning reference saw the detector's test-mode loading.
      - medium
      - Fixed. Every bench that does not run the procedure finds its code by a test-mode AC search with the detector on the tank (``benches/measure/code_search.inc``), and takes its rows with the detector off, as in normal mode. Where a neighbour's gain lies within 2 % of the best, the search reads both codes at the procedure's -30 dBm tone on test_out and keeps the higher, because at ss_hot codes 2 and 3 lie 0.24 % apart and the procedure picks 2 where the AC search alone picked 3. Readings within 0.5 mV of the highest count as equal and the lowest of their codes wins, in the procedure and in the search, so that the pick hangs neither on the order read nor on a difference that a tester cannot resolve. The tuning reference is the AC gain peak of the same part with the detector off, read in a second process that draws the same mismatch sample, which the bench checks.
-     - Covered now: ``detector`` prints the procedure's pick, the search's code and the reference at every corner and sample (rows tuning, tuning_mismatch, search and search_mismatch). ``make crossings`` holds the search to the procedure's pick at every crossing. The near-tie cases in ``tests/cases/measure`` take each order of AC gain and reading.
+     - Covered now: ``detector`` prints the procedure's pick, the search's code and the reference at every corner and sample (rows tuning, tuning_mismatch, search and search_mismatch). ``make crossings`` holds the search to the procedure's pick at every crossing. The near-tie cases in ``tests/cases/measure`` take each order of AC gain and reading. Still open and listed in ``signoff/pending``: at the ss_hot_rclow crossing the ``chain`` bench, whose dummy frame loads code 0 before it reads code 7, picks 6 where ``detector`` and the search pick 7.
    * - R4-4
      - The IM3 slope between -50 and -45 dBm was 2.43 to 2.80 on transistors and bounded nowhere.
      - low

@@ -1,6 +1,6 @@
 # Crossings
 
-The sign-off corners pair slow transistors with high resistors and capacitors at the low supply, and fast ones with low passives at the high supply. The crossings below take the other pairings that the specification's ranges allow, so that a block that only works because its corners line up is found. They run outside CI because they take 260 CPU minutes, over half an hour on 8 cores.
+The sign-off corners pair slow transistors with high resistors and capacitors at the low supply, and fast ones with low passives at the high supply. The crossings below take the other pairings that the specification's ranges allow, so that a block that only works because its corners line up is found. They run outside CI because they take 220 CPU minutes, an hour on 4 cores.
 
     make crossings
 
@@ -19,34 +19,39 @@ This runs `signoff run sweeps/crossings.toml`, whose corners and limits are in `
 
 ## Results
 
-Every row was met at every crossing, and the run ended in SIGNOFF PASS. The figures come from one `make crossings` run on the design of commit 74b40da (64 minutes on 8 cores, run beside the mismatch sweep).
+The full run on commit 17c5094 (61.6 minutes on 4 cores) ended SIGNOFF FAIL. The search row missed at ff_hot_lv, where the detector's readings of codes 6 and 7 lay 0.05 mV apart and the search's tone readings put them 0.04 mV apart the other way. `chain_nf` gave no value at four crossings, because the search's near-tie readings saved only their own nodes and the bench then lost the rest. Both were fixed on the way to commit 7cd0ed0 (see the design notes), and `signoff sim sweeps/crossings.toml detector chain chain_nf` at every crossing on that commit met every row of those benches, the search row included. The other benches take their code from the search, which gave the same codes on both commits at every crossing. With those runs every row was met at every crossing. The figures of `detector`, `chain` and `chain_nf` below come from the runs on commit 7cd0ed0, and the rest from the full run.
 
 | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_hot_rclow | ff_cold_rchigh | sf_hot | fs_cold |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| conversion gain (`chain`), dB | at least 28, target 31 | 37.59 | 32.37 | 33.08 | 38.51 | 33.29 | 37.13 |
-| code picked by the tester procedure (`chain`) | | 3 | 7 | 7 | 3 | 5 | 4 |
-| supply power (`chain`), mW | | 23.22 | 19.79 | 18.26 | 24.83 | 17.82 | 19.27 |
-| worst S11, 2300 to 2400 MHz (`s11`), dB | at most -7 | -14.54 | -19.60 | -19.24 | -14.71 | -17.67 | -18.34 |
-| LNA noise figure (`lna_nf`), dB | at most 4.5 | 2.17 | 3.04 | 3.07 | 2.01 | 3.16 | 1.99 |
-| chain DSB noise figure, estimate (`chain_nf`), dB | at most 9 | 2.80 | 5.69 | 5.05 | 2.60 | 5.31 | 2.74 |
-| detector pick against the tank gain peak (`detector`), codes | at most 1 | 1 | 0 | 0 | 1 | 1 | 0 |
-| detector reading at the pick, V | | 1.147 | 1.170 | 1.023 | 1.314 | 1.183 | 0.827 |
-| PMA differential phase margin (`stability`), deg | at least 45 | 66.6 | 66.5 | 62.9 | 67.8 | 65.3 | 65.9 |
-| CMFB phase margin (`stability`), deg | at least 45 | 67.0 | 63.4 | 66.1 | 63.9 | 66.2 | 64.3 |
-| PMA tail Vds margin (`stability`), V | | 0.51 | 0.42 | 0.31 | 0.62 | 0.28 | 0.40 |
-| CMFB tail Vds margin (`stability`), V | | 0.29 | 0.19 | 0.16 | 0.33 | 0.20 | 0.14 |
+| conversion gain (`chain`), dB | at least 28, target 31 | 37.78 | 32.38 | 33.12 | 38.61 | 33.26 | 37.05 |
+| code picked by the tester procedure (`chain`, `detector`) | | 2 | 6 | 6, 7 | 2 | 4 | 4 |
+| code of the test-mode search (`detector`) | equal to the `detector` pick | 2 | 6 | 7 | 2 | 4 | 4 |
+| detector pick against the tank gain peak (`detector`), codes | at most 1 | 1 | 1 | 0 | 1 | 1 | 0 |
+| detector reading at the pick, V | | 1.152 | 1.170 | 1.025 | 1.315 | 1.182 | 0.834 |
+| supply power (`chain`), mW | | 23.50 | 19.60 | 18.45 | 24.48 | 17.47 | 19.70 |
+| worst S11, 2300 to 2400 MHz, high and mid mode (`s11`), dB | at most -7 | -14.55 | -19.10 | -19.29 | -14.66 | -17.28 | -18.11 |
+| worst S11 in mid and low mode (`s11`), dB | at most -7 | -14.55 | -17.77 | -17.89 | -14.66 | -17.28 | -18.11 |
+| LNA noise figure (`lna_nf`), dB | at most 4.5 | 2.20 | 3.10 | 3.10 | 2.05 | 3.25 | 2.01 |
+| chain DSB noise figure, estimate (`chain_nf`), dB | at most 9 | 2.84 | 5.82 | 5.08 | 2.67 | 5.48 | 2.74 |
+| gain step from high to mid mode (`modes`), dB | 10 to 14 | 12.38 | 12.02 | 12.18 | 12.31 | 12.19 | 12.25 |
+| gain step from high to low mode (`modes`), dB | 21 to 27 | 24.72 | 24.52 | 24.49 | 24.82 | 24.41 | 24.71 |
+| PMA differential phase margin (`stability`), deg | at least 45 | 66.8 | 66.6 | 63.0 | 68.0 | 65.4 | 66.0 |
+| CMFB phase margin (`stability`), deg | at least 45 | 67.1 | 63.5 | 66.1 | 64.1 | 66.4 | 64.4 |
+| least PMA margin in mid and low mode (`stability`), deg | at least 45 | 67.1 | 63.5 | 66.1 | 64.1 | 66.4 | 64.4 |
 | IF common mode after start-up (`startup`), V | 0.8 to 1.0 | 0.9902 | 0.8106 | 0.8100 | 0.9907 | 0.8104 | 0.8103 |
-| tank code after reset with code 2 fused (`startup`) | | 2 | 2 | 2 | 2 | 2 | 2 |
-| transistor IIP3 at the IF pins (`twotone`), dBm | stretch, at least -27 | -23.30 | -21.41 | -23.20 | -23.55 | -21.83 | -24.06 |
-| IIP3 of the LNA alone (`twotone`), dBm | | -12.16 | -13.94 | -14.57 | -13.67 | -13.64 | -14.93 |
-| IM3 slope of the chain (`twotone`) | | 2.67 | 2.72 | 2.62 | 2.74 | 2.64 | 2.74 |
-| downward shift of the tank that code 0 can still bring back (`s11`), MHz | | 200 | 430 | 440 | 205 | 335 | 290 |
-| upward shift that code 7 can still bring back (`s11`), MHz | | 240 | 0 | -10 | 240 | 115 | 135 |
+| tank code after reset with code 6 fused (`startup`) | 6 | 6 | 6 | 6 | 6 | 6 | 6 |
+| IIP3 of the chain model (`model`), dBm | at least -30 | -22.72 | -20.54 | -22.21 | -22.94 | -21.03 | -23.31 |
+| model against transistors at 10 and 100 MHz IF (`model`), dB | at most 1 | 0.11 | 0.50 | 0.67 | 0.14 | 0.51 | 0.31 |
+| IIP3 of the chain model in low mode (`model_modes`), dBm | at least -21 | -10.66 | -8.96 | -10.45 | -10.95 | -9.16 | -11.26 |
+| model against transistors in mid and low mode (`model_modes`), dB | at most 1 | 0.23 | 0.21 | 0.38 | 0.21 | 0.19 | 0.10 |
+| transistor IIP3 at the IF pins, high and low mode (`twotone`), dBm | stretch, at least -27 and -21 | -22.89, -10.91 | -20.55, -9.42 | -22.50, -11.06 | -23.06, -10.66 | -21.25, -9.53 | -23.51, -11.63 |
+| downward shift of the tank that code 0 can still bring back (`s11`), MHz | | 190 | 415 | 425 | 195 | 320 | 275 |
+| upward shift that code 7 can still bring back (`s11`), MHz | | 245 | 5 | 0 | 245 | 125 | 145 |
 
-The lowest conversion gain, 32.4 dB at ff_hot_lv, sits 1.4 dB above the 31 dB target. Fast transistors at 85 C run the mixer's transconductor at its lowest transconductance, and the low capacitors push the tank to code 7.
+The lowest conversion gain, 32.4 dB at ff_hot_lv, sits 1.4 dB above the 31 dB target. Fast transistors at 85 C run the mixer's transconductor at its lowest transconductance, and the low capacitors push the tank to the top codes.
 
-At ss_hot_rclow the peak of code 7 lies 10 MHz above 2350 MHz, so the array cannot quite reach the band centre there (the upward shift is negative). The gain at code 7 is within a few tenths of a dB of the peak's, and silicon moves the peak down, into the range. At ff_hot_lv the peak of code 7 sits at 2350 MHz.
+At ss_hot_rclow the peak of code 7 lies at 2350 MHz, so the array has no range left above the band centre there. Silicon moves the peak down, into the range.
 
-Three crossings pick a code one step from the tank gain peak. At each of them the band centre lies between two codes whose detector readings differ by under 0.1 %, and the picked code's tank gain is within 0.12 dB of the peak's.
+At ss_hot_rclow the `chain` bench, which reads the codes from 7 down to 0, picks 6 where `detector` and the search pick 7. Its dummy frame loads code 0, so its first reading, at code 7, follows a step from code 0's level, and it lies 0.47 mV above code 6's, inside the 0.5 mV within which readings count as equal. The dummy frame should load the first code read. That change is listed in `signoff/pending` and has not been made or run. The conversion gain at code 6 is the one in the table.
 
-The CMFB tail keeps 0.14 V of Vds at fs_cold, its smallest margin, with the slow PMOS raising the error amplifier's mirror level. No block stopped working at any crossing, so no case had to be mended and none is listed as pending.
+The CMFB tail keeps its smallest margin at fs_cold, with the slow PMOS raising the error amplifier's mirror level. No block stopped working at any crossing.

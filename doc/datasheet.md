@@ -37,7 +37,7 @@ The supply is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every log
 | sdi | input | CMOS | buf_2 input | Frame data, MSB first |
 | csb | input | CMOS | buf_2 input | Active low. The rising edge loads the frame. |
 | rst_n | input | CMOS | buf_2 input | Asynchronous, active low |
-| fuse2, fuse1, fuse0 | input | static CMOS levels from the fuses | buf_2 input | Fused tank code, fuse2 is the MSB. It sets the tank from reset until the first frame. Tie an unfused part to code 4 (fuse2 high, fuse1 and fuse0 low). |
+| fuse2, fuse1, fuse0 | input | static CMOS levels from the fuses | buf_2 input | Fused tank code, fuse2 is the MSB. It sets the tank from reset until the first frame with test_en at 1. Tie an unfused part to code 4 (fuse2 high, fuse1 and fuse0 low). |
 | sdo | output | CMOS, buf_2 drive | 1 pF in the benches | Read-back of the shift register |
 | vdd, vss | supply | 1.62 to 1.98 V | | |
 
@@ -129,7 +129,7 @@ The limits are those of the bentune specification, its binding and stretch rows,
 
 ### Linearity
 
-The specification judges IIP3 on the chain model. The `model` and `model_modes` benches fit the model at each corner to transistor block benches in each mode and simulate its two-tone test at -50 and -45 dBm a tone, 2360 and 2362 MHz. The `twotone` bench drives the same tones through the whole transistor channel, at -50 and -45 dBm in high mode and at -40 and -35 dBm in low mode, and the LNA alone. Both benches put each corner's code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. `twotone` runs outside CI, and its figures come from `make twotone` on commit 21983bf, where the search gave the same codes as at the CI run. The model rows come from the CI run at commit 7cd0ed0.
+The specification judges IIP3 on the chain model. The `model` and `model_modes` benches fit the model at each corner to transistor block benches in each mode and simulate its two-tone test at -50 and -45 dBm a tone, 2360 and 2362 MHz. The `twotone` bench drives the same tones through the whole transistor channel, at -50 and -45 dBm in high mode and at -40 and -35 dBm in low mode, and the LNA alone. Both benches put each corner's code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. `twotone` runs outside CI, and its figures come from `make twotone` on commit 02d1b54, which differs from the CI run's commit only in the bench's printout for the plot and in documents. The model rows come from the CI run at commit 7cd0ed0.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -138,10 +138,10 @@ The specification judges IIP3 on the chain model. The `model` and `model_modes` 
 | Model gain against the transistor chain at 10 and 100 MHz IF, worst absolute difference, dB | 0.11 (ss_cold) | 0.36 | 0.37 (ss_hot) | at most 1 | 0.11 to 0.67 | model, extracted core | `model` |
 | The same in mid and low mode, dB | 0.05 (ss_hot) | 0.11 | 0.19 (ff_cold) | at most 1 | 0.10 to 0.38 | model, extracted core | `model_modes` |
 | Input 1 dB compression point of the chain model, high, mid and low mode, dBm | -34.24, -34.28, -21.96 (ff_cold) | -31.69, -31.71, -19.52 | -29.92, -29.91, -18.09 (ss_hot) | | | model | `model`, `model_modes` |
-| IIP3 of the transistor chain at the IF pins, high mode, mean of both levels, dBm | -25.01 (ff_cold) | -22.24 | -20.89 (ss_hot) | design target at least -27 | -23.51 to -20.55 | extracted core | `make twotone`, commit 21983bf |
-| IIP3 of the transistor chain at the IF pins, low mode, dBm | -12.89 (ff_cold) | -10.43 | -9.01 (ss_hot) | design target at least -21 | -11.63 to -9.42 | extracted core | `make twotone`, commit 21983bf |
-| IIP3 of the LNA alone, at the tank, high and low mode, dBm | -12.91, -1.72 (ff_cold) | -10.30, 0.79 | -6.13 (ss_cold), 2.39 (ss_hot) | | | extracted core | `make twotone`, commit 21983bf |
-| IM3 slope of the transistor chain between the two levels, high and low mode | 2.96 (ss_hot), 3.09 (tt) | 2.98, 3.09 | 2.98 (tt), 3.16 (ss_hot) | 2.8 to 3.2 | 2.95 to 3.00 in high mode | extracted core | `make twotone`, commit 21983bf |
+| IIP3 of the transistor chain at the IF pins, high mode, mean of both levels, dBm | -25.01 (ff_cold) | -22.24 | -20.89 (ss_hot) | design target at least -27 | -23.51 to -20.55 | extracted core | `make twotone`, commit 02d1b54 |
+| IIP3 of the transistor chain at the IF pins, low mode, dBm | -12.89 (ff_cold) | -10.43 | -9.01 (ss_hot) | design target at least -21 | -11.63 to -9.42 | extracted core | `make twotone`, commit 02d1b54 |
+| IIP3 of the LNA alone, at the tank, high and low mode, dBm | -12.91, -1.72 (ff_cold) | -10.30, 0.79 | -6.13 (ss_cold), 2.39 (ss_hot) | | | extracted core | `make twotone`, commit 02d1b54 |
+| IM3 slope of the transistor chain between the two levels, high and low mode | 2.96 (ss_hot), 3.09 (tt) | 2.98, 3.09 | 2.98 (tt), 3.16 (ss_hot) | 2.8 to 3.2 | 2.95 to 3.00 in high mode | extracted core | `make twotone`, commit 02d1b54 |
 
 The crossings column of the linearity table comes from the crossings run on commit 17c5094, whose codes equal those of the CI run's commit at every crossing.
 
@@ -181,11 +181,11 @@ The model's figures hold for tones near 2360 MHz, where its input admittance and
 
 ## Plots
 
-Each plot names in its caption the run that made it. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
+Each plot names in its caption the run that made it, here the CI run at commit 7cd0ed0 and `make twotone` at commit 02d1b54. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
 
 ![Tank gain against code](plots/tank_gain.png)
 
-Small-signal tank gain of the whole channel at 2350 MHz against the tank code at each CI corner, read after the tester procedure.
+Small-signal tank gain of the same channel at 2350 MHz in normal mode, detector off, against the tank code at each CI corner, with the code that the tester procedure picked.
 
 ![Detector reading against code](plots/detector_reading.png)
 

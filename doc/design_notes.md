@@ -107,7 +107,7 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 The model in `model/bentune_chain.va` has four stages, each fitted by the `model` bench at its corner. The input admittance at the tone is a parallel R with C or L. The LNA is a transconductance into a parallel RLC tank at the tuned frequency and Q of the AC sweep. The mixer multiplies the tank voltage by twice the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through an output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order with in-phase and quadrature parts, the latter for AM-PM. The PMA's polynomial is real. Every polynomial holds its input at its first turning point, so that it compresses and never folds back.
 
-**Model IIP3 above the transistors'.** In the CI run at commit ffb75e5 the model's IIP3 reads 0.45 to 0.80 dB above the figures of `make twotone` on the same commit at tt, ss_cold and ss_hot, and 0.26 dB below at ff_cold. That is inside the 1 dB that the two are allowed to differ, but mostly on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for about 0.5 dB of the chain's. In development runs of the LNA sweep the LNA's gain first rose by up to 0.7 dB and turned by up to 9 degrees before it fell, and the fifth-order term that fits that shape leaves a small third-order term, which puts the polynomial's own IIP3 near -7 dBm. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB (development runs at tt and ss_hot). The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve. The model now takes the LNA's third order from its own two-tone on even 10 ps steps, and reads within 0.39 dB of `make twotone` in high mode and 0.42 dB in low mode (the CI run at commit 7cd0ed0 against `make twotone` at commit 21983bf).
+**Model IIP3 above the transistors'.** In the CI run at commit ffb75e5 the model's IIP3 reads 0.45 to 0.80 dB above the figures of `make twotone` on the same commit at tt, ss_cold and ss_hot, and 0.26 dB below at ff_cold. That is inside the 1 dB that the two are allowed to differ, but mostly on the optimistic side. The LNA's two-tone IM3 at -40 dBm gives an LNA IIP3 of -12 to -17 dBm, and added coherently to the mixer's it accounts for about 0.5 dB of the chain's. In development runs of the LNA sweep the LNA's gain first rose by up to 0.7 dB and turned by up to 9 degrees before it fell, and the fifth-order term that fits that shape leaves a small third-order term, which puts the polynomial's own IIP3 near -7 dBm. A complex fit that carries the LNA's AM-PM moved the model's IIP3 by less than 0.1 dB (development runs at tt and ss_hot). The rest of the gap is the LNA's small-signal IM3, which a single-tone sweep into compression does not resolve. The model now takes the LNA's third order from its own two-tone on even 10 ps steps, and reads within 0.39 dB of `make twotone` in high mode and 0.42 dB in low mode (the CI run at commit 7cd0ed0 against `make twotone` at commit 02d1b54).
 
 **LNA block read without the detector.** The first LNA block bench loaded the tank with the mixer alone, and its gain read 0.34 dB above the LNA's gain inside the chain at tt. The detector's follower gates hang on the tank too. The block bench now has the detector with its own test_en held low, as in normal mode, and the model's gain error at tt fell from 0.35 to 0.20 dB (development runs). The rest is the quad, which the block bench holds in one switching state and the chain switches.
 
