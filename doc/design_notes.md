@@ -155,4 +155,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Placeholder shared by two meanings.** The first mode decks used @LOW@ both for the low-mode input of the LNA and for the lower tone of a two-tone, and `string map` took the first, so a tone ran at 0 Hz. The mode levels are now @STEER@ and @SHUNT@.
 
+**Near-tie readings lost the search's vectors.** The first near-tie readings of the code search stopped the `detector` bench at ss_hot with "vector search_tone is not available" (`signoff sim` on commit 21983bf). After an AC run is destroyed, ngspice returns to the plot before it, which in `detector` is its operating point, so vectors made there vanished with the transient's plot. The search now returns to the constants plot after every analysis, and a test case runs it after an operating point.
+
+**Near-tie readings ended save all.** In `make crossings` on commit 17c5094, `chain_nf` gave no value at four crossings ("no such vector lo_coupling"). The search's `save v(test_out) v(rf_p)` turned a bench that saved every node into one that saved two, so its later analyses lost the quad's gates. The search now uses `save all`, and a test case reads another node after it.
+
 **Search results lost after an operating point.** A vector made with `let` belongs to the current plot. After an `op`, the code search's vector went into the operating point's plot, each AC run then wrote a vector of its own, and every tank gain read zero. The search include now works in the constants plot.
