@@ -6,7 +6,7 @@ $(error PDK_ROOT must point at the process kits)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := lna_core lna_steer tune_array mixer pma bias detector
+CELLS := lna_core lna_steer tune_array mixer pma bias q_bias detector
 DRAWN := lna_core tune_array
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)

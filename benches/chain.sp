@@ -2,7 +2,7 @@ bentune chain: tester procedure, then conversion gain and power
 
 .include ../spice/bentune_rx.spice
 
-xrx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
+xrx rf_p rf_n lo_p lo_n lo_q_p lo_q_n if_p if_n if_q_p if_q_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
 
 * supply and bias current
 vdd vdd 0 {vdd}
@@ -21,6 +21,8 @@ rfuse0 fuse0_src fuse0 50
 * loads: next filter, tester, read-back
 cif_p if_p 0 1p
 cif_n if_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
 ctest test_out 0 10p
 csdo sdo 0 1p
 
@@ -39,6 +41,12 @@ blo_p lo_src_p 0 v = time < 2490e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*(time -
 blo_n lo_src_n 0 v = time < 2490e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*(time - 2490e-9)))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
+
+* Q LO, the same a quarter period later
+blo_q_p lo_q_src_p 0 v = (time - 0.25/2.35e9) < 2490e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 2490e-9)))/tanh(3)
+blo_q_n lo_q_src_n 0 v = (time - 0.25/2.35e9) < 2490e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 2490e-9)))/tanh(3)
+rlo_q_p lo_q_src_p lo_q_p 50
+rlo_q_n lo_q_src_n lo_q_n 50
 
 * serial port through 50 ohm, 1 ns edges, from the frames below
 * A dummy frame, then a test frame for each code from 7 down to 0, every

@@ -41,7 +41,7 @@ rgate_n gate_src_n glo_n 1k
 
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix glo_p glo_n vdd vss mixer
 
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 cload_p if_p 0 1p
 cload_n if_n 0 1p
 

@@ -76,7 +76,7 @@ proc envelope {amplitudes settle window {start 0}} {
 proc deck {template args} {
     global work env vdd measure
     return [string map [concat $args [list @WORK@ $work @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @VDD@ $vdd @MEASURE@ $measure @STEER@ 0 @SHUNT@ 0 @DETECTOR@ 0]] $template]
+        @VDD@ $vdd @MEASURE@ $measure @STEER@ 0 @SHUNT@ 0 @DETECTOR@ 0 @QEN@ $vdd]] $template]
 }
 
 # copy the upper levels beside the decks, with the register's path filled in
@@ -93,11 +93,12 @@ proc copy_levels {} {
     }
 }
 
-# LNA, mixer in its test-mode state, PMA, bias and detector, tank code and
-# gain mode from bench levels
+# LNA, both mixers in their test-mode state, both PMAs, bias and detector,
+# tank code, gain mode and q_en from bench levels
 # The detector gets its own enable, low unless a deck sets @DETECTOR@, so
 # that it loads the tank as in normal mode while the quad is held in one
-# switching state.
+# switching state. q_en is high unless a deck sets @QEN@, as in the tester
+# procedure.
 set front_end {
 .include @HEADER@
 .include @NETLIST@
@@ -105,7 +106,10 @@ set front_end {
 
 xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
+xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd vss mixer
+xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma
+xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd vss q_bias
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 xdet dp dn detector_en test_out vb_det vdd vss detector
 
@@ -117,11 +121,17 @@ vten test_en_src 0 @VDD@
 rten test_en_src test_en 100
 vdet detector_en_src 0 @DETECTOR@
 rdet detector_en_src detector_en 100
+vqen q_en_src 0 @QEN@
+rqen q_en_src q_en 100
 ctest test_out 0 10p
 cif_p if_p 0 1p
 cif_n if_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
+rlo_q_p lo_q_p 0 50
+rlo_q_n lo_q_n 0 50
 vlow low_src 0 @STEER@
 rlow low_src low 100
 vshunt shunt_src 0 @SHUNT@
@@ -145,6 +155,13 @@ blo_n lo_src_n 0 v = 0.6*tanh(3*cos(2*pi*@LO@*time))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50}
 
+# quadrature LO, lagging the LO above by exactly a quarter period
+set lo_q_source {* Q LO, a quarter period later
+blo_q_p lo_q_src_p 0 v = -0.6*tanh(3*cos(2*pi*@LO@*(time - 0.25/@LO@)))/tanh(3)
+blo_q_n lo_q_src_n 0 v = 0.6*tanh(3*cos(2*pi*@LO@*(time - 0.25/@LO@)))/tanh(3)
+rlo_q_p lo_q_src_p lo_q_p 50
+rlo_q_n lo_q_src_n lo_q_n 50}
+
 # whole channel, code on the fuse pins
 # The RF source goes in for @SOURCES@ and the serial port for @PORT@, and an
 # analysis follows.
@@ -152,7 +169,7 @@ set whole_channel {.include @HEADER@
 .include @NETLIST@
 .include @WORK@/bentune_rx.spice
 
-xrx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
+xrx rf_p rf_n lo_p lo_n lo_q_p lo_q_n if_p if_n if_q_p if_q_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
 
 * supply and bias current
 vdd vdd 0 @VDD@
@@ -174,6 +191,8 @@ rrst rst_src rst_n 50
 * loads: next filter, tester, read-back
 cif_p if_p 0 1p
 cif_n if_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
 ctest test_out 0 10p
 csdo sdo 0 1p
 
@@ -195,15 +214,17 @@ rsdi sdi_src sdi 50}
 # LO held off, its pins at vss through 50 ohm
 set lo_off {* LO off
 rlo_p lo_p 0 50
-rlo_n lo_n 0 50}
+rlo_n lo_n 0 50
+rlo_q_p lo_q_p 0 50
+rlo_q_n lo_q_n 0 50}
 
 # fill the whole channel with its RF source lines, its serial port and its LO
 proc channel {sources {port ""} {lo on}} {
-    global whole_channel idle_port lo_source lo_off
+    global whole_channel idle_port lo_source lo_q_source lo_off
     if {$port eq ""} {
         set port $idle_port
     }
-    set lo_lines [expr {$lo eq "on" ? $lo_source : $lo_off}]
+    set lo_lines [expr {$lo eq "on" ? "$lo_source\n$lo_q_source" : $lo_off}]
     return [string map [list @SOURCES@ [string trimright $sources "\n"] @PORT@ [string trimright $port "\n"] \
         @LO_SOURCE@ $lo_lines] $whole_channel]
 }

@@ -288,7 +288,7 @@ proc fit_mixer {mode} {
 .include @WORK@/lna.spice
 
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 
 vdd vdd 0 @VDD@

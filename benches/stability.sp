@@ -32,7 +32,7 @@ rlo_n lo_n 0 50
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 
 * PMA into the next filter
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 cif_p if_p 0 1p
 cif_n if_n 0 1p
 

@@ -2,7 +2,7 @@ bentune startup: IF common mode after a supply ramp
 
 .include ../spice/bentune_rx.spice
 
-xrx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
+xrx rf_p rf_n lo_p lo_n lo_q_p lo_q_n if_p if_n if_q_p if_q_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss bentune_rx
 
 * supply ramp from zero and bias current
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -22,6 +22,8 @@ rfuse0 fuse0_src fuse0 50
 * loads: next filter, tester, read-back
 cif_p if_p 0 1p
 cif_n if_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
 ctest test_out 0 10p
 csdo sdo 0 1p
 
@@ -37,6 +39,12 @@ blo_p lo_src_p 0 v = time < 4.5e-6 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*(time - 
 blo_n lo_src_n 0 v = time < 4.5e-6 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*(time - 4.5e-6)))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
+
+* Q LO, the same a quarter period later
+blo_q_p lo_q_src_p 0 v = (time - 0.25/2.35e9) < 4.5e-6 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 4.5e-6)))/tanh(3)
+blo_q_n lo_q_src_n 0 v = (time - 0.25/2.35e9) < 4.5e-6 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 4.5e-6)))/tanh(3)
+rlo_q_p lo_q_src_p lo_q_p 50
+rlo_q_n lo_q_src_n lo_q_n 50
 
 * serial port idle: csb follows the supply, reset released after the ramp
 vcsb csb_src 0 pwl(0 0 1u {vdd})

@@ -12,8 +12,9 @@ C {devices/opin.sym} -400 -580 0 0 {name=p4 lab=if_n}
 C {devices/ipin.sym} -400 -560 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} -400 -540 0 0 {name=p6 lab=vbn_pma}
 C {devices/ipin.sym} -400 -520 0 0 {name=p7 lab=vbp_pma}
-C {devices/iopin.sym} -400 -500 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -400 -480 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -400 -500 0 0 {name=p10 lab=cmfb}
+C {devices/iopin.sym} -400 -480 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -400 -460 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -500 0 0 {name=M5 W=80 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l2 lab=vdd}
