@@ -42,18 +42,20 @@ rlo_n lo_src_n lo_n 50
 
 * serial port through 50 ohm, 1 ns edges, from the frames below
 * A dummy frame, then a test frame for each code from 7 down to 0, every
-* 250 ns from 100 ns, then the best code and a mode frame carrying another.
-*frame  100 1 00 000
-*frame  350 1 00 111
-*frame  600 1 00 110
-*frame  850 1 00 101
-*frame 1100 1 00 100
-*frame 1350 1 00 011
-*frame 1600 1 00 010
-*frame 1850 1 00 001
-*frame 2100 1 00 000
-*frame 2350 1 00 best
-*frame 2420 0 00 other
+* 250 ns from 90 ns, then the best code and a mode frame carrying another.
+* The dummy frame loads the first code read, so that code 7 settles as long
+* as every other code. Each frame's csb rises 72 ns after its start.
+*frame   90 1 1 00 111
+*frame  340 1 1 00 111
+*frame  590 1 1 00 110
+*frame  840 1 1 00 101
+*frame 1090 1 1 00 100
+*frame 1340 1 1 00 011
+*frame 1590 1 1 00 010
+*frame 1840 1 1 00 001
+*frame 2090 1 1 00 000
+*frame 2340 1 1 00 best
+*frame 2420 0 0 00 other
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 50
 .include ../build/frames/chain.inc
@@ -67,7 +69,7 @@ save @m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id]
 stop when time > 2346n
 tran 20p 2891n 0 20p
 
-* read test_out 225 to 245 ns after each frame
+* read test_out 235 to 255 ns after each frame's start
 meas tran read7 avg v(test_out) from=575n to=595n
 meas tran read6 avg v(test_out) from=825n to=845n
 meas tran read5 avg v(test_out) from=1075n to=1095n

@@ -12,13 +12,13 @@ set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 copy_levels
 
-# Procedure frames start every 250 ns from 100 ns: a dummy, then a test
-# frame for each code from 0 up to 7, each read 170 to 180 ns after its
-# rising csb. The run ends with the last reading, because the `chain` bench
+# Procedure frames start every 250 ns from 90 ns: a dummy, then a test
+# frame for each code from 0 up to 7, each read 171 to 181 ns after its
+# rising csb. The procedure runs with q_en high, as the radio does. The run ends with the last reading, because the `chain` bench
 # fuses the pick and the `modes` bench holds the array through mode frames.
-set frames {{100 1 00 000}}
+set frames {{90 1 1 00 000}}
 for {set code 0} {$code < 8} {incr code} {
-    lappend frames [list [expr {350 + 250*$code}] 1 00 [format %03b $code]]
+    lappend frames [list [expr {340 + 250*$code}] 1 1 00 [format %03b $code]]
 }
 set readings ""
 foreach name {dummy code0 code1 code2 code3 code4 code5 code6 code7} from {333 583 833 1083 1333 1583 1833 2083 2333} {

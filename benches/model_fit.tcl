@@ -419,17 +419,17 @@ proc chain_gains {code modes_run} {
     set frames {}
     set froms {}
     set other [format %03b [expr {$code ^ 7}]]
-    set frame_at 30
+    set frame_at 20
     foreach mode $modes_run {
         lassign [dict get $modes $mode] low shunt gain1 gain0
         if {$mode ne "high"} {
-            lappend frames [list $frame_at 0 $gain1$gain0 $other]
-            set from [expr {max($from, $frame_at + 220)}]
+            lappend frames [list $frame_at 0 0 $gain1$gain0 $other]
+            set from [expr {max($from, $frame_at + 230)}]
         } elseif {[llength $frames] > 0} {
             error "chain_gains: high mode must come first"
         }
         lappend froms $from
-        set frame_at [expr {$from + $window + 10}]
+        set frame_at [expr {$from + $window}]
         set from [expr {$from + $window}]
     }
     set stop [expr {$from + 1}]

@@ -23,20 +23,20 @@ lassign $bits bit2 bit1 bit0
 set other [format %03b [expr {$code ^ 7}]]
 
 # Reset leaves high mode, and the LO starts with the run. A mode frame
-# starts 10 ns after each window, and the next window starts 170 ns after
-# the frame, 108 ns after its rising csb. The steps are held to 2 dB, so a
+# starts as each window ends, and the next window starts 180 ns after the
+# frame, 108 ns after its rising csb. The steps are held to 2 dB, so a
 # mode needs its gain within a few hundredths of a dB, which the LNA's
 # steering reaches within 60 ns and the PMA's loops within 150 ns of the LO
 # starting. Every window of 100 ns holds one IF period, 235 LO periods and
 # 236 tone periods.
 set window 100
 set high_from 150
-set mid_frame [expr {$high_from + $window + 10}]
-set mid_from [expr {$mid_frame + 170}]
-set low_frame [expr {$mid_from + $window + 10}]
-set low_from [expr {$low_frame + 170}]
+set mid_frame [expr {$high_from + $window}]
+set mid_from [expr {$mid_frame + 180}]
+set low_frame [expr {$mid_from + $window}]
+set low_from [expr {$low_frame + 180}]
 set stop [expr {$low_from + $window}]
-set port [serial_frames::sources [list [list $mid_frame 0 01 $other] [list $low_frame 0 10 $other]]]
+set port [serial_frames::sources [list [list $mid_frame 0 0 01 $other] [list $low_frame 0 0 10 $other]]]
 
 # whole channel at the corner's code, one tone at -50 dBm
 puts stderr "$bench: $corner, code $code on the fuse pins, high, mid and low modes at -50 dBm"

@@ -2,7 +2,7 @@
 # Serial port frame writer
 
 namespace eval serial_frames {
-    variable frame_bits 6
+    variable frame_bits 7
 
     # sck runs free at 100 MHz, rising 7 ns into each 10 ns bit slot
     variable slot_ns 10
@@ -10,11 +10,14 @@ namespace eval serial_frames {
 
 # Give one frame's bits, MSB first
 # Each bit is 0, 1 or NAME:INDEX, bit INDEX of a code set at run time. Bits
-# between test_en and gain are sent as 0.
-proc serial_frames::bits_of {test_en gain code} {
+# between q_en and gain are sent as 0.
+proc serial_frames::bits_of {test_en q_en gain code} {
     variable frame_bits
     if {$test_en ni {0 1}} {
         error "test_en must be 0 or 1, not '$test_en'"
+    }
+    if {$q_en ni {0 1}} {
+        error "q_en must be 0 or 1, not '$q_en'"
     }
     if {![regexp {^[01]{2}$} $gain]} {
         error "gain must be two binary digits, not '$gain'"
@@ -26,7 +29,7 @@ proc serial_frames::bits_of {test_en gain code} {
     } else {
         error "code must be three binary digits or a lower-case name, not '$code'"
     }
-    return [list $test_en {*}[lrepeat [expr {$frame_bits - 6}] 0] {*}[split $gain ""] {*}$code_bits]
+    return [list $test_en $q_en {*}[lrepeat [expr {$frame_bits - 7}] 0] {*}[split $gain ""] {*}$code_bits]
 }
 
 # Format a time in ns for a PWL
@@ -63,8 +66,8 @@ proc serial_frames::wrap {head points} {
 }
 
 # Give the csb, sck and sdi sources for a list of frames
-# Each frame is {start test_en gain code}: start in ns, on a 10 ns slot edge,
-# test_en 0 or 1, gain as two binary digits, and code as three binary
+# Each frame is {start test_en q_en gain code}: start in ns, on a 10 ns slot
+# edge, test_en and q_en 0 or 1, gain as two binary digits, and code as three binary
 # digits or as a name. A named code is set at run time by the sources
 # vNAME_bit2, vNAME_bit1 and vNAME_bit0 (dc 0 or 1). Each source drives its
 # pin through 50 ohm with 1 ns edges. csb falls at the start of a frame's
@@ -84,17 +87,17 @@ proc serial_frames::sources {frames} {
     set windows [dict create]
     set free_from 0
     foreach frame $frames {
-        if {[llength $frame] != 4} {
-            error "a frame is {start test_en gain code}, not '$frame'"
+        if {[llength $frame] != 5} {
+            error "a frame is {start test_en q_en gain code}, not '$frame'"
         }
-        lassign $frame start test_en gain code
+        lassign $frame start test_en q_en gain code
         if {![string is integer -strict $start] || $start < $slot_ns || $start % $slot_ns != 0} {
             error "frame start $start is not a positive multiple of $slot_ns ns"
         }
         if {$start < $free_from} {
             error "the frame at $start ns starts before the one ahead of it has ended and rested a slot"
         }
-        set bits [bits_of $test_en $gain $code]
+        set bits [bits_of $test_en $q_en $gain $code]
         set end [expr {$start + $frame_bits * $slot_ns + 2}]
         lappend csb [at $start] {{vdd}} [at [expr {$start + 1}]] 0 [at $end] 0 [at [expr {$end + 1}]] {{vdd}}
         set slot $start
@@ -146,7 +149,7 @@ proc serial_frames::sources {frames} {
     return [join $lines "\n"]
 }
 
-# Read the frames that a deck lists in its '*frame START TEST_EN GAIN CODE' lines
+# Read the frames that a deck lists in its '*frame START TEST_EN Q_EN GAIN CODE' lines
 proc serial_frames::deck_frames {path} {
     set handle [open $path]
     set text [read $handle]
@@ -154,7 +157,7 @@ proc serial_frames::deck_frames {path} {
     set frames {}
     foreach line [split $text "\n"] {
         if {[regexp {^\*frame\M(.*)$} $line -> fields]} {
-            if {[llength $fields] != 4} {
+            if {[llength $fields] != 5} {
                 error "$path: unreadable frame line: $line"
             }
             lappend frames $fields

@@ -31,8 +31,8 @@ foreach mode {high low} {
 
 # Whole channel, code on the fuse pins. High mode follows reset, and a frame
 # sets low mode after its two levels. The LO and the first level get 400 ns
-# to settle, each later level 150 ns and the mode change 250 ns after its
-# frame. A 500 ns window holds whole periods of every tone, LO harmonic and
+# to settle, each later level 150 ns and the mode change 188 ns after its
+# frame's rising csb. A 500 ns window holds whole periods of every tone, LO harmonic and
 # product on a 2 MHz grid.
 # The run takes even 10 ps steps for the reason that the LNA's two-tone does.
 lassign $chain_tones low high
@@ -48,8 +48,8 @@ foreach mode {high low} {
         set from [expr {$from + $window + 150}]
     }
     if {$mode eq "high"} {
-        set frame_at [expr {$last + $window + 10}]
-        set from [expr {$frame_at + 250}]
+        set frame_at [expr {$last + $window}]
+        set from [expr {$frame_at + 260}]
     }
 }
 set stop [expr {$last + $window}]
@@ -91,7 +91,7 @@ set chain [simulate chain_two_tone [deck "bentune $bench: two tones through the 
 venv env 0 pwl(@ENVELOPE@)
 brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
 brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
-} [serial_frames::sources [list [list $frame_at 0 10 $other]]]]
+} [serial_frames::sources [list [list $frame_at 0 0 10 $other]]]]
 .options reltol=1e-4 vntol=1e-9
 .control
 save v(rf_p) v(rf_n) v(xrx.m_p) v(xrx.m_n) v(if_p) v(if_n)

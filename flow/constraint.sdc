@@ -3,7 +3,7 @@
 current_design test_register
 
 # Clock the shift register at 100 MHz, the tester's rate
-set frame_bits 6
+set frame_bits 7
 set sck_period 10.0
 create_clock -name sck -period $sck_period -waveform [list 0 [expr {$sck_period / 2}]] [get_ports sck]
 
@@ -44,5 +44,5 @@ set_output_delay -clock sck -min 0.0 [get_ports sdo]
 # bounds that combinational path to the frame period less 20 ns.
 set_input_delay -clock csb -max 10.0 [get_ports {fuse_code[*]}]
 set_input_delay -clock csb -min 0.0 [get_ports {fuse_code[*]}]
-set_output_delay -clock csb -max 10.0 [get_ports {code[*] gain[*] test_en}]
-set_output_delay -clock csb -min 0.0 [get_ports {code[*] gain[*] test_en}]
+set_output_delay -clock csb -max 10.0 [get_ports {code[*] gain[*] q_en test_en}]
+set_output_delay -clock csb -min 0.0 [get_ports {code[*] gain[*] q_en test_en}]

@@ -11,10 +11,11 @@ module test_register (
     output logic       sdo,
     output logic [2:0] code,
     output logic [1:0] gain,
+    output logic       q_en,
     output logic       test_en
 );
 
-    localparam int FRAME_BITS = 6;
+    localparam int FRAME_BITS = 7;
 
     logic [FRAME_BITS-1:0] shift;
     logic [2:0]            loaded_code;
@@ -34,11 +35,13 @@ module test_register (
     always_ff @(posedge csb or negedge rst_n) begin
         if (!rst_n) begin
             test_en <= 1'b0;
+            q_en <= 1'b0;
             gain <= 2'b00;
             loaded_code <= 3'd0;
             loaded <= 1'b0;
         end else begin
             test_en <= shift[FRAME_BITS-1];
+            q_en <= shift[5];
             gain <= shift[4:3];
             if (shift[FRAME_BITS-1]) begin
                 loaded_code <= shift[2:0];

@@ -4,14 +4,15 @@
 
 // Icarus under d_cosim takes one input vector and one output vector, so the
 // pins are packed here as pins_in = {rst_n, sck, csb, sdi, fuse_code[2:0]}
-// and pins_out = {sdo, test_en, gain[1:0], code[2:0]}.
+// and pins_out = {sdo, test_en, q_en, gain[1:0], code[2:0]}.
 module test_register_cosim (
     input  wire [6:0] pins_in,
-    output wire [6:0] pins_out
+    output wire [7:0] pins_out
 );
 
     wire       sdo;
     wire       test_en;
+    wire       q_en;
     wire [1:0] gain;
     wire [2:0] code;
 
@@ -24,9 +25,10 @@ module test_register_cosim (
         .sdo      (sdo),
         .code     (code),
         .gain     (gain),
+        .q_en     (q_en),
         .test_en  (test_en)
     );
 
-    assign pins_out = {sdo, test_en, gain, code};
+    assign pins_out = {sdo, test_en, q_en, gain, code};
 
 endmodule

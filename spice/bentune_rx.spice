@@ -24,8 +24,8 @@ xbuf_f0 fuse0 vss vss vdd vdd fuse0_in sky130_fd_sc_hd__buf_2
 
 * test register on Icarus
 aport_in [rst_n_in sck_in csb_in sdi_in fuse2_in fuse1_in fuse0_in] [d_rst_n d_sck d_csb d_sdi d_fuse2 d_fuse1 d_fuse0] port_adc
-aregister [d_rst_n d_sck d_csb d_sdi d_fuse2 d_fuse1 d_fuse0] [d_sdo d_test_en d_gain1 d_gain0 d_code2 d_code1 d_code0] test_register
-aport_out [d_sdo d_test_en d_gain1 d_gain0 d_code2 d_code1 d_code0] [sdo_reg test_en_reg gain1_reg gain0_reg code2_reg code1_reg code0_reg] port_dac
+aregister [d_rst_n d_sck d_csb d_sdi d_fuse2 d_fuse1 d_fuse0] [d_sdo d_test_en d_q_en d_gain1 d_gain0 d_code2 d_code1 d_code0] test_register
+aport_out [d_sdo d_test_en d_q_en d_gain1 d_gain0 d_code2 d_code1 d_code0] [sdo_reg test_en_reg q_en_reg gain1_reg gain0_reg code2_reg code1_reg code0_reg] port_dac
 * One threshold, because a sample between two thresholds reaches Icarus as x
 * and Verilog takes both 0 to x and x to 1 as a rising edge.
 .model port_adc adc_bridge (in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
@@ -35,6 +35,7 @@ aport_out [d_sdo d_test_en d_gain1 d_gain0 d_code2 d_code1 d_code0] [sdo_reg tes
 * register output drivers
 xbuf_sdo sdo_reg vss vss vdd vdd sdo sky130_fd_sc_hd__buf_2
 xbuf_ten test_en_reg vss vss vdd vdd test_en sky130_fd_sc_hd__buf_2
+xbuf_qen q_en_reg vss vss vdd vdd q_en sky130_fd_sc_hd__buf_2
 xbuf_g1 gain1_reg vss vss vdd vdd gain1 sky130_fd_sc_hd__buf_2
 xbuf_g0 gain0_reg vss vss vdd vdd gain0 sky130_fd_sc_hd__buf_2
 xbuf_c2 code2_reg vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2

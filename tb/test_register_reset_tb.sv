@@ -7,7 +7,7 @@ module test_register_reset_tb;
     // Cover every value of sck, csb, sdi and fuse_code, each known or
     // unknown before the reset
     localparam int PATTERNS = 1024;
-    localparam int WIDTH = 7;
+    localparam int WIDTH = 8;
 
     logic rst_n = 1'bx;
     logic resolved = 1'b0;
@@ -27,6 +27,7 @@ module test_register_reset_tb;
         wire       sdo;
         wire [2:0] code;
         wire [1:0] gain;
+        wire       q_en;
         wire       test_en;
 
         test_register register (
@@ -38,10 +39,11 @@ module test_register_reset_tb;
             .sdo      (sdo),
             .code     (code),
             .gain     (gain),
+            .q_en     (q_en),
             .test_en  (test_en)
         );
 
-        assign outputs[WIDTH * pattern +: WIDTH] = {sdo, test_en, gain, code};
+        assign outputs[WIDTH * pattern +: WIDTH] = {sdo, test_en, q_en, gain, code};
     end
 
     int unknown_outputs = 0;

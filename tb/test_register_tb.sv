@@ -4,10 +4,10 @@
 
 module test_register_tb;
 
-    localparam int FRAME_BITS = 6;
+    localparam int FRAME_BITS = 7;
 
     localparam real HALF_PERIOD = 10.0;
-    localparam int OUTPUT_BITS = 7;
+    localparam int OUTPUT_BITS = 8;
     localparam int LONGEST_FRAME = 2 * FRAME_BITS + 4;
     localparam int RANDOM_FRAMES = 400;
 
@@ -19,6 +19,7 @@ module test_register_tb;
     wire        sdo;
     wire  [2:0] code;
     wire  [1:0] gain;
+    wire        q_en;
     wire        test_en;
 
     test_register register (
@@ -30,12 +31,14 @@ module test_register_tb;
         .sdo      (sdo),
         .code     (code),
         .gain     (gain),
+        .q_en     (q_en),
         .test_en  (test_en)
     );
 
     // Model the register
     logic [FRAME_BITS-1:0] model_shift;
     logic                  model_test_en;
+    logic                  model_q_en;
     logic [1:0]            model_gain;
     logic [2:0]            model_code;
     logic                  model_loaded;
@@ -48,6 +51,7 @@ module test_register_tb;
     task automatic model_reset();
         model_shift = '0;
         model_test_en = 1'b0;
+        model_q_en = 1'b0;
         model_gain = 2'b00;
         model_code = 3'd0;
         model_loaded = 1'b0;
@@ -56,6 +60,7 @@ module test_register_tb;
     // Load the model's frame, the code only from a test frame
     task automatic model_load();
         model_test_en = model_shift[FRAME_BITS-1];
+        model_q_en = model_shift[5];
         model_gain = model_shift[4:3];
         if (model_shift[FRAME_BITS-1]) begin
             model_code = model_shift[2:0];
@@ -81,6 +86,7 @@ module test_register_tb;
         for (int bit_index = 0; bit_index < 2; bit_index++)
             expect_bit($sformatf("gain[%0d]", bit_index), gain[bit_index], model_gain[bit_index], label);
         expect_bit("test_en", test_en, model_test_en, label);
+        expect_bit("q_en", q_en, model_q_en, label);
         expect_bit("sdo", sdo, model_shift[FRAME_BITS-1], label);
     endtask
 
@@ -147,12 +153,13 @@ module test_register_tb;
         end_frame(label);
     endtask
 
-    // Send a whole frame {test_en, gain, code}
-    task automatic send_fields(input logic enable, input logic [1:0] gain_bits, input logic [2:0] code_bits,
-                               input string label);
+    // Send a whole frame {test_en, q_en, gain, code}
+    task automatic send_fields(input logic enable, input logic q_bit, input logic [1:0] gain_bits,
+                               input logic [2:0] code_bits, input string label);
         logic [FRAME_BITS-1:0] frame;
         frame = '0;
         frame[FRAME_BITS-1] = enable;
+        frame[5] = q_bit;
         frame[4:3] = gain_bits;
         frame[2:0] = code_bits;
         send_frame(32'(frame), FRAME_BITS, label);
@@ -245,19 +252,19 @@ module test_register_tb;
         failures_before = failures;
         fuse_code = 3'd2;
         pulse_reset("fused code 2");
-        send_fields(1'b0, 2'b00, 3'd4, "mode frame carrying code 4 after a reset");
+        send_fields(1'b0, 1'b1, 2'b00, 3'd4, "mode frame carrying code 4 after a reset");
         expect_bit("code is still the fused 2", code == 3'd2, 1'b1, "mode frame after a reset");
         for (int mode = 0; mode < 4; mode++)
-            send_fields(1'b0, 2'(mode), 3'(7 - mode), $sformatf("mode frame, gain %02b", 2'(mode)));
+            send_fields(1'b0, mode[0], 2'(mode), 3'(7 - mode), $sformatf("mode frame, gain %02b", 2'(mode)));
         expect_bit("code is still the fused 2", code == 3'd2, 1'b1, "mode frames after a reset");
         sweep_fuses(3'd2, "fuse pins after mode frames");
-        send_fields(1'b1, 2'b01, 3'd5, "test frame with code 5");
+        send_fields(1'b1, 1'b1, 2'b01, 3'd5, "test frame with code 5");
         expect_bit("code is the loaded 5", code == 3'd5, 1'b1, "test frame");
-        send_fields(1'b0, 2'b10, 3'd3, "mode frame carrying code 3");
+        send_fields(1'b0, 1'b0, 2'b10, 3'd3, "mode frame carrying code 3");
         expect_bit("code is still the loaded 5", code == 3'd5, 1'b1, "mode frame after a test frame");
         sweep_fuses(3'd2, "fuse pins after a test frame");
-        send_fields(1'b1, 2'b11, 3'd6, "second test frame with code 6");
-        send_fields(1'b0, 2'b00, 3'd1, "mode frame carrying code 1");
+        send_fields(1'b1, 1'b0, 2'b11, 3'd6, "second test frame with code 6");
+        send_fields(1'b0, 1'b1, 2'b00, 3'd1, "mode frame carrying code 1");
         expect_bit("code is still the loaded 6", code == 3'd6, 1'b1, "second mode frame after a test frame");
         required = OUTPUT_BITS * (2 + 9 * (FRAME_BITS + 2) + 18) + 5;
         report("mode frames keep the code", checks_before, failures_before, required);
@@ -327,7 +334,7 @@ module test_register_tb;
         failures_before = failures;
         for (count = 0; count < FRAME_BITS; count++) begin
             fuse_code = 3'(6 - count);
-            send_fields(1'b1, 2'(count), 3'(count), "test frame before a reset with sck running");
+            send_fields(1'b1, 1'b1, 2'(count), 3'(count), "test frame before a reset with sck running");
             start_frame($sformatf("frame with a reset after %0d bits, sck running", count));
             for (int index = 0; index < count; index++)
                 clock_bit(1'b1, $sformatf("bit %0d before the reset", index));
@@ -342,7 +349,7 @@ module test_register_tb;
         required = FRAME_BITS * OUTPUT_BITS * ((FRAME_BITS + 2) + 1 + 1 + 3 + 1 + 1 + FRAME_BITS);
         for (int moves = 0; moves < 4; moves++) begin
             fuse_code = 3'(moves + 3);
-            send_fields(1'b1, 2'b10, 3'(moves), "test frame before a reset with csb moving");
+            send_fields(1'b1, 1'b1, 2'b10, 3'(moves), "test frame before a reset with csb moving");
             start_frame("frame with csb moving through a reset");
             clock_bit(1'b1, "bit before the reset");
             assert_reset($sformatf("csb moving, case %0d", moves));
