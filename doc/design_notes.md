@@ -78,6 +78,26 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 **LO gate bias and test-mode hold.** A transmission gate that passes vb_lo near vdd/2 would need lvt devices at ss_cold. Each side has its own vdd/3 divider (three 40 kohm units, 15 uA) instead, and test_en shorts the vb_lo_p divider to vss and the vb_lo_n divider to vdd through single switches. Separate dividers also keep LO kick-back off vcm.
 
+## Q path bias
+
+`q_bias` gives the Q mixer and the Q PMA the shared lines of `bias` (vb_gm, vbp_mix, vbn_pma, vbp_pma) through taps that carry no DC. Each tap is a res_high_po, an lvt transmission gate and a rail switch that holds the tap at its off level while q_en is low. The figures below come from scratch decks outside CI: a block deck of the LNA at a fixed code, both mixers, both PMAs, bias, q_bias and the detector, with q_en stepped at 300 ns under a quadrature LO and a -50 dBm tone at 2360 MHz, and a whole-channel deck that sets q_en with a frame. With q_en high every tap sits within 0.06 mV of its line and the Q folding, tail and PMA currents are within 0.08 % of the I path's at the four corners, averaged over 100 ns with the LO running. The I and Q conversion gains at 10 MHz differ by 0.04 dB at most (ff_cold). With q_en low the Q path draws at most 0.19 uA in an operating point and 0.29 uA back into vdd averaged with the LO running (both at ss_hot), and the Q IF pins sit at vss through the PMA's feedback resistors and the mixer's load, within 0.4 mV.
+
+With q_en high the channel draws 33.8 mW at tt, 6.9 mA of it through `vsense_q` (the whole-channel deck, code 4). With q_en low its power does not move (21.44 mW at tt, against 21.43 mW before the Q path), but the Q mixer's input still loads the tank. At code 4 the I gain falls from 35.76 to 34.69 dB, and the tester procedure, which runs with q_en high, picks code 2, where `signoff sim signoff/bentune.toml chain --corner tt` gives 35.64 dB in normal mode with q_en low. The tank's fixed capacitance has to shrink by that load. The Q path also makes the `chain` bench at tt take 6.1 CPU-minutes instead of 3.9.
+
+**Q gates charged from the shared lines.** In the first cut the taps alone charged the Q gates from their off levels when q_en rose. The 4.2 pF of Q folding gates took their charge from the 40 uA vbp_mix diode, which rose by 93 mV at tt and 107 mV at ss_cold, and vb_gm fell by 55 mV. The I folding sources were starved for about 100 ns. A timer (RKICK, CKICK) now holds kick high for 43 to 87 ns after q_en rises. During kick the taps are cut from their lines and charged from replicas of the bias diodes at four times their current, and the transmission gates close onto the lines when kick falls. The lines now move by 4 mV at most.
+
+**Q IF common mode at 0.2 V after 250 ns.** Released from vdd, cmfb_q is slewed by the Q PMA's CMFB amplifier with its 7.4 uA tail through the 0.8 pF CM Miller capacitors, and 250 ns after q_en rose the Q IF common mode was still 0.21 to 0.27 V at tt. Holding cmfb_q at a replica of vbp_pma during the kick, the level at which M8 carries its operating current, did not help. With M8 at that current the outputs stay near vss, where M6 is in triode and carries the same current. During kick the CMFB tail is now fed from a copy of it at 80 uA (MBD), and the Q IF common mode enters 0.8 to 1.0 V 68 to 142 ns after q_en rises.
+
+**Common-mode dip at the end of the boost.** When the boost stopped at once, the CMFB mirror load still carried the boosted current, cmfb_q rose and the Q IF common mode fell from 0.89 to 0.75 V at ss_hot before it recovered. vbn_pma_q now has 0.36 pF and a 100 kohm tap resistor, so the tail tapers back over about 40 ns, and the kick was shortened from about 115 to 62 ns at tt (RKICK from 146 to 78 kohm).
+
+**Narrow transmission gates at ss_cold.** The lines sit at 0.75 to 0.85 V on 1.62 V at ss_cold, where even lvt devices are weak. With W 2 gates the I gain was still 0.08 dB from its final value 250 ns after q_en rose at ss_cold, and with W 10 gates 0.03 dB (both before the precharge above was added). They are W 10.
+
+**Replica levels off by 44 mV.** Each replica's enable switch sat in the source of its mirror and degenerated it, so the vbp_mix replica sat 44 mV above its line at ss_cold. The switches are now in the drains, lvt and W 8, and the replicas sit within 8 mV of their lines.
+
+**Footswitch in the Q LO divider.** At W 4 the footswitch put vb_lo_q 2.1 mV above vb_lo, and the Q folding current 0.06 % below the I path's at tt with the LO at rest. At W 8 the folding current is 0.03 % below.
+
+**Settling that q_bias does not set.** The Q mixer's own Gm gate bias (MBR, MGR and RSH, then RB and CIN of each gate) starts from 0.28 V and settles with a time constant of about 60 to 75 ns. While the Q tails leave triode their drains pull vb_gm_q up by as much as 12 mV at ss_cold, and the Q Gm gates load the tank differently until they settle. 250 ns after q_en rises the Q conversion gain is 0.11 to 0.12 dB below its final value at ss_cold and ss_hot, 0.06 dB above it at ff_cold and 0.009 dB below it at tt, and within 0.05 dB of it 350 ns after. The I gain is within 0.05 dB of its final value 250 ns after q_en rises (0.042 dB at ss_cold and ff_cold).
+
 ## Detector
 
 **lvt PMOS at L 0.15 um.** The inverter and the two headers first used pfet_01v8_lvt at L 0.15 um, for which the kit has no model. They are L 0.35 um.
