@@ -96,7 +96,7 @@ With q_en high the channel draws 33.8 mW at tt, 6.9 mA of it through `vsense_q` 
 
 **Footswitch in the Q LO divider.** At W 4 the footswitch put vb_lo_q 2.1 mV above vb_lo, and the Q folding current 0.06 % below the I path's at tt with the LO at rest. At W 8 the folding current is 0.03 % below.
 
-**Settling that q_bias does not set.** The Q mixer's own Gm gate bias (MBR, MGR and RSH, then RB and CIN of each gate) starts from 0.28 V and settles with a time constant of about 60 to 75 ns. While the Q tails leave triode their drains pull vb_gm_q up by as much as 12 mV at ss_cold, and the Q Gm gates load the tank differently until they settle. 250 ns after q_en rises the Q conversion gain is 0.11 to 0.12 dB below its final value at ss_cold and ss_hot, 0.06 dB above it at ff_cold and 0.009 dB below it at tt, and within 0.05 dB of it 350 ns after. The I gain is within 0.05 dB of its final value 250 ns after q_en rises (0.042 dB at ss_cold and ff_cold).
+**Settling that q_bias does not set.** The Q mixer's own Gm gate bias (MBR, MGR and RSH, then RB and CIN of each gate) starts from 0.28 V and settles with a time constant of about 60 to 75 ns. While the Q tails leave triode their drains pull vb_gm_q up to 13 mV above its line at ss_cold, and the Q Gm gates load the tank differently until they settle. 250 ns after q_en rises the Q conversion gain is 0.10 to 0.12 dB below its final value at ss_cold and ss_hot, 0.06 dB above it at ff_cold and 0.009 dB below it at tt, and within 0.05 dB of it 350 ns after. The I gain is within 0.05 dB of its final value 250 ns after q_en rises (0.042 dB at ff_cold, 0.017 dB at ss_cold).
 
 ## Detector
 
