@@ -88,7 +88,7 @@ With q_en high the channel draws 33.8 mW at tt, 6.9 mA of it through `vsense_q` 
 
 **Q IF common mode at 0.2 V after 250 ns.** Released from vdd, cmfb_q is slewed by the Q PMA's CMFB amplifier with its 7.4 uA tail through the 0.8 pF CM Miller capacitors, and 250 ns after q_en rose the Q IF common mode was still 0.21 to 0.27 V at tt. Holding cmfb_q at a replica of vbp_pma during the kick, the level at which M8 carries its operating current, did not help. With M8 at that current the outputs stay near vss, where M6 is in triode and carries the same current. During kick the CMFB tail is now fed from a copy of it at 80 uA (MBD), and the Q IF common mode enters 0.8 to 1.0 V 68 to 142 ns after q_en rises.
 
-**Common-mode dip at the end of the boost.** When the boost stopped at once, the CMFB mirror load still carried the boosted current, cmfb_q rose and the Q IF common mode fell from 0.89 to 0.75 V at ss_hot before it recovered. vbn_pma_q now has 0.36 pF and a 100 kohm tap resistor, so the tail tapers back over about 40 ns, and the kick was shortened from about 115 to 62 ns at tt (RKICK from 146 to 78 kohm).
+**Common-mode dip at the end of the boost.** When the boost stopped at once, the CMFB mirror load still carried the boosted current, cmfb_q rose and the Q IF common mode fell from 0.89 to 0.75 V at ss_hot before it recovered. vbn_pma_q now has 0.36 pF and a 100 kohm tap resistor, so the tail tapers back with a time constant of about 50 ns at tt (the I path's vbn_pma line rises by 6 mV meanwhile), and the kick was shortened from about 115 to 62 ns at tt (RKICK from 146 to 78 kohm).
 
 **Narrow transmission gates at ss_cold.** The lines sit at 0.75 to 0.85 V on 1.62 V at ss_cold, where even lvt devices are weak. With W 2 gates the I gain was still 0.08 dB from its final value 250 ns after q_en rose at ss_cold, and with W 10 gates 0.03 dB (both before the precharge above was added). They are W 10.
 
