@@ -284,6 +284,7 @@ MCGMN: W 4 for 1.3 pF
 MCGMP: W 4} 1800 -230 0 0 0.15 0.15 {}
 T {Q PMA common-mode boost and hold} 0 0 0 0 0.3 0.3 {}
 T {During kick the Q PMA's CMFB tail runs at about ten times its current, so that the Q IF common mode slews up from vss within the kick.} 0 30 0 0 0.2 0.2 {}
+T {With q_en low cmfb_q is at vdd, so M8 of the Q PMA is off and the Q IF pins sit at vss through the PMA's feedback resistors.} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MBS W=16 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l170 lab=boost_src}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l171 lab=vdd}
