@@ -46,19 +46,20 @@ set plate_via_x 5.91
 set rail_lo 11.15
 set rail_hi 13.15
 
-# fixed pair of 8.15 um squares, outer edges in line with the units
+# fixed pair of 7.3 um squares, outer edges in line with the units
+# 7.3 um puts the tt peak on code 4 with the I and Q mixers both on the tank.
 # The pair is staggered just enough for each cross wire to pass the other
 # capacitor, one below it and one above, so that both rails run bare for
 # about the same length.
-set cap_fix 8.15
-set fix_x 8.605
+set cap_fix 7.3
+set fix_x [expr {$cap_x + ($cap_unit - $cap_fix) / 2.0}]
 set fix_row_gap 0.3
 set fix_stagger 2.2
 set fix_wire 1.5
 
 # fixed capacitor centre to the far edge of its contact column, both ways
-set fix_pad_x 4.505
-set fix_pad 4.1
+set fix_pad_x [expr {$cap_fix / 2.0 + 0.43}]
+set fix_pad [expr {$cap_fix / 2.0 + 0.025}]
 
 # inverter columns, gate pads to the left and outputs to the right
 set inverter_x {0 -2.2 2.2}

@@ -12,12 +12,12 @@ C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=b1}
 C {devices/iopin.sym} -400 -160 0 0 {name=p5 lab=b2}
 C {devices/iopin.sym} -400 -140 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
-T {CFIX: 0.27 pF fixed part across dp and dn (each side sees twice it); puts the tt peak on code 5 before extraction, near 4 after} -400 120 0 0 0.2 0.2 {}
-T {Drawn as two antiparallel halves so that dp and dn each carry one top and one bottom plate; 8.15 um squares keep the 11.6 um square's capacitance, perimeter included} -400 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=CFIXP W=8.15 L=8.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {CFIX: 0.224 pF fixed part across dp and dn (each side sees twice it); with the I and Q mixers both on the tank, puts the extracted tt peak on code 4} -400 120 0 0 0.2 0.2 {}
+T {Drawn as two antiparallel halves so that dp and dn each carry one top and one bottom plate; 7.3 um squares, 54 fF below the 8.15 um pair that served the I mixer alone, make room for the Q mixer's input} -400 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 200 0 0 {name=CFIXP W=7.3 L=7.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 170 0 0 {name=l1 lab=dp}
 C {devices/lab_pin.sym} -300 230 0 0 {name=l2 lab=dn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=CFIXN W=8.15 L=8.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 200 0 0 {name=CFIXN W=7.3 L=7.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 170 0 0 {name=l129 lab=dn}
 C {devices/lab_pin.sym} -200 230 0 0 {name=l130 lab=dp}
 T {Units: 69 fF a side when on (5.5 % of the tank, 2.8 % of f0, about 65 MHz), a few fF when off} 0 -330 0 0 0.2 0.2 {}

@@ -190,9 +190,9 @@ The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
 | lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
-| tune_array | 2677.1 um2 | no error (KLayout and Magic) | match | 197.6 fF | worst array Q over the codes, at least 20: 33.9 extracted (ff_cold) |
+| tune_array | 2653.9 um2 | no error (KLayout and Magic) | match | 194.7 fF | worst array Q over the codes, at least 20: 28.2 extracted (ff_cold) |
 
-These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the same CI run, both SIGNOFF PASS. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
+These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the same CI run, both SIGNOFF PASS. The tune_array row was taken again outside CI after its fixed capacitor was redrawn for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at tt, ss_hot and ff_cold. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
 
 ![lna_core layout](doc/plots/lna_core.png)
 

@@ -158,12 +158,12 @@ The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` be
 
 ### Drawn cells
 
-The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit 7cd0ed0.
+The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit 7cd0ed0. The array's row was taken again outside CI after its fixed capacitor was made smaller for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at the same three corners.
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
 | lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
-| tune_array | 2677.1 um2 | no error (KLayout and Magic) | match | 197.6 fF | worst array Q over the codes at 2350 MHz, at least 20: 33.9 extracted (ff_cold) |
+| tune_array | 2653.9 um2 | no error (KLayout and Magic) | match | 194.7 fF | worst array Q over the codes at 2350 MHz, at least 20: 28.2 extracted (ff_cold) |
 
 ## Chain model
 

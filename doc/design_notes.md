@@ -28,11 +28,28 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 ## Tank array
 
-**Unequal loads on dp and dn.** As first drawn in the schematic, the fixed capacitor had its bottom plate on dn, and each unit had its dp capacitor's top plate on dp but its dn capacitor's bottom plate on dn. The bottom plate carries the larger parasitic to the substrate, so dn saw more capacitance than dp. Both unit capacitors now have their bottom plates on the switch nodes, and the fixed capacitor is two antiparallel halves of 8.15 um square (the same total of about 278 fF with the perimeter term). The extracted rails carry 9.46 and 9.38 fF to vss.
+**Unequal loads on dp and dn.** As first drawn in the schematic, the fixed capacitor had its bottom plate on dn, and each unit had its dp capacitor's top plate on dp but its dn capacitor's bottom plate on dn. The bottom plate carries the larger parasitic to the substrate, so dn saw more capacitance than dp. Both unit capacitors now have their bottom plates on the switch nodes, and the fixed capacitor is two antiparallel halves of 8.15 um square (the same total of about 278 fF with the perimeter term). The extracted rails carry 9.46 and 9.38 fF to vss. The halves are 7.3 um square since the Q mixer came onto the tank (below).
 
 **Unequal switch junctions.** With nf 2 the switch's a node had one diffusion strip and its c node two, so the two sides of a unit had unequal junction capacitance. The switch is one finger of W 10 on the axis, which mirrors a and c exactly.
 
 **Array Q lowest at code 0.** At tt and ff_cold the off units lose most through their 19 kohm bias resistors, so the array's Q is lowest at code 0 (23.9 at ff_cold on the schematic, 33.9 extracted, from `signoff sim signoff/tune_array.toml tune_array`). That is still three times the Q of the tank inductors, so the resistors were kept. The extracted Q is higher than the schematic's because extraction gives capacitance only and the wiring adds loss-free capacitance.
+
+**Tank two codes low with the Q mixer on it.** The Q mixer's input, the same 1.6 pF couplings into a W 100 L 0.15 Gm pair as the I mixer's, moved the tank's AC peak down by 2.5 codes at tt, 2.1 at ss_cold, 2.0 at ss_hot and 2.8 at ff_cold, with both mixers on and the 8.15 um fixed pair. The fixed pair is now 7.3 um square, 0.224 pF across the tank (54 fF less), so that code 4 peaks at 2348 MHz at tt. The extracted array gives 279.4 fF at code 0 at tt, against 335.6 fF before. A size of 7.25 um was tried first. It put codes 2 and 3 within 0.06 % of each other at ss_cold, with the AC peak on 3, while 7.3 um keeps 2 ahead by 0.9 %.
+
+These figures come from a scratch command bench run with `signoff sim --samples 0` through a scratch copy of `signoff/bentune.toml`. The bench is the front end of the `detector` bench's tank-gain deck with a second `mixer` and `pma` on dp and dn. The second mixer's quad is held from vb_lo_p and vb_lo_n, and its Gm and folding gates hang on vb_gm and vbp_mix (on) or on vss and vdd (off). The LNA core and the array are simulated from their extractions. The centre is the code at which the peak of the tank's differential gain over frequency crosses 2350 MHz, interpolated between codes. A near tie is one that the search settled with its tone readings.
+
+| Corner | One mixer, 8.15 um: AC peak (centre) | Both on, 7.3 um: AC peak (centre) | Both on: test-mode search | Q off, 7.3 um: AC peak (centre) |
+| --- | --- | --- | --- | --- |
+| tt | 4 (4.42) | 4 (3.97) | 4 | 5 (4.87) |
+| ss_cold | 2 (2.50) | 2 (2.35) | 2, near tie | 3 (3.10) |
+| ss_hot | 3 (2.60) | 3 (2.54) | 2, near tie | 3 (3.19) |
+| ff_cold | 7 (6.91) | 6 (6.03) | 6, near tie | 7 (7.16) |
+
+The pick at ff_cold moves from 7 to 6. The Q mixer's load is mostly gate capacitance, which does not follow the MIM `cap` corners as the units and the fixed pair do, so it counts for more codes where the MIM capacitance is low (ff_cold) than where it is high (ss). The corners therefore lie 3.7 codes apart instead of 4.4, and a pair that kept 7 at ff_cold would put tt on 5. The array can now follow an upward shift at ff_cold, where code 7 peaks at 2306 MHz. Its downward reach, from 2350 MHz to the peak of code 0, falls at ss_cold from 186 to 173 MHz (263, 189 and 351 MHz at tt, ss_hot and ff_cold). With both mixers on, the tank's gain at its best code is 9.85 at tt, against 11.06 with the I mixer alone and 10.90 with the Q mixer off, so the chain loses about 1 dB ahead of the mixers.
+
+**Tank shift between the q_en states near a code.** The plan expected the tank to move by under half a code when the Q path turns off. The same bench gives 0.90, 0.75, 0.65 and 1.14 codes at tt, ss_cold, ss_hot and ff_cold, upwards when the Q path is off (table above). Most of the shift is the Q Gm transistor's gate capacitance, which an operating point shows falling from 72 fF to 34 fF at tt when its gates drop to 0 V. The array is sized for q_en high, because the tester procedure runs that way. A part tuned with q_en high and then run with q_en low is one code from its peak at every corner. The array cannot remove the shift, which stays open for the Q path's off state.
+
+**Array Q below 20 on the schematic at ff_cold.** The fixed pair is loss-free, and the off units' bias resistors lose as much as before, so the array's Q falls with the pair's capacitance. `signoff sim signoff/tune_array.toml tune_array` gives a worst Q of 35.9, 33.5 and 28.2 extracted at tt, ss_hot and ff_cold (43.1, 37.4 and 33.9 with the 8.15 um pair), and the same bench with `--schematic` gives 19.6 at ff_cold. The row is judged on the extracted array and holds. Longer bias resistors would restore the schematic's margin, and were left out of this change because they redraw every unit.
 
 ## Mixer
 
