@@ -29,41 +29,42 @@ csdo sdo 0 1p
 * RF source, 100 ohm differential
 * The -30 dBm test tone at 2350 MHz is on through the procedure; the -50 dBm
 * tone at 2360 MHz is on once the mode frame has put the IP in normal mode.
-venv_test env_test 0 pwl(0 1 2482n 1 2487n 0)
-venv_norm env_norm 0 pwl(0 0 2490n 0 2495n 1)
+venv_test env_test 0 pwl(0 1 1972n 1 1977n 0)
+venv_norm env_norm 0 pwl(0 0 1980n 0 1985n 1)
 brf_p rf_src_p 0 v = 0.5*(28.28m*v(env_test)*sin(2*pi*2350e6*time) + 2.828m*v(env_norm)*sin(2*pi*2360e6*time))
 brf_n rf_src_n 0 v = -0.5*(28.28m*v(env_test)*sin(2*pi*2350e6*time) + 2.828m*v(env_norm)*sin(2*pi*2360e6*time))
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
 * LO, held off until normal mode, 1.2 V peak-to-peak a side, 49 ps tanh edges
-blo_p lo_src_p 0 v = time < 2490e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*(time - 2490e-9)))/tanh(3)
-blo_n lo_src_n 0 v = time < 2490e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*(time - 2490e-9)))/tanh(3)
+blo_p lo_src_p 0 v = time < 1980e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*(time - 1980e-9)))/tanh(3)
+blo_n lo_src_n 0 v = time < 1980e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*(time - 1980e-9)))/tanh(3)
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
 * Q LO, the same a quarter period later
-blo_q_p lo_q_src_p 0 v = (time - 0.25/2.35e9) < 2490e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 2490e-9)))/tanh(3)
-blo_q_n lo_q_src_n 0 v = (time - 0.25/2.35e9) < 2490e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 2490e-9)))/tanh(3)
+blo_q_p lo_q_src_p 0 v = (time - 0.25/2.35e9) < 1980e-9 ? -0.6 : -0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 1980e-9)))/tanh(3)
+blo_q_n lo_q_src_n 0 v = (time - 0.25/2.35e9) < 1980e-9 ? 0.6 : 0.6*tanh(3*cos(2*pi*2.35e9*((time - 0.25/2.35e9) - 1980e-9)))/tanh(3)
 rlo_q_p lo_q_src_p lo_q_p 50
 rlo_q_n lo_q_src_n lo_q_n 50
 
 * serial port through 50 ohm, 1 ns edges, from the frames below
 * A dummy frame, then a test frame for each code from 7 down to 0, every
-* 250 ns from 90 ns, then the best code and a mode frame carrying another.
+* 190 ns from 280 ns, then the best code and a mode frame carrying another.
 * The dummy frame loads the first code read, so that code 7 settles as long
-* as every other code. Each frame's csb rises 72 ns after its start.
+* as every other code. Each frame's csb rises 72 ns after its start, and
+* each code is read before the next frame is applied.
 *frame   90 1 1 00 111
-*frame  340 1 1 00 111
-*frame  590 1 1 00 110
-*frame  840 1 1 00 101
-*frame 1090 1 1 00 100
-*frame 1340 1 1 00 011
-*frame 1590 1 1 00 010
-*frame 1840 1 1 00 001
-*frame 2090 1 1 00 000
-*frame 2340 1 1 00 best
-*frame 2420 0 0 00 other
+*frame  280 1 1 00 111
+*frame  470 1 1 00 110
+*frame  660 1 1 00 101
+*frame  850 1 1 00 100
+*frame 1040 1 1 00 011
+*frame 1230 1 1 00 010
+*frame 1420 1 1 00 001
+*frame 1610 1 1 00 000
+*frame 1830 1 1 00 best
+*frame 1910 0 0 00 other
 vrst rst_src 0 pwl(0 0 20n 0 21n {vdd})
 rrst rst_src rst_n 50
 .include ../build/frames/chain.inc
@@ -74,18 +75,18 @@ save @m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt[id] @m.xrx.xdet.xmhf.msky130_
 save @m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * run the tester procedure up to the last reading
-stop when time > 2346n
-tran 20p 2891n 0 20p
+stop when time > 1866n
+tran 20p 2381n 0 20p
 
-* read test_out 235 to 255 ns after each frame's start
-meas tran read7 avg v(test_out) from=575n to=595n
-meas tran read6 avg v(test_out) from=825n to=845n
-meas tran read5 avg v(test_out) from=1075n to=1095n
-meas tran read4 avg v(test_out) from=1325n to=1345n
-meas tran read3 avg v(test_out) from=1575n to=1595n
-meas tran read2 avg v(test_out) from=1825n to=1845n
-meas tran read1 avg v(test_out) from=2075n to=2095n
-meas tran read0 avg v(test_out) from=2325n to=2345n
+* read test_out 163 to 183 ns after each frame's rising csb
+meas tran read7 avg v(test_out) from=515n to=535n
+meas tran read6 avg v(test_out) from=705n to=725n
+meas tran read5 avg v(test_out) from=895n to=915n
+meas tran read4 avg v(test_out) from=1085n to=1105n
+meas tran read3 avg v(test_out) from=1275n to=1295n
+meas tran read2 avg v(test_out) from=1465n to=1485n
+meas tran read1 avg v(test_out) from=1655n to=1675n
+meas tran read0 avg v(test_out) from=1845n to=1865n
 
 * pick the highest reading, within the tester's 0.5 mV the lowest code
 compose codes values 7 6 5 4 3 2 1 0
@@ -119,8 +120,8 @@ resume
 
 * conversion gain at 10 MHz over one IF period
 * The gain settles within 0.003 dB by 300 ns after the LO starts.
-let window_from = 2790n
-let window_to = 2890n
+let window_from = 2280n
+let window_to = 2380n
 let wave = v(if_p) - v(if_n)
 let tone_hz = 10e6
 .include measure/tone_amplitude.inc
@@ -133,19 +134,19 @@ let gain_db = 20*log10(if_amp/rf_amp)
 
 * supply power in normal mode
 let supply_w = -v(vdd)*i(vdd)
-meas tran supply_avg avg supply_w from=2790n to=2890n
+meas tran supply_avg avg supply_w from=2280n to=2380n
 let power_mw = supply_avg*1000
 
 * detector supply current in normal mode, through its three devices on vdd
 let detector_supply = abs(@m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xrx.xdet.xmhf.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt[id])
-meas tran detector_avg avg detector_supply from=2790n to=2890n
+meas tran detector_avg avg detector_supply from=2280n to=2380n
 let detector_normal_ua = detector_avg*1e6
 
 * tank code in normal mode, which the mode frame must leave at the best code
-meas tran normal_code2_v find v(xrx.code2) at=2890n
-meas tran normal_code1_v find v(xrx.code1) at=2890n
-meas tran normal_code0_v find v(xrx.code0) at=2890n
-meas tran supply_v find v(vdd) at=2890n
+meas tran normal_code2_v find v(xrx.code2) at=2380n
+meas tran normal_code1_v find v(xrx.code1) at=2380n
+meas tran normal_code0_v find v(xrx.code0) at=2380n
+meas tran supply_v find v(vdd) at=2380n
 let normal_code = 4*(normal_code2_v gt supply_v/2) + 2*(normal_code1_v gt supply_v/2) + (normal_code0_v gt supply_v/2)
 
 echo "reading per code, V (7 down to 0):"

@@ -39,7 +39,7 @@ vgate_n gate_src_n 0 0.6
 rgate_p gate_src_p glo_p 1k
 rgate_n gate_src_n glo_n 1k
 
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix glo_p glo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix glo_p glo_n vss vdd vss mixer
 
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 cload_p if_p 0 1p

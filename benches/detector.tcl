@@ -12,16 +12,17 @@ set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
 copy_levels
 
-# Procedure frames start every 250 ns from 90 ns: a dummy, then a test
+# Procedure frames start every 190 ns from 90 ns: a dummy, then a test
 # frame for each code from 0 up to 7, each read 171 to 181 ns after its
-# rising csb. The procedure runs with q_en high, as the radio does. The run ends with the last reading, because the `chain` bench
+# rising csb, while the next frame is shifted in and before it is applied.
+# The procedure runs with q_en high, as the radio does. The run ends with the last reading, because the `chain` bench
 # fuses the pick and the `modes` bench holds the array through mode frames.
 set frames {{90 1 1 00 000}}
 for {set code 0} {$code < 8} {incr code} {
-    lappend frames [list [expr {340 + 250*$code}] 1 1 00 [format %03b $code]]
+    lappend frames [list [expr {280 + 190*$code}] 1 1 00 [format %03b $code]]
 }
 set readings ""
-foreach name {dummy code0 code1 code2 code3 code4 code5 code6 code7} from {333 583 833 1083 1333 1583 1833 2083 2333} {
+foreach name {dummy code0 code1 code2 code3 code4 code5 code6 code7} from {333 523 713 903 1093 1283 1473 1663 1853} {
     append readings "meas tran reading_$name avg v(test_out) from=${from}n to=[expr {$from + 10}]n\n"
 }
 
@@ -35,7 +36,7 @@ brf_n rf_src_n 0 v = -@HALF@*sin(2*pi*2350e6*time)
 save v(test_out)
 
 * run the procedure up to the last reading
-tran 20p 2345n 0 20p
+tran 20p 1865n 0 20p
 @READINGS@
 
 * pick the highest reading, within the tester's 0.5 mV the lowest code
@@ -62,7 +63,8 @@ print @m.xrx.xmix.xm1p.msky130_fd_pr__nfet_01v8\[delvto\]
 " @F2@ $vdd @F1@ 0 @F0@ 0 @HALF@ [expr {[emf -30]/2}] @LO@ 2.35e9 @READINGS@ $readings]]
 set picked [figure $procedure picked]
 # AC tank gain of the same part at each code, detector off as in normal
-# mode, then the test-mode search
+# mode, with q_en high as the procedure ran and then with q_en low, where
+# every other row is taken, then the test-mode search
 # This deck holds the channel's analog blocks in the channel's order, so
 # each device draws the same mismatch sample as in the procedure.
 puts stderr "$bench: $corner, tank gain of the same part at each code"
@@ -73,7 +75,7 @@ rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
 .control
-save v(dp) v(dn)
+save v(dp) v(dn) v(vbp_mix_q)
 op
 print @m.xmix.xm1p.msky130_fd_pr__nfet_01v8\[delvto\]
 setplot const
@@ -99,6 +101,37 @@ let pick_tolerance = 0
 let ac_peak_code = picked_code
 @GAINS@
 print ac_peak_code
+
+* the same sweep with the Q path off
+alter vqen dc = 0
+setplot const
+let gains_q_off = 0*vector(8)
+let q_off_line = 0*vector(1)
+op
+let q_off_line\[0\] = v(vbp_mix_q)
+destroy
+let code = 0
+while code < 8
+  let level2 = floor(code/4)*supply
+  let level1 = (floor(code/2) - 2*floor(code/4))*supply
+  let level0 = (code - 2*floor(code/2))*supply
+  alter vb2 dc = \$&level2
+  alter vb1 dc = \$&level1
+  alter vb0 dc = \$&level0
+  ac lin 1 2350meg 2350meg
+  let gains_q_off\[code\] = mag(v(dp) - v(dn))
+  destroy
+  let code = code + 1
+end
+let reads = gains_q_off
+.include @MEASURE@/pick_code.inc
+let ac_peak_code_q_off = picked_code
+print ac_peak_code_q_off
+print q_off_line
+alter vqen dc = @VDD@
+alter vb2 dc = 0
+alter vb1 dc = 0
+alter vb0 dc = 0
 .include @MEASURE@/code_search.inc
 print search_code
 .endc
@@ -113,6 +146,11 @@ if {$first != $second} {
     exit 1
 }
 set peak [figure $gains ac_peak_code]
+set peak_q_off [figure $gains ac_peak_code_q_off]
+if {abs([figure $gains q_off_line] - $vdd) > 0.01} {
+    puts stderr "$bench: the Q path's folding tap did not reach vdd with q_en low"
+    exit 1
+}
 set search [figure $gains search_code]
 
 # write the tank gain per code
@@ -130,6 +168,8 @@ foreach name {reading_dummy reading_code0 reading_code1 reading_code2 reading_co
 puts "picked_code = [expr {int($picked)}]"
 puts "ac_peak_code = [expr {int($peak)}]"
 puts "code_error = [expr {int(abs($picked - $peak))}]"
+puts "ac_peak_code_q_off = [expr {int($peak_q_off)}]"
+puts "code_error_q_off = [expr {int(abs($picked - $peak_q_off))}]"
 puts "search_code = [expr {int($search)}]"
 puts "search_error = [expr {int(abs($picked - $search))}]"
 puts "codes_below = [expr {int($picked)}]"

@@ -287,7 +287,7 @@ proc fit_mixer {mode} {
 .include @NETLIST@
 .include @WORK@/lna.spice
 
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vss vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 

@@ -4,7 +4,7 @@ bentune s11: input match at the best code, LNA loaded by the whole mixer
 
 * LNA, mixer in its test-mode state, PMA, bias and detector
 xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vss vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 xdet dp dn detector_en test_out vb_det vdd vss detector

@@ -29,7 +29,7 @@ rshunt shunt_src shunt 100
 * LO source at rest
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vss vdd vss mixer
 
 * PMA into the next filter
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma

@@ -6,12 +6,12 @@
 
 * signal path
 xlna rf_p rf_n dp dn code0 code1 code2 gain1 vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vss vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 
 * Q path, its supply through vsense_q so that a bench can read its current
 vsense_q vdd vdd_q 0
-xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd_q vss mixer
+xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n q_en_b vdd_q vss mixer
 xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd_q vss pma
 xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd_q vss q_bias
 
@@ -50,5 +50,8 @@ xbuf_c0 code0_reg vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
 
 * gain decode: low mode (gain1) steers the LNA, mid and low close the shunt
 xor_shunt gain1 gain0 vss vss vdd vdd shunt sky130_fd_sc_hd__or2_1
+
+* Q Gm bias clear while the Q path is off
+xinv_qen q_en vss vss vdd vdd q_en_b sky130_fd_sc_hd__inv_1
 
 .ends bentune_rx

@@ -40,6 +40,7 @@ C {devices/ipin.sym} -400 -380 0 0 {name=p7 lab=vb_gm}
 C {devices/ipin.sym} -400 -360 0 0 {name=p8 lab=vbp_mix}
 C {devices/ipin.sym} -400 -340 0 0 {name=p9 lab=vb_lo_p}
 C {devices/ipin.sym} -400 -320 0 0 {name=p10 lab=vb_lo_n}
+C {devices/ipin.sym} -250 -320 0 0 {name=p14 lab=gm_clear}
 C {devices/iopin.sym} -400 -300 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -420 0 0 {name=CINP W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -212,3 +213,10 @@ C {devices/lab_pin.sym} 1840 220 0 0 {name=l226 lab=shunt}
 C {devices/lab_pin.sym} 1880 220 0 0 {name=l227 lab=vss}
 T {RSP1-RSP4, RSN1-RSN4: four copies of the 290 ohm load a side, so the shunt tracks R_L over the res corners and cuts the output resistance to a quarter, 12 dB} 1120 300 0 0 0.2 0.2 {}
 T {MSW: 160 um, 2 to 10 ohm on over the corners, under a tenth of the shunt; both ends sit at the output common mode, so the shunt carries no DC} 1120 320 0 0 0.2 0.2 {}
+T {Gm bias clear} 1100 360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=MCLR W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 390 0 0 {name=l228 lab=vgm}
+C {devices/lab_pin.sym} 1880 450 0 0 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 1840 420 0 0 {name=l230 lab=gm_clear}
+C {devices/lab_pin.sym} 1880 420 0 0 {name=l231 lab=vss}
+T {MCLR: minimum width, discharges vgm in a few ns when a path is switched off. Without it vgm sank through MGR alone over microseconds, and the Gm gates' loading of the tank drifted with it. Held off (gm_clear at vss) in a path that is always on} 1120 480 0 0 0.2 0.2 {}

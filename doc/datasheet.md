@@ -43,11 +43,12 @@ The supply is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every log
 
 ## Test register and frame
 
-A frame is six bits, {test_en, gain[1:0], code[2:0]}, sent MSB first. sdi is shifted in on each rising edge of sck while csb is low, and the frame is applied on the rising edge of csb. Only the last six bits shifted before csb rises are kept.
+A frame is seven bits, {test_en, q_en, gain[1:0], code[2:0]}, sent MSB first. sdi is shifted in on each rising edge of sck while csb is low, and the frame is applied on the rising edge of csb. Only the last seven bits shifted before csb rises are kept.
 
 | Bit, in order sent | Name | Function | After reset |
 | --- | --- | --- | --- |
-| 5 (first) | test_en | 1 turns the detector and its buffer on, holds the quad in one switching state (vb_lo_p at vss, vb_lo_n at vdd) and loads code[2:0] into the tank. 0 is normal mode, with test_out at vss, and leaves the tank's code alone. | 0 |
+| 6 (first) | test_en | 1 turns the detector and its buffer on, holds both quads in one switching state (vb_lo_p at vss, vb_lo_n at vdd, and the same for the Q quad) and loads code[2:0] into the tank. 0 is normal mode, with test_out at vss, and leaves the tank's code alone. | 0 |
+| 5 | q_en | 1 turns the Q mixer, the Q PMA and their bias taps on. 0 leaves the Q path drawing under 10 uA, with if_q_p and if_q_n at vss. | 0 |
 | 4 | gain[1] | gain mode, see below | 0 |
 | 3 | gain[0] | gain mode, see below | 0 |
 | 2 | code[2] | tank code, 4 units | fuse2 |
@@ -56,17 +57,17 @@ A frame is six bits, {test_en, gain[1:0], code[2:0]}, sent MSB first. sdi is shi
 
 | gain[1:0] | Mode | What switches |
 | --- | --- | --- |
-| 00 | high | nothing, the whole LNA current reaches the tank and the mixer's output is unloaded |
-| 01 | mid | the mixer's output shunt closes, cutting its load to a quarter |
-| 10, 11 | low | the shunt closes, and the LNA steers three quarters of its current to vdd through M2c |
+| 00 | high | nothing, the whole LNA current reaches the tank and the mixers' outputs are unloaded |
+| 01 | mid | each mixer's output shunt closes, cutting its load to a quarter |
+| 10, 11 | low | the shunts close, and the LNA steers three quarters of its current to vdd through M2c |
 
-rst_n clears test_en, sets high gain and hands the tank to the fuse pins, which then drive the code directly until a frame with test_en at 1 is loaded. A frame with test_en at 0 changes only the mode and test_en, so you can set the gain mode at any time without knowing the fused code. The fuse pins take over again only at the next reset. Hold csb high before you release rst_n. Any rising edge of csb after reset loads a frame, and with no bits shifted that frame is {0, 00, 000}, high gain with the fused code kept.
+rst_n clears test_en and q_en, sets high gain and hands the tank to the fuse pins, which then drive the code directly until a frame with test_en at 1 is loaded. A frame with test_en at 0 changes only the mode, q_en and test_en, so you can set the gain mode or turn the Q path on or off at any time without knowing the fused code. The fuse pins take over again only at the next reset. Hold csb high before you release rst_n. Any rising edge of csb after reset loads a frame, and with no bits shifted that frame is {0, 0, 00, 000}, high gain and the Q path off with the fused code kept. A tester program written for the six-bit frame of earlier versions leaves its first bit in q_en's place, so it must be rewritten with the frames below.
 
-sdo is the MSB of the shift register. Before the first sck edge of a frame it shows test_en of the previous frame, and the other five bits follow on the next five rising edges of sck, so you read the previous frame back MSB first while the new one is shifted in. After a reset the shift register holds {0, 00, 000}.
+sdo is the MSB of the shift register. Before the first sck edge of a frame it shows test_en of the previous frame, and the other six bits follow on the next six rising edges of sck, so you read the previous frame back MSB first while the new one is shifted in. After a reset the shift register holds {0, 0, 00, 000}.
 
-The benches run sck at 100 MHz with 1 ns edges, free-running. Each bit has a 10 ns slot in which sdi changes 2 ns into the slot and sck rises 7 ns into it. csb falls at the start of the first slot and rises 2 ns into the slot after the sixth bit, 62 ns after it fell. With one idle slot between frames, a frame can be loaded every 70 ns.
+The benches run sck at 100 MHz with 1 ns edges, free-running. Each bit has a 10 ns slot in which sdi changes 2 ns into the slot and sck rises 7 ns into it. csb falls at the start of the first slot and rises 2 ns into the slot after the seventh bit, 72 ns after it fell. With one idle slot between frames, a frame can be loaded every 80 ns.
 
-The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/logic_flow.tcl`) and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, each on its own parasitic extraction. Its constraints clock sck at 100 MHz and load a frame every 70 ns, with sdi valid 2 ns after the falling sck and csb rising 5 ns after the last rising sck. @@FLOW@@
+The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/logic_flow.tcl`) and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, each on its own parasitic extraction. Its constraints clock sck at 100 MHz and load a frame every 80 ns, with sdi valid 2 ns after the falling sck and csb rising 5 ns after the last rising sck. @@FLOW@@
 
 ## Test procedure
 
