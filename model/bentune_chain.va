@@ -3,12 +3,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module bentune_chain(rf_p, rf_n, if_p, if_n);
-    inout rf_p, rf_n, if_p, if_n;
-    electrical rf_p, rf_n, if_p, if_n;
+module bentune_chain(rf_p, rf_n, if_p, if_n, if_q_p, if_q_n);
+    inout rf_p, rf_n, if_p, if_n, if_q_p, if_q_n;
+    electrical rf_p, rf_n, if_p, if_n, if_q_p, if_q_n;
 
-    // input inductor current, tank, tank inductor current, mixer output
-    electrical in_flux, tank, flux, mix;
+    // input inductor current, tank, tank inductor current, I and Q mixer
+    // outputs
+    electrical in_flux, tank, flux, mix, mix_q;
 
     // input admittance at the tone as a parallel R, C and L, the inductor
     // given by its inverse (0 for none)
@@ -39,6 +40,10 @@ module bentune_chain(rf_p, rf_n, if_p, if_n);
     parameter real mix_q5 = 0;
     parameter real mix_pole = 300e6 from (0:inf);
 
+    // Q mixer: the same polynomial times the LO a quarter period later,
+    // with its own gain
+    parameter real mix_gain_q = 1 from (0:inf);
+
     // PMA: polynomial in the mixer output, through rout into the load
     parameter real pma_gain = 1 from (0:inf);
     parameter real pma_k3 = 0;
@@ -48,7 +53,8 @@ module bentune_chain(rf_p, rf_n, if_p, if_n);
 
     real w0, w_tone, tank_l, tank_c, mix_c;
     real lna_limit, mix_limit, pma_limit;
-    real u_lna, u_mix, u_pma, slope_lna, slope_mix, i_lna, v_mix, v_out;
+    real u_lna, u_mix, u_pma, slope_lna, slope_mix, i_lna, mix_in, v_mix, v_out;
+    real v_mix_q, u_pma_q, v_out_q;
 
     // hold an input at the polynomial's first turning point
     analog function real clip;
@@ -123,14 +129,26 @@ module bentune_chain(rf_p, rf_n, if_p, if_n);
         slope_mix = -ddt(V(tank));
         if (abs(V(tank)) > mix_limit)
             slope_mix = 0;
-        v_mix = mix_gain*(u_mix + mix_k3*u_mix*u_mix*u_mix + mix_k5*u_mix*u_mix*u_mix*u_mix*u_mix
-            + (3*mix_q3*u_mix*u_mix + 5*mix_q5*u_mix*u_mix*u_mix*u_mix)*slope_mix/w_tone)*2*cos(2*`M_PI*lo_freq*$abstime);
+        mix_in = u_mix + mix_k3*u_mix*u_mix*u_mix + mix_k5*u_mix*u_mix*u_mix*u_mix*u_mix
+            + (3*mix_q3*u_mix*u_mix + 5*mix_q5*u_mix*u_mix*u_mix*u_mix)*slope_mix/w_tone;
+        v_mix = mix_gain*mix_in*2*cos(2*`M_PI*lo_freq*$abstime);
         I(mix) <+ V(mix) + mix_c*ddt(V(mix)) - v_mix;
+
+        // Q mixer, its LO lagging by 90 degrees, so that the IF of a tone
+        // above the LO leads the I output's by 90 degrees
+        v_mix_q = mix_gain_q*mix_in*2*sin(2*`M_PI*lo_freq*$abstime);
+        I(mix_q) <+ V(mix_q) + mix_c*ddt(V(mix_q)) - v_mix_q;
 
         // PMA, differential about vcm
         u_pma = clip(V(mix), pma_limit);
         v_out = pma_gain*(u_pma + pma_k3*u_pma*u_pma*u_pma + pma_k5*u_pma*u_pma*u_pma*u_pma*u_pma);
         I(if_p) <+ (V(if_p) - vcm - v_out/2)/pma_rout;
         I(if_n) <+ (V(if_n) - vcm + v_out/2)/pma_rout;
+
+        // Q PMA, as the I PMA
+        u_pma_q = clip(V(mix_q), pma_limit);
+        v_out_q = pma_gain*(u_pma_q + pma_k3*u_pma_q*u_pma_q*u_pma_q + pma_k5*u_pma_q*u_pma_q*u_pma_q*u_pma_q*u_pma_q);
+        I(if_q_p) <+ (V(if_q_p) - vcm - v_out_q/2)/pma_rout;
+        I(if_q_n) <+ (V(if_q_n) - vcm + v_out_q/2)/pma_rout;
     end
 endmodule
