@@ -22,15 +22,16 @@ copy_levels
 puts stderr "$bench: $corner, searching the tank code"
 set code [search_code]
 
-# block fits and the transistor chain in high mode
+# block fits and the transistor chain in high mode, with q_en set
 set lna [fit_lna $code high]
 set mixer [fit_mixer high]
-set chain [dict get [chain_gains $code high] high]
-set model [model_line $lna $mixer]
+set mixer_q [fit_mixer high q]
+set chain [dict get [chain_gains $code high 1] high]
+set model [model_line $lna $mixer $mixer_q]
 
 # model gain at both IFs, its compression and its two-tone
 puts stderr "$bench: $corner, model gain, compression and two-tone"
-lassign [model_gains $model model_gains] model_gain_db model_far_gain_db
+lassign [model_gains $model model_gains] model_gain_db model_far_gain_db model_q_gain_db
 set model_p1db_dbm [model_compression $model model_sweep]
 lassign [model_two_tone $model model_two_tone $chain_levels] model_iip3 model_slope
 
@@ -105,3 +106,9 @@ show gain_error_db [expr {max($error_10, $error_100)}] %.3f
 show p1db_dbm $model_p1db_dbm %.2f
 show im3_slope $model_slope %.3f
 show iip3_dbm $model_iip3 %.3f
+show mixer_q_a1 [dict get $mixer_q mixer_a1]
+show mixer_q_pole_mhz [expr {[dict get $mixer_q mixer_pole]/1e6}] %.1f
+show mixer_q_switching_ratio [dict get $mixer_q mixer_switching_ratio] %.4f
+show chain_gain_q_db [dict get $chain q_gain_db] %.3f
+show gain_q_db $model_q_gain_db %.3f
+show gain_error_q_db [expr {abs($model_q_gain_db - [dict get $chain q_gain_db])}] %.3f

@@ -274,21 +274,42 @@ proc band_pass {peak low_edge high_edge} {
     return [list [expr {$peak*(1 + $ratio)}] [expr {$centre*sqrt($ratio)}] [expr {$centre/sqrt($ratio)}]]
 }
 
-# mixer and PMA in one mode: held-quad response, then a sweep with the LO
-# running
+# LO source lines a quarter period later, on the same pins
+proc quadrature_lo {source} {
+    return [string map [list {*time)} {*(time - 0.25/@LO@))}] $source]
+}
+
+# mixer and PMA of the I or the Q path (path i or q) in one mode: held-quad
+# response, then a sweep with the LO running
 # Gives a dict of the mixer's passband gain, its input high-pass and output
 # pole, the PMA's pole, and the fits of both stages.
-proc fit_mixer {mode} {
+# The Q path's mixer and PMA hang on the q_bias cell's taps with q_en high,
+# and its LO runs a quarter period behind the I path's.
+proc fit_mixer {mode {path i}} {
     global corner bench measure lo_source tone_hz lo_hz if_hz mixer_levels
     set fit {}
     set levels [mode_levels $mode]
-    set mixer_drive {
+    if {$path eq "i"} {
+        set blocks {xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma}
+        set lo $lo_source
+        set name $mode
+    } elseif {$path eq "q"} {
+        set blocks {xmix dp dn lo_p lo_n m_p m_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd vss mixer
+xpma m_p m_n if_p if_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma
+xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd vss q_bias
+vq_en q_en 0 @VDD@}
+        set lo [quadrature_lo $lo_source]
+        set name q_$mode
+    } else {
+        error "fit_mixer: no path '$path'"
+    }
+    set mixer_drive [string map [list @BLOCKS@ $blocks] {
 .include @HEADER@
 .include @NETLIST@
 .include @WORK@/lna.spice
 
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+@BLOCKS@
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 
 vdd vdd 0 @VDD@
@@ -305,12 +326,12 @@ rshunt shunt_src shunt 100
 * tank side, 50 ohm a side from the supply level of the tank
 rdp dp_src dp 50
 rdn dn_src dn 50
-}
+}]
 
     # held quad: the tank's signal reaches the mixer output at baseband,
     # through the input coupling's high-pass and the output pole
-    puts stderr "$bench: $corner, $mode mode, mixer and PMA small signal"
-    set poles [simulate mixer_ac_$mode [deck "bentune $bench: mixer and PMA small signal, quad held, $mode mode\n$mixer_drive
+    puts stderr "$bench: $corner, $mode mode, [string toupper $path] mixer and PMA small signal"
+    set poles [simulate mixer_ac_$name [deck "bentune $bench: [string toupper $path] mixer and PMA small signal, quad held, $mode mode\n$mixer_drive
 vten test_en_src 0 @VDD@
 rten test_en_src test_en 100
 rlo_p lo_p 0 50
@@ -350,18 +371,18 @@ print mixer_peak mixer_low_edge mixer_high_edge pma_flat pma_pole
     # of 10 ps keep the LO's mixing products within 0.1 dB of their values
     # at 5 ps, where 20 ps steps lose 0.1 dB at a 10 MHz IF and 0.2 to 0.4 dB
     # at 100 MHz.
-    puts stderr "$bench: $corner, $mode mode, mixer and PMA sweep from [lindex $mixer_levels 0] to [lindex $mixer_levels end] V"
+    puts stderr "$bench: $corner, $mode mode, [string toupper $path] mixer and PMA sweep from [lindex $mixer_levels 0] to [lindex $mixer_levels end] V"
     set start 220e-9
     set settle 30e-9
     set window 100e-9
     set count [llength $mixer_levels]
-    set sweep [simulate mixer_sweep_$mode [deck "bentune $bench: mixer and PMA single-tone sweep, LO running, $mode mode\n$mixer_drive
+    set sweep [simulate mixer_sweep_$name [deck "bentune $bench: [string toupper $path] mixer and PMA single-tone sweep, LO running, $mode mode\n$mixer_drive
 vten test_en 0 0
 venv env 0 pwl(@ENVELOPE@)
 bdp dp_src 0 v = @VDD@ + 0.5*v(env)*sin(2*pi*@TONE@*time)
 bdn dn_src 0 v = @VDD@ - 0.5*v(env)*sin(2*pi*@TONE@*time)
 
-$lo_source
+$lo
 
 .control
 save v(dp) v(dn) v(m_p) v(m_n) v(if_p) v(if_n)
@@ -412,7 +433,9 @@ tran 10p @STOP@ 0 10p
 # gets 158 ns after its frame's rising csb. A window of 100 ns holds whole
 # periods of both IFs, the LO and both tones. Steps are 10 ps, as in the
 # mixer's sweep. Gives a dict of figures for each mode.
-proc chain_gains {code modes_run} {
+# With q_en 1, every mode has a frame that sets q_en, high mode's sent right
+# after reset, and the Q output's gain at the near IF is read too.
+proc chain_gains {code modes_run {q_en 0}} {
     global corner bench vdd tone_hz far_tone_hz lo_hz if_hz far_if_hz modes
     set window 100
     set from 250
@@ -422,11 +445,12 @@ proc chain_gains {code modes_run} {
     set frame_at 20
     foreach mode $modes_run {
         lassign [dict get $modes $mode] low shunt gain1 gain0
-        if {$mode ne "high"} {
-            lappend frames [list $frame_at 0 0 $gain1$gain0 $other]
-            set from [expr {max($from, $frame_at + 230)}]
-        } elseif {[llength $frames] > 0} {
+        if {$mode eq "high" && [llength $frames] > 0} {
             error "chain_gains: high mode must come first"
+        }
+        if {$mode ne "high" || $q_en} {
+            lappend frames [list $frame_at 0 $q_en $gain1$gain0 $other]
+            set from [expr {max($from, $frame_at + 230)}]
         }
         lappend froms $from
         set frame_at [expr {$from + $window}]
@@ -440,7 +464,8 @@ proc chain_gains {code modes_run} {
         append readings "[tone_readings 1 0 [expr {$window*1e-9}] [expr {$window_from*1e-9}] \
             [list pin_$mode {v(rf_p) - v(rf_n)} $tone_hz tank_$mode {v(xrx.dp) - v(xrx.dn)} $tone_hz \
                 mix_$mode {v(xrx.m_p) - v(xrx.m_n)} $if_hz out_$mode {v(if_p) - v(if_n)} $if_hz \
-                far_pin_$mode {v(rf_p) - v(rf_n)} $far_tone_hz far_out_$mode {v(if_p) - v(if_n)} $far_if_hz]]"
+                far_pin_$mode {v(rf_p) - v(rf_n)} $far_tone_hz far_out_$mode {v(if_p) - v(if_n)} $far_if_hz \
+                {*}[expr {$q_en ? [list out_q_$mode {v(if_q_p) - v(if_q_n)} $if_hz] : ""}]]]"
         append readings "meas tran supply_$mode avg supply_w from=${window_from}n to=[expr {$window_from + $window}]n\n"
         append readings "let power_${mode}_0 = supply_$mode*1000\nprint power_${mode}_0\n"
     }
@@ -450,7 +475,7 @@ brf_p rf_src_p 0 v = @HALF@*(sin(2*pi*@TONE@*time) + sin(2*pi*@FAR@*time))
 brf_n rf_src_n 0 v = -@HALF@*(sin(2*pi*@TONE@*time) + sin(2*pi*@FAR@*time))
 } $port]
 .control
-save v(rf_p) v(rf_n) v(xrx.dp) v(xrx.dn) v(xrx.m_p) v(xrx.m_n) v(if_p) v(if_n) v(vdd) i(vdd)
+save v(rf_p) v(rf_n) v(xrx.dp) v(xrx.dn) v(xrx.m_p) v(xrx.m_n) v(if_p) v(if_n) v(if_q_p) v(if_q_n) v(vdd) i(vdd)
 tran 10p @STOP@n 0 10p
 let supply_w = -v(vdd)*i(vdd)
 @READINGS@
@@ -467,12 +492,18 @@ let supply_w = -v(vdd)*i(vdd)
             mixer_gain [expr {[figure $output mix_${mode}_0]/[figure $output tank_${mode}_0]}] \
             pma_gain [expr {[figure $output out_${mode}_0]/[figure $output mix_${mode}_0]}] \
             power_mw [figure $output power_${mode}_0]]
+        if {$q_en} {
+            dict set result $mode q_gain_db [expr {20*log10([figure $output out_q_${mode}_0]/$pin)}]
+        }
     }
     return $result
 }
 
 # .model line of the chain model from the block fits
-proc model_line {lna mixer} {
+# The Q mixer's gain comes from its own fit when one is given, and is the I
+# mixer's otherwise. The Q output shares the I mixer's pole, so its gain is
+# set to give the Q fit's gain at the IF.
+proc model_line {lna mixer {mixer_q ""}} {
     global tone_hz lo_hz if_hz load_farad vdd
     set tank_f0 [dict get $lna tank_f0]
     set tank_q [dict get $lna tank_q]
@@ -495,6 +526,7 @@ proc model_line {lna mixer} {
     lassign [dict get $lna k3] lna_k3 lna_q3
     lassign [dict get $lna k5] lna_k5 lna_q5
     set mixer_a1 [dict get $mixer mixer_a1]
+    set mixer_q_a1 [expr {$mixer_q eq "" ? $mixer_a1 : [dict get $mixer_q mixer_a1]}]
     set pma_a1 [dict get $mixer pma_a1]
     set parameters [list \
         rin [expr {$zin_square/$zin_real}] cin $cin inverse_lin $inverse_lin tone_freq $tone_hz \
@@ -503,6 +535,7 @@ proc model_line {lna mixer} {
         mix_gain [expr {$mixer_a1/[low_pass $if_hz $mixer_pole]}] mix_k3 [expr {[dict get $mixer mixer_a3]/$mixer_a1}] \
         mix_k5 [expr {[dict get $mixer mixer_a5]/$mixer_a1}] mix_q3 [expr {[dict get $mixer mixer_b3]/$mixer_a1}] \
         mix_q5 [expr {[dict get $mixer mixer_b5]/$mixer_a1}] mix_pole $mixer_pole \
+        mix_gain_q [expr {$mixer_q_a1/[low_pass $if_hz $mixer_pole]}] \
         pma_gain [expr {$pma_a1/[low_pass $if_hz $pma_pole]}] pma_k3 [expr {[dict get $mixer pma_a3]/$pma_a1}] \
         pma_k5 [expr {[dict get $mixer pma_a5]/$pma_a1}] pma_rout $pma_rout vcm [expr {$vdd/2}]]
     set line ".model chain_model bentune_chain"
@@ -516,17 +549,19 @@ proc model_line {lna mixer} {
 proc model_deck {model title sources stop readings} {
     global measure bench
     return "bentune $bench: $title
-nchain rf_p rf_n if_p if_n chain_model
+nchain rf_p rf_n if_p if_n if_q_p if_q_n chain_model
 $model
 cif_p if_p 0 1p
 cif_n if_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
 $sources
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 .options reltol=1e-5 vntol=1e-9
 
 .control
-save v(rf_p) v(rf_n) v(if_p) v(if_n)
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(if_q_p) v(if_q_n)
 tran 5p $stop 0 5p
 [string map [list @MEASURE@ $measure] $readings]
 .endc
@@ -534,7 +569,8 @@ tran 5p $stop 0 5p
 "
 }
 
-# model gain at both IFs, from the chain's two tones at -50 dBm
+# model gain at both IFs and the Q output's gain at the near IF, from the
+# chain's two tones at -50 dBm
 # A level needs about 20 ns to settle in the model, set by its tank and
 # poles.
 proc model_gains {model name} {
@@ -547,9 +583,11 @@ proc model_gains {model name} {
 brf_n rf_src_n 0 v = -$half*(sin(2*pi*$tone_hz*time) + sin(2*pi*$far_tone_hz*time))" \
         [expr {$settle + $window + 1e-9}] \
         [tone_readings 1 $settle $window 0 [list pin {v(rf_p) - v(rf_n)} $tone_hz out {v(if_p) - v(if_n)} $if_hz \
-            far_pin {v(rf_p) - v(rf_n)} $far_tone_hz far_out {v(if_p) - v(if_n)} $far_if_hz]]]]
+            far_pin {v(rf_p) - v(rf_n)} $far_tone_hz far_out {v(if_p) - v(if_n)} $far_if_hz \
+            out_q {v(if_q_p) - v(if_q_n)} $if_hz]]]]
     return [list [expr {20*log10([figure $output out_0]/[figure $output pin_0])}] \
-        [expr {20*log10([figure $output far_out_0]/[figure $output far_pin_0])}]]
+        [expr {20*log10([figure $output far_out_0]/[figure $output far_pin_0])}] \
+        [expr {20*log10([figure $output out_q_0]/[figure $output pin_0])}]]
 }
 
 # model single-tone sweep for its 1 dB compression point, as available power
