@@ -33,21 +33,12 @@ set window_from 440
 set window_to 640
 set port [serial_frames::sources [list [list $frame_at 0 1 00 $other]]]
 
-# quadrature LO, a quarter period behind the I LO
-set lo_q_source {* Q LO, the I LO's expression a quarter period later
-blo_q_p lo_q_src_p 0 v = -0.6*tanh(3*cos(2*pi*@LO@*(time - 0.25/@LO@)))/tanh(3)
-blo_q_n lo_q_src_n 0 v = 0.6*tanh(3*cos(2*pi*@LO@*(time - 0.25/@LO@)))/tanh(3)
-rlo_q_p lo_q_src_p lo_q_p 50
-rlo_q_n lo_q_src_n lo_q_n 50}
-
 # whole channel with both paths, one tone at -50 dBm
 puts stderr "$bench: $corner, code $code on the fuse pins, q_en frame at $frame_at ns, I and Q at -50 dBm"
 set output [simulate iq [deck "bentune $bench: I and Q conversion gain and balance\n[channel {* one tone, 100 ohm differential
 vrf_p rf_src_p 0 sin(0 @HALF@ 2360e6)
 vrf_n rf_src_n 0 sin(0 -@HALF@ 2360e6)
 } $port]
-$lo_q_source
-
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(if_q_p) v(if_q_n) v(vdd) i(vdd) i(v.xrx.vsense_q)
 save v(xrx.code2) v(xrx.code1) v(xrx.code0) v(xrx.gain1) v(xrx.gain0) v(xrx.test_en) v(xrx.q_en)

@@ -274,19 +274,14 @@ proc band_pass {peak low_edge high_edge} {
     return [list [expr {$peak*(1 + $ratio)}] [expr {$centre*sqrt($ratio)}] [expr {$centre/sqrt($ratio)}]]
 }
 
-# LO source lines a quarter period later, on the same pins
-proc quadrature_lo {source} {
-    return [string map [list {*time)} {*(time - 0.25/@LO@))}] $source]
-}
-
 # mixer and PMA of the I or the Q path (path i or q) in one mode: held-quad
 # response, then a sweep with the LO running
 # Gives a dict of the mixer's passband gain, its input high-pass and output
 # pole, the PMA's pole, and the fits of both stages.
 # The Q path's mixer and PMA hang on the q_bias cell's taps with q_en high,
-# and its LO runs a quarter period behind the I path's.
+# and the quadrature LO drives the same pins as the I path's LO does.
 proc fit_mixer {mode {path i}} {
-    global corner bench measure lo_source tone_hz lo_hz if_hz mixer_levels
+    global corner bench measure lo_source lo_q_source tone_hz lo_hz if_hz mixer_levels
     set fit {}
     set levels [mode_levels $mode]
     if {$path eq "i"} {
@@ -299,7 +294,7 @@ xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma}
 xpma m_p m_n if_p if_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma
 xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd vss q_bias
 vq_en q_en 0 @VDD@}
-        set lo [quadrature_lo $lo_source]
+        set lo [string map {lo_q_ lo_} $lo_q_source]
         set name q_$mode
     } else {
         error "fit_mixer: no path '$path'"

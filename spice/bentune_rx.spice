@@ -1,13 +1,19 @@
-* bentune receive channel, I path
+* bentune receive channel
 
 .include lna.spice
 
-.subckt bentune_rx rf_p rf_n lo_p lo_n if_p if_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss
+.subckt bentune_rx rf_p rf_n lo_p lo_n lo_q_p lo_q_n if_p if_n if_q_p if_q_n test_out ibias sck sdi csb rst_n fuse2 fuse1 fuse0 sdo vdd vss
 
 * signal path
 xlna rf_p rf_n dp dn code0 code1 code2 gain1 vb_lna vcas vdd vss lna
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
-xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma vdd vss pma
+xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
+
+* Q path, its supply through vsense_q so that a bench can read its current
+vsense_q vdd vdd_q 0
+xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd_q vss mixer
+xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd_q vss pma
+xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd_q vss q_bias
 
 * bias and test
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
