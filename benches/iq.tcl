@@ -23,14 +23,18 @@ lassign $bits bit2 bit1 bit0
 set other [format %03b [expr {$code ^ 7}]]
 
 # Reset at 21 ns clears q_en, and the Q path's off current is read from
-# 50 to 100 ns. The q_en frame starts at 110 ns and its csb rises at 182 ns.
-# The window starts 258 ns later and holds two IF periods, 470 LO periods
-# and 472 tone periods.
-set off_from 50
-set off_to 100
-set frame_at 110
-set window_from 440
-set window_to 640
+# 25 to 65 ns, over 94 LO periods, because the LO's gate currents swing the
+# supply current by about 0.35 mA within each period. The q_en frame starts
+# at 70 ns and its csb rises at 142 ns. The window starts 478 ns later,
+# because the Q path's bias taps settle with a time constant of 80 to
+# 100 ns and the I/Q phase is still 0.25 to 0.45 degrees from its final value
+# 300 ns after csb. The window holds two IF periods, 470 LO periods and 472
+# tone periods.
+set off_from 25
+set off_to 65
+set frame_at 70
+set window_from 620
+set window_to 820
 set port [serial_frames::sources [list [list $frame_at 0 1 00 $other]]]
 
 # whole channel with both paths, one tone at -50 dBm
@@ -42,7 +46,7 @@ vrf_n rf_src_n 0 sin(0 -@HALF@ 2360e6)
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(if_q_p) v(if_q_n) v(vdd) i(vdd) i(v.xrx.vsense_q)
 save v(xrx.code2) v(xrx.code1) v(xrx.code0) v(xrx.gain1) v(xrx.gain0) v(xrx.test_en) v(xrx.q_en)
-tran 20p @STOP@n 0 20p
+tran 15p @STOP@n 0 15p
 let supply_w = -v(vdd)*i(vdd)
 
 * Q path off, after reset
