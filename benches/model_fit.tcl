@@ -429,7 +429,9 @@ tran 10p @STOP@ 0 10p
 # periods of both IFs, the LO and both tones. Steps are 10 ps, as in the
 # mixer's sweep. Gives a dict of figures for each mode.
 # With q_en 1, every mode has a frame that sets q_en, high mode's sent right
-# after reset, and the Q output's gain at the near IF is read too.
+# after reset, and the Q output's gain at the near IF is read too. High
+# mode's window then starts 158 ns after the frame's rising csb, where the Q
+# gain is still about 0.02 dB under its settled value at tt.
 proc chain_gains {code modes_run {q_en 0}} {
     global corner bench vdd tone_hz far_tone_hz lo_hz if_hz far_if_hz modes
     set window 100
