@@ -26,10 +26,10 @@ set other [format %03b [expr {$code ^ 7}]]
 # 25 to 65 ns, over 94 LO periods, because the LO's gate currents swing the
 # supply current by about 0.35 mA within each period. The q_en frame starts
 # at 70 ns and its csb rises at 142 ns. The window starts 478 ns later,
-# because the Q path's bias taps settle with a time constant of 80 to
-# 100 ns and the I/Q phase is still 0.25 to 0.45 degrees from its final value
-# 300 ns after csb. The window holds two IF periods, 470 LO periods and 472
-# tone periods.
+# because the I/Q phase settles with a time constant of 80 to 100 ns as the
+# Q path's bias comes up, and is still 0.25 to 0.45 degrees from its final
+# value 300 ns after csb. The window holds two IF periods, 470 LO periods
+# and 472 tone periods.
 set off_from 25
 set off_to 65
 set frame_at 70

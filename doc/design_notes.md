@@ -181,6 +181,6 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Search results lost after an operating point.** A vector made with `let` belongs to the current plot. After an `op`, the code search's vector went into the operating point's plot, each AC run then wrote a vector of its own, and every tank gain read zero. The search include now works in the constants plot.
 
-**I/Q phase read during the Q path's start-up.** The first `iq` bench sent the q_en frame at 110 ns and read its window from 258 ns after the frame's rising csb, as planned, and gave an I/Q phase error of 0.277 deg at tt (`signoff sim signoff/bentune.toml iq --corner tt` on commit 73606d1). A copy of the bench that read the phase over single IF periods up to 990 ns showed the Q path still settling: the error was -1.37 deg 108 ns after csb, -0.42 deg at 258 ns, -0.04 deg at 458 ns and about +0.01 deg from 560 ns on at tt, with -0.45 deg 308 ns after csb and -0.03 deg at 558 ns at ss_cold. The q_bias cell's taps of vbn_pma and vb_gm were still 4.9 mV and 1.2 mV from their final levels 268 ns after csb, settling with a time constant of 80 to 100 ns. Read that early, the start-up tail adds to every mismatch sample's error. The bench now starts its window 478 ns after csb and reads 0.015 deg at tt and 0.056 deg at ss_cold (commit 68579b3), at 137 s of CPU time at tt against 111 s. A faster start-up of the Q taps would let the window move back.
+**I/Q phase read during the Q path's start-up.** The first `iq` bench sent the q_en frame at 110 ns and read its window from 258 ns after the frame's rising csb, as planned, and gave an I/Q phase error of 0.277 deg at tt (`signoff sim signoff/bentune.toml iq --corner tt` on commit 73606d1). A copy of the bench that read the phase over single IF periods up to 990 ns showed the Q path still settling: the error was -1.37 deg 108 ns after csb, -0.42 deg at 258 ns, -0.04 deg at 458 ns and -0.002 to +0.011 deg from 558 ns on at tt, with -0.45 deg 308 ns after csb and -0.03 deg at 558 ns at ss_cold. The phase settles with a time constant of 80 to 100 ns, as the Q path's bias does (268 ns after csb, vbn_pma_q and vb_gm_q were still 4.9 mV and 1.2 mV from their final levels at tt). Read that early, the start-up tail adds to every mismatch sample's error. The bench now starts its window 478 ns after csb and reads 0.015 deg at tt and 0.056 deg at ss_cold (commit 68579b3), at 137 s of CPU time at tt against 111 s. A faster start-up of the Q path's bias would let the window move back.
 
 **Steps too long for the I/Q phase.** In a copy of the channel with a second mixer and PMA on the I path's own bias lines (commit 15b6a36, before q_bias existed), 20 ps steps read 0.06 to 0.16 deg of phase error between the two identical paths from one IF period to the next, and a Q gain 0.29 dB under the figure at 10 ps. At 15 ps and at 10 ps the error read 0.002 deg. On commit 73606d1 with the Q path in place, 15 ps and 10 ps steps gave the same phase and gain errors at tt and Q gains 0.05 dB apart, in 111 s against 156 s of CPU time. The `iq` bench runs on 15 ps steps.
