@@ -29,7 +29,10 @@ set mixer [fit_mixer mid]
 foreach mode {mid low} {
     set lna($mode) [fit_lna $code $mode]
 }
-set chain [chain_gains $code {mid low}]
+
+# The chain runs with q_en set, as the LNA's fit does, because the Q
+# transconductor's gates load the tank differently when q_en is low.
+set chain [chain_gains $code {mid low} 1]
 
 # model against transistors in each mode
 foreach mode {mid low} {

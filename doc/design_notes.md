@@ -159,6 +159,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Low-mode LNA slope at the simulation's floor.** `make twotone` on commit 4ef167a read the LNA's low-mode IM3 slope as 2.72 at ss_hot, outside its 2.8 to 3.2, with its IIP3 near 0 dBm. At -50 dBm a tone the products lay 100 dB under the tones. The LNA's low-mode two-tone now reads at -40 and -35 dBm.
 
+**Mode chain read with q_en low.** Once the Q path was in the channel, `signoff sim signoff/bentune.toml model_modes --corner tt` (commit 639844b) missed model_gain_modes with 1.727 dB at 100 MHz and 0.92 dB at 10 MHz. The LNA fits run in the front end with q_en high, while the mode chain followed reset with q_en low, and the Q transconductor's gates load the tank differently in the two states: the chain's tank gain in mid mode read 21.17 against the fit's 19.04. The mode chain now sets q_en with its first frame, as the `model` bench's chain does, and the same run gives 0.175 dB.
+
 ## Measurement
 
 **A negative reading merged into its neighbour.** The code pick first built its vector with `compose ... values`, which parses its list as an expression, so `2.9 -1` became one element of 1.9 and the vector lost a code. A test with a negative reading caught it through the length check in `benches/measure/pick_code.inc`. Readings are now assigned element by element.
