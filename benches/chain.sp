@@ -119,7 +119,8 @@ delete all
 resume
 
 * conversion gain at 10 MHz over one IF period
-* The gain settles within 0.003 dB by 300 ns after the LO starts.
+* Read 100 ns earlier, the gain was 0.013 dB lower at tt, as the Q path's
+* Gm gates discharge after the mode frame clears q_en.
 let window_from = 2280n
 let window_to = 2380n
 let wave = v(if_p) - v(if_n)

@@ -3,7 +3,7 @@ Design review
 
 The plan of the channel was reviewed before any design work, by reviewers who worked concrete cases through it at the worst corner. The table keeps each fault that they showed, with its failing case, its severity, the fix and the test or run that covers it. DR1 to DR11 are the first review of the plan. R2-1 and R2-2 come from a second reading of the plan and the specification. R3-1 to R3-5 come from a review of the first whole channel, read from its netlists and benches with simulations of the landed design. R4-1 to R4-6 come from a review of the channel with its drawn core, read from its netlists, benches and CI logs. P2-1 to P2-4 come from a review of the plan's second phase, the gain modes and the Q channel.
 
-A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI. P2-2 to P2-4 belong to the Q channel, which is not built yet, and wait for it.
+A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at every corner in CI.
 
 .. list-table::
    :header-rows: 1
@@ -142,15 +142,15 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
    * - P2-2
      - A bias branch of its own for each of the I and Q paths gives about 2.3 deg and 0.5 dB of I/Q error one sigma.
      - medium
-     - One diode node per bias line for both paths, q_en switching only decoupled taps.
-     - Not covered yet: the Q channel is not built.
+     - Fixed. Both paths' folding, tail and PMA gates hang on the one diode node of each line in ``bias``. ``q_bias`` switches only RC taps of those lines, through lvt transmission gates with the off level from a rail switch, and the taps carry no DC. A short precharge from replicas of the diodes charges the Q gates when q_en rises, so that the shared lines move by 4 mV at most.
+     - Covered now: ``iq`` reads iq_gain_error, iq_phase_error and image_rejection at every corner and over ten fixed-seed mismatch samples at tt (rows iq_gain_error_mismatch, iq_phase_error_mismatch and image_rejection_mismatch, with their stretch rows).
    * - P2-3
      - Mode segments and a Q split in ``chain`` and whole-channel I/Q samples would take CI to about 40 minutes.
      - medium
-     - Short benches: the mode steps in ``modes``, one transient with a window per mode, and the mode fits in ``model_modes``.
-     - Covered now for the gain modes by ``modes`` and ``model_modes``. With them and six planted faults ``.ci/run`` first took 82 minutes, and it was brought back under 30 by faster transients and two cores for each fault (see the design notes and the README for the timed run). The I/Q part waits for the Q channel.
+     - Short benches: the mode steps in ``modes`` and the I/Q rows in ``iq``, each one transient from reset at the searched code, and the mode fits in ``model_modes``. The q_en-low tuning is read from the AC sweep of the ``detector`` bench and runs no transient of its own. The procedure sends a frame every 190 ns, reading each code before the next frame is applied, which shortens ``detector`` and ``chain`` by a fifth with the same settling before each reading.
+     - Covered now: the timed ``.ci/run`` in the README.
    * - P2-4
      - The phase row's sign convention decides between a pass and a reading 180 deg off.
      - medium
-     - iq_phase_error = abs(phase(Q) - phase(I) - 90 deg) for the tone above the LO, with known-answer tests.
-     - Not covered yet: the Q channel is not built.
+     - Fixed. iq_phase_error = abs(phase(Q) - phase(I) - 90 deg), wrapped to 0 to 180 deg, for the tone at 2360 MHz above the LO with the Q LO lagging by 90 deg.
+     - Covered now: the known-answer cases ``tests/cases/measure/iq_*.sp`` (a leading pair reads 0 deg, a lagging pair 180 deg, a gain ratio of 0.9 its 25.6 dB of image rejection) and the planted fault ``tests/faults/q_lo_swapped.patch``, which ``iq_phase_error`` catches at every corner.

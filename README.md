@@ -206,7 +206,165 @@ The datasheet, `doc/datasheet.md`, gives the ports, the register, the test proce
 | --- | --- | --- |
 | rf_p, rf_n | input | RF from a 100 ohm differential source, DC-blocked on chip |
 | lo_p, lo_n | input | 2350 MHz square-wave LO, 1.2 V peak-to-peak a side from 50 ohm, AC-coupled on chip |
-| if_p, if_n | output | differential IF at vdd/2, for 1 pF a side |
+| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees |
+| if_p, if_n | output | differential I IF at vdd/2, for 1 pF a side |
+| if_q_p, if_q_n | output | differential Q IF at vdd/2 with q_en at 1, for 1 pF a side, at vss with q_en at 0 |
+| test_out | output | buffered detector voltage for a 10 pF tester load, held at vss while test_en is low |
+| ibias | input | 20 uA fed into the pin |
+| sck, sdi, csb, rst_n | input | serial test port, 1.8 V CMOS |
+| fuse2, fuse1, fuse0 | input | fused tank code (fuse2 is the MSB), applied from reset until the first frame with test_en at 1 |
+| sdo | output | serial read-back |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Test register
+
+A frame is seven bits, {test_en, q_en, gain[1:0], code[2:0]}, sent MSB first. Bits are shifted on the rising edge of sck while csb is low, and the frame is applied on the rising edge of csb. A frame with test_en at 1 also loads its code into the tank, and a frame with test_en at 0 sets only test_en, q_en and the gain, so that a mode change or the Q path's switching leaves the fused code in place. rst_n is asynchronous and active low. It clears test_en and q_en, sets high gain and returns the tank to the fused code on fuse2 to fuse0 until the next frame with test_en at 1. An unfused part must tie the fuse pins to code 4 (fuse2 high), the nominal code. sdo reads back the MSB of the shift register. The datasheet has the timing, and a frame can be loaded every 80 ns. A tester program written for the earlier six-bit frame must be rewritten, because its bits land one place lower.
+
+## Q channel
+
+The Q path is a second `mixer` and `pma`, the same cells as the I path's, on the same tank through their own input couplings, driven by lo_q_p and lo_q_n. q_en at 1 turns it on. Both paths' folding, tail and PMA gates hang on the same diode node of each bias line, and the `q_bias` cell connects the Q path to RC taps of those lines through lvt transmission gates, which carry no DC, so that the two paths match as closely as their own devices do. When q_en rises, replicas of the bias diodes charge the taps for about 60 ns and boost the Q PMA's common-mode loop, and the Q path settles within about 450 ns. With q_en at 0 the taps sit at their off levels, the Q LO gate dividers are cut off, the Q PMA's cmfb line is held at vdd, the Q Gm gate bias is cleared, and the Q path draws under 1 uA with its IF pins at vss. For a tone above the LO, the Q IF leads the I IF by 90 degrees.
+
+## Gain modes
+
+| Figure, by mode | Min | Typ (tt) | Max | Run |
+| --- | --- | --- | --- | --- |
+| conversion gain, high, dB | 33.75 (ss_hot) | 35.72 | 37.85 (ff_cold) | `modes` |
+| conversion gain, mid, dB | 21.76 (ss_hot) | 23.43 | 25.37 (ff_cold) | `modes` |
+| conversion gain, low, dB | 9.55 (ss_hot) | 11.10 | 12.85 (ff_cold) | `modes` |
+| worst S11, high and mid, dB | -18.47 (tt) | -18.47 | -13.62 (ss_hot) | `s11` |
+| worst S11, low, dB | -21.05 (tt) | -21.05 | -14.35 (ss_hot) | `s11` |
+| chain DSB noise figure at 1 MHz IF, high, dB (estimate) | 2.41 (ff_cold) | 3.77 | 5.49 (ss_hot) | `chain_nf` |
+| chain DSB noise figure at 1 MHz IF, mid, dB (estimate) | 6.87 (ff_cold) | 10.13 | 13.08 (ss_hot) | `chain_nf` |
+| chain DSB noise figure at 1 MHz IF, low, dB (estimate) | 18.06 (ff_cold) | 21.86 | 24.98 (ss_hot) | `chain_nf` |
+| IIP3 of the chain model, high, dBm | -24.95 (ff_cold) | -22.11 | -20.50 (ss_hot) | `model` |
+| IIP3 of the chain model, mid, dBm | -25.02 (ff_cold) | -22.14 | -20.50 (ss_hot) | `model_modes` |
+| IIP3 of the chain model, low, dBm | -12.96 (ff_cold) | -10.17 | -8.67 (ss_hot) | `model_modes` |
+| input 1 dB compression of the chain model, high, dBm | -34.24 (ff_cold) | -31.69 | -29.92 (ss_hot) | `model` |
+| input 1 dB compression of the chain model, mid, dBm | -34.28 (ff_cold) | -31.71 | -29.91 (ss_hot) | `model_modes` |
+| input 1 dB compression of the chain model, low, dBm | -21.96 (ff_cold) | -19.52 | -18.09 (ss_hot) | `model_modes` |
+| supply power, high, mW | 17.71 (ss_cold) | 21.45 | 24.87 (ff_cold) | `modes` |
+| supply power, mid, mW | 17.70 (ss_cold) | 21.44 | 24.87 (ff_cold) | `modes` |
+| supply power, low, mW | 17.72 (ss_cold) | 21.48 | 24.98 (ff_cold) | `modes` |
+
+Mid mode loads the mixer's output and leaves the LNA and the mixer's transconductor as in high mode, so its input compression and IIP3 stay at high mode's, and its noise figure rises by 4.5 to 7.6 dB, as the PMA's noise counts for more. Low mode also steers three quarters of the LNA's current away from the tank, which moves the chain's IIP3 and compression up by about 12 dB. The current is steered, not switched off, so the power is the same in every mode. The noise figures of mid and low mode are estimates from .noise at frozen LO phases, as the high-mode row.
+
+### Linearity
+
+The specification judges IIP3 on the chain model, and `make twotone` (`signoff run sweeps/twotone.toml`) holds the transistor chain itself to a design target of -27 dBm in high mode and -21 dBm in low mode. The `twotone` bench finds the corner's code with the test-mode search, puts it on the fuse pins, and drives two tones 2 MHz apart at 2360 and 2362 MHz through the whole channel, at -50 and -45 dBm each in high mode and at -40 and -35 dBm in low mode. It also drives the LNA alone in each mode, on even 10 ps steps. Its figures below come from `make twotone` on commit 02d1b54 (SIGNOFF PASS, 16.5 minutes on 4 cores), which differs from the CI run's commit only in the bench's printout for the datasheet's plot and in documents. The IIP3 at the mixer output equals the one at the IF pins, so the PMA does not limit. The mixer's transconductor, degenerated by 50 ohm across its split tail, sets the chain's IIP3.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| code on the fuse pins | 4 | 2 | 2 | 7 |
+| IIP3 of the chain model, high mode, dBm (`model`, CI) | -22.11 | -22.80 | -20.50 | -24.95 |
+| IIP3 of the transistor chain, high mode, mean of both levels, dBm (`twotone`) | -22.24 | -23.07 | -20.89 | -25.01 |
+| IM3 slope of the transistor chain, high mode | 2.98 | 2.97 | 2.96 | 2.98 |
+| IIP3 of the chain model, low mode, dBm (`model_modes`, CI) | -10.17 | -10.79 | -8.67 | -12.96 |
+| IIP3 of the transistor chain, low mode, dBm (`twotone`) | -10.43 | -11.21 | -9.01 | -12.89 |
+| IM3 slope of the transistor chain, low mode | 3.09 | 3.10 | 3.16 | 3.14 |
+| IIP3 of the LNA alone at the tank, high and low mode, dBm (`twotone`) | -10.30, 0.79 | -6.13, 0.10 | -7.99, 2.39 | -12.91, -1.72 |
+| IM3 slope of the LNA alone, high and low mode | 3.06, 2.97 | 3.01, 3.01 | 3.08, 2.90 | 3.15, 2.98 |
+
+The model reads within 0.39 dB of the transistors in high mode and within 0.42 dB in low mode, at every corner. In low mode the LNA's gain is 12 dB lower ahead of the mixer's transconductor, which still sets the chain's IIP3, so the chain's IIP3 rises by about 12 dB, to about 8 dB above the plan's estimate of -18.5 dBm. The LNA alone reads -1.7 to 2.4 dBm in low mode.
+
+### Chain model
+
+`model/bentune_chain.va` is a Verilog-A model of the channel that OpenVAF compiles in `make model`. Its input is the LNA's input admittance at the tone. The LNA drives a parallel RLC tank at the corner's tuned frequency and Q, the mixer multiplies the tank voltage by the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through the output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order, with quadrature parts for AM-PM, and the PMA a real one. Each stage holds its input at the first turning point of its polynomial, so that it compresses and never folds back.
+
+The `model` bench fits it at each corner from transistor block benches and then compares. It finds the tank code by the test-mode search, which picks the tester procedure's code (rows search and search_mismatch). It reads the LNA's small signal (tank response and input impedance), its third order from a two-tone test at -50 and -45 dBm a tone, and its compression from one tone at 2360 MHz, with the mixer held in one switching state and the detector as load. It reads the mixer and PMA's passband, input high-pass and poles with the quad held, and sweeps them with the LO running from a 50 ohm source into the mixer's 1 dB point. It runs the whole transistor channel at the same code, set on the fuse pins, for its conversion gain at -50 dBm at 10 and 100 MHz of IF. Then it simulates the model for its gain at both IFs, its compression and a two-tone test at -50 and -45 dBm. The `model_modes` bench does the same in mid and low mode, with the LNA's low-mode two-tone at -40 and -35 dBm.
+
+| Fitted figure (`model`) | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| tank peak, MHz, and Q | 2357.5, 6.63 | 2360.0, 6.25 | 2362.5, 6.26 | 2345.0, 7.14 |
+| input impedance at 2360 MHz, ohm | 101.8 + j14.9 | 104.0 + j30.8 | 93.5 + j31.9 | 111.4 - j9.6 |
+| LNA gain, pins to tank, V/V, and its 1 dB point, dBm | 21.73, -9.05 | 21.17, -10.18 | 19.03, -9.92 | 25.03, -8.90 |
+| LNA IIP3 from its two-tone, dBm | -10.29 | -6.13 | -8.00 | -12.91 |
+| mixer passband gain with the quad held, input high-pass and output pole, MHz | 2.04, 4.63, 377 | 2.37, 3.76, 318 | 2.10, 3.60, 292 | 1.99, 6.13, 507 |
+| mixer switching gain, tank to mixer output, V/V, and its share of the held passband gain | 0.997, 0.489 | 1.141, 0.482 | 0.913, 0.435 | 1.107, 0.557 |
+| mixer 1 dB point, V at the tank | 0.257 | 0.234 | 0.265 | 0.213 |
+| PMA gain, V/V, and closed-loop pole, MHz | 2.882, 230 | 2.892, 227 | 2.887, 174 | 2.877, 321 |
+| conversion gain of the transistor chain at 10 and 100 MHz IF, dB | 35.80, 34.17 | 36.77, 34.90 | 33.88, 31.81 | 37.92, 36.28 |
+| conversion gain of the model at 10 and 100 MHz IF, dB | 35.88, 33.81 | 36.84, 34.78 | 33.98, 31.44 | 37.96, 35.97 |
+
+The model's gain is within 0.11 dB of the transistors' at 10 MHz and up to 0.37 dB low at 100 MHz. The bench also writes the model's two-tone over -60 to -24 dBm and its gain from 1 to 200 MHz of IF, which the datasheet plots.
+
+### Test register
+
+| Figure | Value | Run |
+| --- | --- | --- |
+| testbench checks: fused codes, every frame and gain value, sdo read-back, short, exact and long frames, reset in mid-frame and with sck running and csb moving, a mode frame after a fused code, seeded random frames | 56746, 0 failures | `logic_bench` |
+| output bits driven through reset, x or z after it | 7168, 0 | `logic_reset` |
+| routed violations: detailed-route DRC, antenna, unrouted nets | 0, 0, 0 | `logic_flow` |
+| setup slack at the slow and fast corners, ns | 1.635, 2.350 | `logic_flow` |
+| hold slack at the slow and fast corners, ns | 0.276, 0.115 | `logic_flow` |
+
+The flow is the stock OpenROAD flow on sky130hd, with sck clocked at 100 MHz and csb loading a frame every 70 ns. Each corner (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C) is timed alone on its own parasitic extraction with a 5 % derate.
+
+### Tuning on the extracted core
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| code picked by the tester procedure (`chain`, `detector`) and by the search | 4 | 2 | 2 | 7 |
+| tank gain peak of the same channel in normal mode (`detector`) | 4 | 2 | 3 | 7 |
+| codes left below and above the pick (`detector`) | 4, 3 | 2, 5 | 2, 5 | 7, 0 |
+| detector reading at the pick, V (`detector`) | 1.171 | 0.842 | 1.017 | 1.331 |
+| downward shift of the tank that code 0 can still bring back, MHz (`s11`) | 300 | 185 | 195 | 425 |
+| upward shift that code 7 can still bring back, MHz (`s11`) | 130 | 250 | 245 | 5 |
+
+Silicon is expected to move the tank's peak down, and the array can follow a downward shift of at least 185 MHz at every corner, about three codes. At ff_cold the peak of code 7 lies 5 MHz above the band centre, so the array reaches no higher there, but every downward shift is covered. At ss_hot codes 2 and 3 lie 0.09 % apart in normal-mode gain, and the procedure picks 2, within the tuning row's one code of the peak at 3. The test-mode search, which every bench that does not run the procedure uses, reads such a near tie at the procedure's tone and picks 2 too. Over the ten mismatch samples at tt the procedure and the search picked code 4 every time, with the detector reading between 1.167 and 1.180 V.
+
+### Other figures
+
+The benches also print figures that no row judges. These come from the same CI run.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| detector supply current in normal mode, uA (`chain`) | 0.015 | 0.0005 | 0.032 | 0.003 |
+| IF common-mode error from vcm after start-up, mV (`startup`) | 0.38 | 0.19 | 0.04 | 0.60 |
+| chain_nf white, flicker and RF-side parts, dB (`chain_nf`) | 3.62, 0.33, 2.57 | 2.97, 0.25, 2.22 | 5.31, 0.57, 3.42 | 2.30, 0.18, 1.84 |
+
+### Mismatch at the supply ends
+
+`make mismatch` runs `signoff run sweeps/mismatch.toml`, 30 fixed-seed samples of `startup` at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI. Both rows met their window on commit 4ef167a (SIGNOFF PASS, 12.4 minutes on 4 cores). The `startup` bench and the blocks that it simulates are the same at the commit of the CI run.
+
+| Figure (`startup`, 30 samples) | ss_hot | ff_cold |
+| --- | --- | --- |
+| IF common mode, least to greatest, V | 0.80735 to 0.81413 | 0.98775 to 0.99461 |
+| IF common mode, sigma, mV | 1.61 | 1.63 |
+| vcm, sigma, mV | 0.67 | 0.83 |
+| common-mode error from vcm, sigma, mV | 1.41 | 1.32 |
+| IF differential offset, least to greatest, mV | -28.7 to 27.1 | -33.4 to 27.9 |
+| IF differential offset, sigma, mV | 13.5 | 13.5 |
+
+The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The differential offset comes from the mixer and the PMA, and is not held by any row.
+
+### Crossings
+
+`make crossings` runs every bench at six crossings of process, supply, temperature and passives, outside CI. Its run on commit 17c5094 missed the search row at ff_hot_lv, where two codes read 0.05 mV apart, and lost `chain_nf` at four crossings to a bug of the search's near-tie readings. Both were fixed, and `detector`, `chain` and `chain_nf` ran again at every crossing on the CI run's commit. With those runs every row was met at every crossing, and the lowest conversion gain was 32.4 dB (ff_hot_lv). At ss_hot_rclow the `chain` bench, whose dummy frame loads code 0 before it reads code 7, picks 6 where `detector` and the search pick 7. That item is open in `signoff/pending`. The figures are in `doc/crossings.md`.
+
+### Drawn cells
+
+| Cell | Area | DRC | LVS | Wiring capacitance | Own row |
+| --- | --- | --- | --- | --- | --- |
+| lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
+| tune_array | 2653.9 um2 | no error (KLayout and Magic) | match | 194.7 fF | worst array Q over the codes, at least 20: 28.2 extracted (ff_cold) |
+
+These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the same CI run, both SIGNOFF PASS. The tune_array row was taken again outside CI after its fixed capacitor was redrawn for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at tt, ss_hot and ff_cold. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
+
+![lna_core layout](doc/plots/lna_core.png)
+
+![tune_array layout](doc/plots/tune_array.png)
+
+The datasheet, `doc/datasheet.md`, gives the ports, the register, the test procedure and the electrical characteristics with their plots.
+
+## Ports
+
+| Port | Direction | Description |
+| --- | --- | --- |
+| rf_p, rf_n | input | RF from a 100 ohm differential source, DC-blocked on chip |
+| lo_p, lo_n | input | 2350 MHz square-wave LO, 1.2 V peak-to-peak a side from 50 ohm, AC-coupled on chip |
+| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees |
+| if_p, if_n | output | differential I IF at vdd/2, for 1 pF a side |
+| if_q_p, if_q_n | output | differential Q IF at vdd/2 with q_en at 1, for 1 pF a side, at vss with q_en at 0 |
 | test_out | output | buffered detector voltage for a 10 pF tester load, held at vss while test_en is low |
 | ibias | input | 20 uA fed into the pin |
 | sck, sdi, csb, rst_n | input | serial test port, 1.8 V CMOS |
@@ -231,7 +389,7 @@ Each step is about 12 dB. The LNA's input stage, and so its input match, is the 
 
 ## Tuning procedure
 
-The tester holds the LO off and drives a -30 dBm tone at 2350 MHz. It loads one dummy frame {1, 00, 000}, then {1, 00, code} for each of the eight codes, one frame every 250 ns, and averages test_out from 171 to 181 ns after each rising csb. The code with the highest reading is fused, the lowest code among readings within 0.5 mV of the highest, and a frame with test_en at 0 returns the part to normal mode. The `detector` bench runs this with the codes ascending and the `chain` bench with the codes descending, both through the register in one transient. The datasheet gives the steps and their times.
+The tester holds both LOs off and drives a -30 dBm tone at 2350 MHz, with q_en at 1 as the radio runs. It loads one dummy frame {1, 1, 00, 000}, then {1, 1, 00, code} for each of the eight codes, one frame every 190 ns, and averages test_out from 171 to 181 ns after each rising csb, before the next frame is applied. The code with the highest reading is fused, the lowest code among readings within 0.5 mV of the highest, and a frame with test_en at 0 returns the part to normal mode. The `detector` bench runs this with the codes ascending and the `chain` bench with the codes descending, both through the register in one transient. The datasheet gives the steps and their times.
 
 ## Building and testing
 
@@ -264,14 +422,14 @@ Longer runs are make targets outside CI, and their results are recorded above an
 
 | Folder | Contents |
 | --- | --- |
-| `xschem/` | leaf cells: lna_core, lna_steer, tune_array, mixer, pma, bias, detector |
+| `xschem/` | leaf cells: lna_core, lna_steer, tune_array, mixer, pma, bias, q_bias, detector |
 | `layout/` | Magic scripts of the drawn cells, the core's flat extraction and its finger merge |
 | `spice/` | ind_q8, lna and the whole channel bentune_rx |
 | `rtl/` | the serial test register and its co-simulation wrapper |
 | `tb/` | the register's self-checking Icarus testbench, its reset test and the scripts that run them |
 | `flow/` | the register's OpenROAD flow configuration, constraints and script |
 | `model/` | the Verilog-A chain model |
-| `benches/` | one ngspice deck per bench, the command benches `detector`, `modes`, `model`, `model_modes` and `twotone` with their Tcl helpers, and the shared measurement code in `benches/measure/` |
+| `benches/` | one ngspice deck per bench, the command benches `detector`, `modes`, `iq`, `model`, `model_modes` and `twotone` with their Tcl helpers, and the shared measurement code in `benches/measure/` |
 | `signoff/` | the configurations of the channel and of the drawn cells, the copied limits and the pending list |
 | `sweeps/` | the two-tone, crossing and mismatch configurations, outside CI |
 | `tests/` | measurement, model-fit, finger-merge, plot-reading and flow-report tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

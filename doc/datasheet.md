@@ -71,23 +71,23 @@ The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/l
 
 ## Test procedure
 
-The tester finds the tank code on the part itself, because extraction gives capacitance only and silicon moves the tank's peak down.
+The tester finds the tank code on the part itself, because extraction gives capacitance only and silicon moves the tank's peak down. The procedure runs with q_en at 1, as the radio runs, because the Q mixer's input loads the tank.
 
 1. Release rst_n with csb high. The benches release it 20 ns after the start, or 200 ns after the supply ramp.
-2. Hold the LO off, and drive a -30 dBm tone at 2350 MHz from the 100 ohm differential source (28.3 mV differential EMF amplitude). Keep the tone on until the last reading.
-3. Load the dummy frame {1, 00, 000}. It turns the detector on and charges the hold node and test_out from vss, so that the first real reading does not start low.
-4. Load {1, 00, code} for each of the eight codes, one frame every 250 ns. Average test_out from 171 to 181 ns after the rising csb of each frame, with a 10 pF load on the pin.
+2. Hold both LOs off, and drive a -30 dBm tone at 2350 MHz from the 100 ohm differential source (28.3 mV differential EMF amplitude). Keep the tone on until the last reading.
+3. Load the dummy frame {1, 1, 00, 000}. It turns the detector on and charges the hold node and test_out from vss, so that the first real reading does not start low.
+4. Load {1, 1, 00, code} for each of the eight codes, one frame every 190 ns. Average test_out from 171 to 181 ns after the rising csb of each frame, with a 10 pF load on the pin. The next frame is shifted in during the reading, and its csb rises only after it.
 5. Take the code with the highest reading. Readings within 0.5 mV of the highest count as equal to it, and the lowest of their codes is taken, whatever the order read.
-6. Load {1, 00, pick}, then a frame with test_en at 0 to return the part to normal mode, and start the LO.
+6. Load {1, 1, 00, pick}, then a frame with test_en at 0 to return the part to normal mode, and start the LO.
 7. Fuse the code on fuse2 to fuse0.
 
-| Step (`detector` bench) | Frame | csb rises | test_out averaged |
-| --- | --- | --- | --- |
-| dummy | {1, 00, 000} | 162 ns | 333 to 343 ns, not used |
-| code n, n from 0 to 7 | {1, 00, n} | 412 + 250·n ns | 583 + 250·n to 593 + 250·n ns |
-| last reading | {1, 00, 111} | 2162 ns | 2333 to 2343 ns |
+| Step (`detector` bench) | Frame starts | Frame | csb rises | test_out averaged |
+| --- | --- | --- | --- | --- |
+| dummy | 90 ns | {1, 1, 00, 000} | 162 ns | 333 to 343 ns, not used |
+| code n, n from 0 to 7 | 280 + 190·n ns | {1, 1, 00, n} | 352 + 190·n ns | 523 + 190·n to 533 + 190·n ns |
+| last reading | 1610 ns | {1, 1, 00, 111} | 1682 ns | 1853 to 1863 ns |
 
-rst_n rises at 20 to 21 ns. The `chain` bench uses the same frame times with the codes from 7 down to 0, averages test_out from 163 to 183 ns after each rising csb, loads {1, 00, pick} at 2412 ns and a mode frame {0, 00, code} carrying another code at 2482 ns, and starts the LO at 2490 ns. Its conversion gain is read from 2790 to 2890 ns.
+rst_n rises at 20 to 21 ns. The `chain` bench uses the same frame times with the codes from 7 down to 0 (its dummy frame loads 111, the first code it reads), averages test_out from 163 to 183 ns after each rising csb, loads {1, 1, 00, pick} with csb rising at 1902 ns and the mode frame {0, 0, 00, code} carrying another code with csb rising at 1982 ns, and starts both LOs at 1980 ns. Its conversion gain is read from 2280 to 2380 ns, with q_en low.
 
 ## Electrical characteristics
 

@@ -115,6 +115,10 @@ With q_en high the channel draws 33.8 mW at tt, 6.9 mA of it through `vsense_q` 
 
 **Settling that q_bias does not set.** The Q mixer's own Gm gate bias (MBR, MGR and RSH, then RB and CIN of each gate) starts from 0.28 V and settles with a time constant of about 60 to 75 ns. While the Q tails leave triode their drains pull vb_gm_q up to 13 mV above its line at ss_cold, and the Q Gm gates load the tank differently until they settle. 250 ns after q_en rises the Q conversion gain is 0.10 to 0.12 dB below its final value at ss_cold and ss_hot, 0.06 dB above it at ff_cold and 0.009 dB below it at tt, and within 0.05 dB of it 350 ns after. The I gain is within 0.05 dB of its final value 250 ns after q_en rises (0.042 dB at ff_cold, 0.017 dB at ss_cold).
 
+**I gain drifting for microseconds after q_en falls.** With q_en low the Q mixer's folding tap sits at vdd, so MBR stops feeding the Q Gm gate reference vgm, which then sank through MGR alone, from 1.07 V to 0.51 V in 1.6 us. The Q Gm pair's gates follow vgm through RB, and their loading of the tank followed too. In a scratch block deck at code 4 and tt the I gain read 33.51 dB 250 to 350 ns after q_en fell, 33.81 dB after 1.5 us and 34.70 dB with q_en held low. The `chain` bench, which clears q_en with its mode frame 300 ns before its gain window, would have read its row in that drift. The mixer has a gm_clear input and a minimum NMOS (MCLR) that pulls vgm to vss, driven by the complement of q_en for the Q mixer and tied to vss for the I mixer. The gates now discharge with the RB and CIN time constant of about 100 ns, and in `signoff sim signoff/bentune.toml chain --corner tt` the gain read 200 to 300 ns after the mode frame was 0.013 dB below the gain read 100 ns later.
+
+**The tank one code higher with q_en low.** The Q Gm pair's gates load the tank with about 72 fF a side when on and 34 fF when off (gates at 0 V), against the plan's estimate of under half a code between saturation and triode. The peak moves up by 0.90 codes at tt, 0.75 at ss_cold, 0.65 at ss_hot and 1.14 at ff_cold between the two states. A part is tuned with q_en high, so with q_en low its tank sits up to one code from its own peak. Holding the off gates near their on level would need the vgm reference's 40 uA, four times the off-state budget, so the shift is kept and held by the tuning_q_off row, which reads the distance between the procedure's pick and the q_en-low AC peak at each corner. The `detector` bench reads it from the same part in the same run as the tuning row, so the row costs no transient of its own.
+
 ## Detector
 
 **lvt PMOS at L 0.15 um.** The inverter and the two headers first used pfet_01v8_lvt at L 0.15 um, for which the kit has no model. They are L 0.35 um.
