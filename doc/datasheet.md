@@ -2,7 +2,7 @@
 
 ## What the IP is
 
-bentune is the I channel of a direct-conversion receiver for 2300 to 2400 MHz on SKY130. It amplifies a signal from a 100 ohm differential antenna port, mixes it with a 2350 MHz LO and drives a differential IF at vdd/2 into 1 pF a side, with at least 28 dB of conversion gain. Three gain modes, 12 dB apart, are set through a serial register. The LNA's tank is tuned by a 3-bit code. In production test you step the code through a serial register, read the tank amplitude as a DC voltage on test_out and fuse the code with the highest reading. After every reset the code on the fuse pins sets the tank.
+bentune is the I/Q front end of a direct-conversion receiver for 2300 to 2400 MHz on SKY130. It amplifies a signal from a 100 ohm differential antenna port, mixes it with a 2350 MHz LO and drives a differential I IF at vdd/2 into 1 pF a side, with at least 28 dB of conversion gain. With q_en set, a Q path on the same tank mixes with a quadrature LO and drives a matching Q IF. Three gain modes, 12 dB apart, are set through a serial register. The LNA's tank is tuned by a 3-bit code. In production test you step the code through a serial register, read the tank amplitude as a DC voltage on test_out and fuse the code with the highest reading. After every reset the code on the fuse pins sets the tank.
 
 ```
  rf_p/n ─ DC block ─ Lg ─┤ lna_core ├─ Ld ‖ tune_array ─┬─ AC couple ─┤ mixer ├─ m_p/n ─┤ pma ├─ if_p/n
@@ -20,7 +20,8 @@ The channel contains these blocks:
 - Post-mixer amplifier (PMA), a two-stage Miller amplifier in resistive feedback with continuous-time common-mode feedback to vcm, which is vdd/2.
 - Bias, cascoded mirrors fed by the 20 uA bench current on ibias, with the vcm divider and a separate LO gate bias for each side.
 - Detector, a source-follower peak detector on the tank with a 2 pF hold capacitor and a 4 uA bleed, buffered onto test_out. It is switched off while test_en is low.
-- Test register, a 6-bit serial register that sets the tank code, the gain mode and test_en.
+- Q path, a second mixer and PMA of the same cells on the same tank, driven by the Q LO and switched on by q_en through `q_bias`, which taps the I path's bias lines.
+- Test register, a 7-bit serial register that sets the tank code, the gain mode, q_en and test_en.
 
 ## Ports and pin levels
 
@@ -30,7 +31,9 @@ The supply is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every log
 | --- | --- | --- | --- | --- |
 | rf_p, rf_n | input | 100 ohm differential source (50 ohm a side) | S11 at most -7 dB against 100 ohm from 2300 to 2400 MHz | DC-blocked on chip by 4 pF a side |
 | lo_p, lo_n | input | 2350 MHz square wave, 1.2 V peak-to-peak a side in antiphase from 50 ohm a side, about 50 ps edges (49 ps tanh-shaped edges in the benches) | quad gates through 1.6 pF a side | AC-coupled on chip. Hold the LO still while test_en is high. |
-| if_p, if_n | output | differential IF, common mode vdd/2 | 1 pF a side | |
+| if_p, if_n | output | differential I IF, common mode vdd/2 | 1 pF a side | |
+| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees | Q quad gates through 1.6 pF a side | Needed only with q_en at 1 |
+| if_q_p, if_q_n | output | differential Q IF, common mode vdd/2 with q_en at 1, at vss with q_en at 0 | 1 pF a side | For a tone above the LO the Q IF leads the I IF by 90 degrees |
 | test_out | output | buffered detector voltage, 0.842 to 1.331 V at the picked code over the CI corners | 10 pF tester load | Pulled to vss while test_en is low |
 | ibias | input | 20 uA pushed into the pin from a bench source with 1 Mohm in parallel | | Biases every block |
 | sck | input | CMOS | buf_2 input | Shifts sdi on its rising edge while csb is low |
