@@ -1,11 +1,14 @@
-bentune lna_nf: LNA noise figure at the best code, loaded by the whole mixer
+bentune lna_nf: LNA noise figure at the best code, loaded by both mixers
 
 .include ../spice/lna.spice
 
-* LNA, mixer in its test-mode state, PMA, bias and detector
+* LNA, both mixers in their test-mode state, both PMAs, bias, q_bias and detector
 xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
 xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
+xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd vss mixer
+xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma
+xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd vss q_bias
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix vb_lo_p vb_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 xdet dp dn detector_en test_out vb_det vdd vss detector
 
@@ -17,11 +20,17 @@ vten test_en_src 0 {vdd}
 rten test_en_src test_en 100
 vdet detector_en_src 0 0
 rdet detector_en_src detector_en 100
+vqen q_en_src 0 {vdd}
+rqen q_en_src q_en 100
 ctest test_out 0 10p
 cif_p if_p 0 1p
 cif_n if_n 0 1p
+cif_q_p if_q_p 0 1p
+cif_q_n if_q_n 0 1p
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
+rlo_q_p lo_q_p 0 50
+rlo_q_n lo_q_n 0 50
 
 * gain mode high, from logic levels through 100 ohm
 vlow low_src 0 0
@@ -50,11 +59,34 @@ rrf_n rf_src_n rf_n 50 noisy=0
 .csparam supply = {vdd}
 
 .control
-save v(dp) v(dn)
+save v(dp) v(dn) v(vbp_mix) v(vbp_mix_q)
 
 * find the code that the tester procedure picks
 .include measure/code_search.inc
 let best = search_code
+
+* read the Q bias line with q_en high, then turn the Q path off
+* The search runs with q_en high as in the tester procedure, and every row
+* below is taken with q_en low, the state in which the specification holds.
+op
+set bias_plot = $curplot
+setplot const
+let vbp_mix_v = {$bias_plot}.v(vbp_mix)
+let vbp_mix_q_on_v = {$bias_plot}.v(vbp_mix_q)
+destroy $bias_plot
+alter vqen dc = 0
+op
+set bias_plot = $curplot
+setplot const
+let vbp_mix_q_off_v = {$bias_plot}.v(vbp_mix_q)
+destroy $bias_plot
+print vbp_mix_v vbp_mix_q_on_v vbp_mix_q_off_v
+if abs(vbp_mix_q_on_v - vbp_mix_v) > 0.01
+  echo "Error: lna_nf: the Q folding bias is off its line with q_en high"
+end
+if vbp_mix_q_off_v < supply - 0.05
+  echo "Error: lna_nf: the Q folding bias is not at vdd with q_en low"
+end
 
 * tank gain at that code with the detector off, as in normal mode
 ac lin 1 2350meg 2350meg
