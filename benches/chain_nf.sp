@@ -45,6 +45,17 @@ xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 cload_p if_p 0 1p
 cload_n if_n 0 1p
 
+* Q path on the same tank, q_en from a logic level through 100 ohm
+xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd vss mixer
+xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma
+xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd vss q_bias
+rlo_q_p lo_q_p 0 50
+rlo_q_n lo_q_n 0 50
+cload_q_p if_q_p 0 1p
+cload_q_n if_q_n 0 1p
+vqen q_en_src 0 {vdd}
+rqen q_en_src q_en 100
+
 * bias from the bench current, its LO outputs left open
 xbias ibias test_en vb_lna vcas vb_gm vbp_mix nc_lo_p nc_lo_n vbn_pma vbp_pma vcm vb_det vdd vss bias
 iref vdd ibias 20u
@@ -97,13 +108,41 @@ echo "chain_nf: vb_lo $&vb_lo V, $&nphase phases"
 * Every analysis is read back into the constants plot and then destroyed,
 * so the accumulators below survive the loop and memory stays flat.
 
-* pick the code of the tester procedure, quad in its test-mode state
+* pick the code of the tester procedure, both quads in their test-mode state
+* test_en is raised for the search alone, so that q_bias holds the Q quad as
+* the tester finds it. The bias cell's LO outputs are open in this bench.
 alter vgate_p dc = 0
 alter vgate_n dc = vdd_value
+alter vtest dc = vdd_value
 let supply = vdd_value
 .include measure/code_search.inc
 let best_code = search_code
 echo "chain_nf: code $&best_code chosen"
+
+* read the Q bias line with q_en high, then leave test mode and turn the Q path off
+* The search runs with q_en high as in the tester procedure, and every
+* analysis below is taken with q_en low, the state in which the
+* specification holds.
+op
+set last = $curplot
+setplot const
+let vbp_mix_v = {$last}.v(vbp_mix)
+let vbp_mix_q_on_v = {$last}.v(vbp_mix_q)
+destroy all
+alter vtest dc = 0
+alter vqen dc = 0
+op
+set last = $curplot
+setplot const
+let vbp_mix_q_off_v = {$last}.v(vbp_mix_q)
+destroy all
+print vbp_mix_v vbp_mix_q_on_v vbp_mix_q_off_v
+if abs(vbp_mix_q_on_v - vbp_mix_v) > 0.01
+  echo "Error: chain_nf: the Q folding bias is off its line with q_en high"
+end
+if vbp_mix_q_off_v < vdd_value - 0.05
+  echo "Error: chain_nf: the Q folding bias is not at vdd with q_en low"
+end
 
 * measure the LO swing that reaches the quad gates, at the crossing
 alter vgate_p dc = vb_lo
@@ -264,8 +303,8 @@ while mode lt 3
     alter vrf_n ac = -0.5
 
     * record the 1 MHz output noise and its flicker parts
-    * The source and the Gm gate resistors are left out here because they
-    * act at RF, where the RF-side factor above counts them.
+    * The source and the Gm gate resistors of both mixers are left out here
+    * because they act at RF, where the RF-side factor above counts them.
     noise v(if_p, if_n) vrf_p lin 1 1meg 1meg 1
     set last = $curplot
     setplot const
@@ -273,6 +312,8 @@ while mode lt 3
     let rf_side = {$last}.onoise_rsp^2 + {$last}.onoise_rsn^2
     let rf_side = rf_side + {$last}.onoise_r.xmix.xrbp.rbody^2 + {$last}.onoise_r.xmix.xrbp.rhead^2
     let rf_side = rf_side + {$last}.onoise_r.xmix.xrbn.rbody^2 + {$last}.onoise_r.xmix.xrbn.rhead^2
+    let rf_side = rf_side + {$last}.onoise_r.xmix_q.xrbp.rbody^2 + {$last}.onoise_r.xmix_q.xrbp.rhead^2
+    let rf_side = rf_side + {$last}.onoise_r.xmix_q.xrbn.rbody^2 + {$last}.onoise_r.xmix_q.xrbn.rhead^2
     let rf_noise[k] = rf_side
     let i = 0
     foreach name $mixer_flicker
