@@ -4,7 +4,7 @@ bentune lna_nf: LNA noise figure at the best code, loaded by both mixers
 
 * LNA, both mixers in their test-mode state, both PMAs, bias, q_bias and detector
 xlna rf_p rf_n dp dn b0 b1 b2 low vb_lna vcas vdd vss lna
-xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vdd vss mixer
+xmix dp dn lo_p lo_n m_p m_n shunt vb_gm vbp_mix vb_lo_p vb_lo_n vss vdd vss mixer
 xpma m_p m_n if_p if_n vcm vbn_pma vbp_pma cmfb vdd vss pma
 xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd vss mixer
 xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma

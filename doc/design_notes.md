@@ -176,6 +176,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Low-mode LNA slope at the simulation's floor.** `make twotone` on commit 4ef167a read the LNA's low-mode IM3 slope as 2.72 at ss_hot, outside its 2.8 to 3.2, with its IIP3 near 0 dBm. At -50 dBm a tone the products lay 100 dB under the tones. The LNA's low-mode two-tone now reads at -40 and -35 dBm.
 
+**Mode chain read with q_en low.** Once the Q path was in the channel, `signoff sim signoff/bentune.toml model_modes --corner tt` (commit 639844b) missed model_gain_modes with 1.727 dB at 100 MHz and 0.92 dB at 10 MHz. The LNA fits run in the front end with q_en high, while the mode chain followed reset with q_en low, and the Q transconductor's gates load the tank differently in the two states: the chain's tank gain in mid mode read 21.17 against the fit's 19.04. The mode chain now sets q_en with its first frame, as the `model` bench's chain does, and the same run gives 0.175 dB.
+
 ## Measurement
 
 **A negative reading merged into its neighbour.** The code pick first built its vector with `compose ... values`, which parses its list as an expression, so `2.9 -1` became one element of 1.9 and the vector lost a code. A test with a negative reading caught it through the length check in `benches/measure/pick_code.inc`. Readings are now assigned element by element.
@@ -197,3 +199,7 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 **Near-tie readings ended save all.** In `make crossings` on commit 17c5094, `chain_nf` gave no value at four crossings ("no such vector lo_coupling"). The search's `save v(test_out) v(rf_p)` turned a bench that saved every node into one that saved two, so its later analyses lost the quad's gates. The search now uses `save all`, and a test case reads another node after it.
 
 **Search results lost after an operating point.** A vector made with `let` belongs to the current plot. After an `op`, the code search's vector went into the operating point's plot, each AC run then wrote a vector of its own, and every tank gain read zero. The search include now works in the constants plot.
+
+**I/Q phase read during the Q path's start-up.** The first `iq` bench sent the q_en frame at 110 ns and read its window from 258 ns after the frame's rising csb, as planned, and gave an I/Q phase error of 0.277 deg at tt (`signoff sim signoff/bentune.toml iq --corner tt` on commit 73606d1). A copy of the bench that read the phase over single IF periods up to 990 ns showed the Q path still settling: the error was -1.37 deg 108 ns after csb, -0.42 deg at 258 ns, -0.04 deg at 458 ns and -0.002 to +0.011 deg from 558 ns on at tt, with -0.45 deg 308 ns after csb and -0.03 deg at 558 ns at ss_cold. The phase settles with a time constant of 80 to 100 ns, as the Q path's bias does (268 ns after csb, vbn_pma_q and vb_gm_q were still 4.9 mV and 1.2 mV from their final levels at tt). Read that early, the start-up tail adds to every mismatch sample's error. The bench now starts its window 478 ns after csb and reads 0.015 deg at tt and 0.056 deg at ss_cold (commit 68579b3), at 137 s of CPU time at tt against 111 s. A faster start-up of the Q path's bias would let the window move back.
+
+**Steps too long for the I/Q phase.** In a copy of the channel with a second mixer and PMA on the I path's own bias lines (commit 15b6a36, before q_bias existed), 20 ps steps read 0.06 to 0.16 deg of phase error between the two identical paths from one IF period to the next, and a Q gain 0.29 dB under the figure at 10 ps. At 15 ps and at 10 ps the error read 0.002 deg. On commit 73606d1 with the Q path in place, 15 ps and 10 ps steps gave the same phase and gain errors at tt and Q gains 0.05 dB apart, in 111 s against 156 s of CPU time. The `iq` bench runs on 15 ps steps.
