@@ -46,7 +46,8 @@ cload_p if_p 0 1p
 cload_n if_n 0 1p
 
 * Q path on the same tank, q_en from a logic level through 100 ohm
-xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n vdd vss mixer
+xmix_q dp dn lo_q_p lo_q_n mq_p mq_n shunt vb_gm_q vbp_mix_q vb_lo_q_p vb_lo_q_n q_en_b vdd vss mixer
+xinv_qen q_en vss vss vdd vdd q_en_b sky130_fd_sc_hd__inv_1
 xpma_q mq_p mq_n if_q_p if_q_n vcm vbn_pma_q vbp_pma_q cmfb_q vdd vss pma
 xqbias q_en test_en vb_gm vbp_mix vbn_pma vbp_pma vb_gm_q vbp_mix_q vbn_pma_q vbp_pma_q vb_lo_q_p vb_lo_q_n cmfb_q vdd vss q_bias
 rlo_q_p lo_q_p 0 50
