@@ -79,12 +79,12 @@ main: build
 flow:
 	SIGNOFF_DIR=build/flow tclsh flow/logic_flow.tcl
 
-# Each planted fault reruns its rows on an even share of -j, so with six
-# faults on eight cores the model bench's four corners ran one after another
-# and set the length of CI. Twice the core count gives each fault two. Every
-# ngspice run is single-threaded, so the specification's runs only share the
-# cores more finely.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# Each planted fault reruns its rows on an even share of -j. With seven
+# faults, four times the core count gives each fault four, so that the
+# model bench's four corners run at once under its fault. Every ngspice run
+# is single-threaded, so the specification's runs only share the cores more
+# finely.
+SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
 
 # own tests, then the open rows, then every sign-off configuration whole
 test: build
