@@ -97,20 +97,27 @@ proc fitted {what script} {
     }
 }
 
-# LNA small signal, compression and small-signal third order in one mode
-# Gives a dict of the tank's peak and Q, the input impedance at the tone,
-# the gain phasor c1 and the relative third and fifth orders k3 and k5 as
-# {re im}, and the 1 dB point.
-proc fit_lna {code mode} {
-    global front_end corner bench vdd tone_hz lna_levels lna_levels_low lna_tones
-    set sweep_levels [expr {$mode eq "low" ? $lna_levels_low : $lna_levels}]
-    set code_levels [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] @B2@ [expr {(($code >> 2) & 1)*$vdd}]]
-    set levels [concat $code_levels [mode_levels $mode]]
-    set fit {}
+# bench levels of a code, a mode and the q_en state
+proc block_levels {code mode q_en} {
+    global vdd
+    return [concat [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] \
+        @B2@ [expr {(($code >> 2) & 1)*$vdd}] @QEN@ [expr {$q_en*$vdd}]] [mode_levels $mode]]
+}
 
-    # tank response, its peak and Q, the input impedance
-    puts stderr "$bench: $corner, $mode mode, code $code, LNA small signal"
-    set small [simulate lna_ac_$mode [deck "bentune $bench: LNA small signal, $mode mode\n$front_end
+# deck name suffix and title words of a q_en state
+proc q_state {q_en} {
+    return [expr {$q_en ? [list "" "q_en high"] : [list _q_off "q_en low"]}]
+}
+
+# LNA small signal in one mode and q_en state
+# Gives a dict of the tank's peak and Q, the input impedance at the tone and
+# the tank's transfer from the input pins at the tone as {re im}.
+proc lna_small_signal {code mode q_en} {
+    global front_end corner bench tone_hz
+    lassign [q_state $q_en] suffix state
+    set fit {}
+    puts stderr "$bench: $corner, $mode mode, $state, code $code, LNA small signal"
+    set small [simulate lna_ac_$mode$suffix [deck "bentune $bench: LNA small signal, $mode mode, $state\n$front_end
 vrf_p rf_src_p 0 dc 0 ac 0.5
 vrf_n rf_src_n 0 dc 0 ac 0.5 180
 rrf_p rf_src_p rf_p 50
@@ -119,7 +126,8 @@ rrf_n rf_src_n rf_n 50
 .control
 save v(dp) v(dn) v(rf_p) v(rf_n) v(rf_src_p)
 ac lin 481 1900meg 3100meg
-let tank = mag((v(dp) - v(dn))/(v(rf_p) - v(rf_n)))
+let transfer = (v(dp) - v(dn))/(v(rf_p) - v(rf_n))
+let tank = mag(transfer)
 meas ac tank_peak max tank from=1900meg to=3100meg
 meas ac tank_f0 max_at tank from=1900meg to=3100meg
 let edge = tank_peak/sqrt(2)
@@ -130,29 +138,49 @@ let current = (v(rf_src_p) - v(rf_p))/50
 let impedance = (v(rf_p) - v(rf_n))/current
 let impedance_real = real(impedance)
 let impedance_imag = imag(impedance)
+let transfer_real = real(transfer)
+let transfer_imag = imag(transfer)
 meas ac zin_real find impedance_real at=@TONE@
 meas ac zin_imag find impedance_imag at=@TONE@
 meas ac tank_gain find tank at=@TONE@
-print tank_f0 tank_q tank_gain zin_real zin_imag
+meas ac tank_re find transfer_real at=@TONE@
+meas ac tank_im find transfer_imag at=@TONE@
+print tank_f0 tank_q tank_gain zin_real zin_imag tank_re tank_im
 .endc
 .end
-" {*}$levels @TONE@ $tone_hz]]
+" {*}[block_levels $code $mode $q_en] @TONE@ $tone_hz]]
     foreach name {tank_f0 tank_q zin_real zin_imag} {
         dict set fit $name [figure $small $name]
     }
+    dict set fit tank_at_tone [list [figure $small tank_re] [figure $small tank_im]]
     if {[dict get $fit tank_f0] <= 1.91e9 || [dict get $fit tank_f0] >= 3.09e9 || [dict get $fit tank_q] <= 0} {
         puts stderr "$bench: the tank peak at [expr {[dict get $fit tank_f0]/1e6}] MHz, Q [dict get $fit tank_q], is outside the sweep"
         exit 1
     }
+    return $fit
+}
+
+# LNA small signal, compression and small-signal third order in one mode
+# and q_en state
+# Gives a dict of the small signal above, the gain magnitude a1 and the
+# relative third and fifth orders k3 and k5 as {re im}, and the 1 dB point.
+proc fit_lna {code mode {q_en 1}} {
+    global front_end corner bench tone_hz lna_levels lna_levels_low lna_tones
+    set sweep_levels [expr {$mode eq "low" ? $lna_levels_low : $lna_levels}]
+    set levels [block_levels $code $mode $q_en]
+    lassign [q_state $q_en] suffix state
+
+    # tank response, its peak and Q, the input impedance
+    set fit [lna_small_signal $code $mode $q_en]
 
     # single-tone sweep into compression, at the tank
     # Each level settles for 25 ns, long enough for the gate bias to follow
     # the rectified current, then 25 ns holds 59 periods of the tone.
-    puts stderr "$bench: $corner, $mode mode, LNA sweep from [lindex $sweep_levels 0] to [lindex $sweep_levels end] dBm"
+    puts stderr "$bench: $corner, $mode mode, $state, LNA sweep from [lindex $sweep_levels 0] to [lindex $sweep_levels end] dBm"
     set settle 25e-9
     set window 25e-9
     set count [llength $sweep_levels]
-    set sweep [simulate lna_sweep_$mode [deck "bentune $bench: LNA single-tone sweep, $mode mode\n$front_end
+    set sweep [simulate lna_sweep_$mode$suffix [deck "bentune $bench: LNA single-tone sweep, $mode mode, $state\n$front_end
 venv env 0 pwl(@ENVELOPE@)
 brf_p rf_src_p 0 v = 0.5*v(env)*sin(2*pi*@TONE@*time)
 brf_n rf_src_n 0 v = -0.5*v(env)*sin(2*pi*@TONE@*time)
@@ -173,7 +201,7 @@ tran 20p @STOP@ 0 20p
     lassign [gain_phasors $sweep pin tank $count] reals imaginaries
 
     # small-signal third order from two tones
-    set pair [lna_two_tone $code $mode]
+    set pair [lna_two_tone $code $mode $q_en]
     set k3 [dict get $pair k3]
     dict set fit two_tone_slope [dict get $pair slope]
     dict set fit iip3_dbm [dict get $pair iip3_dbm]
@@ -192,6 +220,22 @@ tran 20p @STOP@ 0 20p
     return $fit
 }
 
+# LNA fit carried to another q_en state by that state's small signal
+# The tank's peak, Q and input impedance become the other state's, and a1 is
+# scaled by the ratio of the two tank transfers at the tone, while k3 and k5
+# are kept. Only the ratio's magnitude enters a1, because the model's tank
+# sets its own phase at the tone from its peak and Q.
+proc lna_in_state {lna small} {
+    set ratio [complex_divide [dict get $small tank_at_tone] [dict get $lna tank_at_tone]]
+    set state $lna
+    foreach name {tank_f0 tank_q zin_real zin_imag tank_at_tone} {
+        dict set state $name [dict get $small $name]
+    }
+    dict set state a1 [expr {[dict get $lna a1]*hypot([lindex $ratio 0], [lindex $ratio 1])}]
+    dict set state tank_ratio $ratio
+    return $state
+}
+
 # LNA two-tone at the tank in one mode, on even 10 ps steps
 # Gives a dict of the relative third order k3 ({re im}), the IM3 slope
 # between the two levels and the IIP3 that k3 sets.
@@ -199,19 +243,19 @@ tran 20p @STOP@ 0 20p
 # integration's phase error follows the 5 MHz beat and puts sidebands about
 # 53 dB down on every tone, far above the IM3 products. Steps held at 10 ps,
 # below what reltol 1e-4 asks for, keep them even.
-proc lna_two_tone {code mode} {
-    global front_end corner bench vdd lna_tones lna_two_tone_levels
+proc lna_two_tone {code mode {q_en 1}} {
+    global front_end corner bench lna_tones lna_two_tone_levels
     set pair_levels [dict get $lna_two_tone_levels $mode]
-    set levels [concat [list @B0@ [expr {($code & 1)*$vdd}] @B1@ [expr {(($code >> 1) & 1)*$vdd}] \
-        @B2@ [expr {(($code >> 2) & 1)*$vdd}]] [mode_levels $mode]]
-    puts stderr "$bench: $corner, $mode mode, LNA two-tone at [join $pair_levels { and }] dBm each"
+    set levels [block_levels $code $mode $q_en]
+    lassign [q_state $q_en] suffix state
+    puts stderr "$bench: $corner, $mode mode, $state, LNA two-tone at [join $pair_levels { and }] dBm each"
     set settle 100e-9
     set window 200e-9
     lassign $lna_tones low high
     set low_product [expr {2*$low - $high}]
     set high_product [expr {2*$high - $low}]
     set count [llength $pair_levels]
-    set pair [simulate lna_two_tone_$mode [deck "bentune $bench: LNA two-tone, $mode mode\n$front_end
+    set pair [simulate lna_two_tone_$mode$suffix [deck "bentune $bench: LNA two-tone, $mode mode, $state\n$front_end
 venv env 0 pwl(@ENVELOPE@)
 brf_p rf_src_p 0 v = 0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
 brf_n rf_src_n 0 v = -0.5*v(env)*(sin(2*pi*@LOW@*time) + sin(2*pi*@HIGH@*time))
@@ -432,12 +476,15 @@ tran 10p @STOP@ 0 10p
 # after reset, and the Q output's gain at the near IF is read too. High
 # mode's window then starts 158 ns after the frame's rising csb, where the Q
 # gain is still about 0.02 dB under its settled value at tt.
-proc chain_gains {code modes_run {q_en 0}} {
+# With q_on 1, a frame that sets q_en in the last mode follows the last
+# window, and the figures of one more window in that mode, Q gain included,
+# come under the mode's name with _q added.
+proc chain_gains {code modes_run {q_en 0} {q_on 0}} {
     global corner bench vdd tone_hz far_tone_hz lo_hz if_hz far_if_hz modes
     set window 100
     set from 250
     set frames {}
-    set froms {}
+    set runs {}
     set other [format %03b [expr {$code ^ 7}]]
     set frame_at 20
     foreach mode $modes_run {
@@ -449,25 +496,41 @@ proc chain_gains {code modes_run {q_en 0}} {
             lappend frames [list $frame_at 0 $q_en $gain1$gain0 $other]
             set from [expr {max($from, $frame_at + 230)}]
         }
-        lappend froms $from
+        lappend runs [list $mode $from $q_en]
         set frame_at [expr {$from + $window}]
+        set from [expr {$from + $window}]
+    }
+
+    # Start the q_en frame 70 ns before the last window ends, so that csb
+    # rises 2 ns after it. The register's outputs hold until csb rises. The
+    # Q path then gets 450 ns to settle, as in the iq bench, because its
+    # gain is still 0.1 dB low 250 ns after q_en rises at the ss corners.
+    if {$q_on} {
+        set mode [lindex $modes_run end]
+        lassign [dict get $modes $mode] low shunt gain1 gain0
+        set frame_at [expr {$from - 70}]
+        lappend frames [list $frame_at 0 1 $gain1$gain0 $other]
+        set from [expr {$frame_at + 72 + 450}]
+        set from [expr {$from + (10 - $from % 10) % 10}]
+        lappend runs [list ${mode}_q $from 1]
         set from [expr {$from + $window}]
     }
     set stop [expr {$from + 1}]
     set port [expr {[llength $frames] ? [serial_frames::sources $frames] : ""}]
     set readings ""
-    set index 0
-    foreach mode $modes_run window_from $froms {
+    foreach run $runs {
+        lassign $run name window_from with_q
         append readings "[tone_readings 1 0 [expr {$window*1e-9}] [expr {$window_from*1e-9}] \
-            [list pin_$mode {v(rf_p) - v(rf_n)} $tone_hz tank_$mode {v(xrx.dp) - v(xrx.dn)} $tone_hz \
-                mix_$mode {v(xrx.m_p) - v(xrx.m_n)} $if_hz out_$mode {v(if_p) - v(if_n)} $if_hz \
-                far_pin_$mode {v(rf_p) - v(rf_n)} $far_tone_hz far_out_$mode {v(if_p) - v(if_n)} $far_if_hz \
-                {*}[expr {$q_en ? [list out_q_$mode {v(if_q_p) - v(if_q_n)} $if_hz] : ""}]]]"
-        append readings "meas tran supply_$mode avg supply_w from=${window_from}n to=[expr {$window_from + $window}]n\n"
-        append readings "let power_${mode}_0 = supply_$mode*1000\nprint power_${mode}_0\n"
+            [list pin_$name {v(rf_p) - v(rf_n)} $tone_hz tank_$name {v(xrx.dp) - v(xrx.dn)} $tone_hz \
+                mix_$name {v(xrx.m_p) - v(xrx.m_n)} $if_hz out_$name {v(if_p) - v(if_n)} $if_hz \
+                far_pin_$name {v(rf_p) - v(rf_n)} $far_tone_hz far_out_$name {v(if_p) - v(if_n)} $far_if_hz \
+                {*}[expr {$with_q ? [list out_q_$name {v(if_q_p) - v(if_q_n)} $if_hz] : ""}]]]"
+        append readings "meas tran supply_$name avg supply_w from=${window_from}n to=[expr {$window_from + $window}]n\n"
+        append readings "let power_${name}_0 = supply_$name*1000\nprint power_${name}_0\n"
     }
-    puts stderr "$bench: $corner, [join $modes_run {, }] mode, code $code on the fuse pins, whole channel at -50 dBm"
-    set output [simulate chain_tone_[join $modes_run _] [deck "bentune $bench: one tone at each IF through the whole channel, [join $modes_run {, }] mode\n[channel {* one tone at each IF, 100 ohm differential
+    set names [lmap run $runs {lindex $run 0}]
+    puts stderr "$bench: $corner, [join $names {, }] windows, code $code on the fuse pins, whole channel at -50 dBm"
+    set output [simulate chain_tone_[join $names _] [deck "bentune $bench: one tone at each IF through the whole channel, [join $names {, }] windows\n[channel {* one tone at each IF, 100 ohm differential
 brf_p rf_src_p 0 v = @HALF@*(sin(2*pi*@TONE@*time) + sin(2*pi*@FAR@*time))
 brf_n rf_src_n 0 v = -@HALF@*(sin(2*pi*@TONE@*time) + sin(2*pi*@FAR@*time))
 } $port]
@@ -481,16 +544,17 @@ let supply_w = -v(vdd)*i(vdd)
 " @F2@ [expr {(($code >> 2) & 1)*$vdd}] @F1@ [expr {(($code >> 1) & 1)*$vdd}] @F0@ [expr {($code & 1)*$vdd}] \
         @HALF@ [expr {[emf -50]/2}] @TONE@ $tone_hz @FAR@ $far_tone_hz @LO@ $lo_hz @STOP@ $stop @READINGS@ $readings]]
     set result {}
-    foreach mode $modes_run {
-        set pin [figure $output pin_${mode}_0]
-        dict set result $mode [dict create gain_db [expr {20*log10([figure $output out_${mode}_0]/$pin)}] \
-            far_gain_db [expr {20*log10([figure $output far_out_${mode}_0]/[figure $output far_pin_${mode}_0])}] \
-            lna_gain [expr {[figure $output tank_${mode}_0]/$pin}] \
-            mixer_gain [expr {[figure $output mix_${mode}_0]/[figure $output tank_${mode}_0]}] \
-            pma_gain [expr {[figure $output out_${mode}_0]/[figure $output mix_${mode}_0]}] \
-            power_mw [figure $output power_${mode}_0]]
-        if {$q_en} {
-            dict set result $mode q_gain_db [expr {20*log10([figure $output out_q_${mode}_0]/$pin)}]
+    foreach run $runs {
+        lassign $run name window_from with_q
+        set pin [figure $output pin_${name}_0]
+        dict set result $name [dict create gain_db [expr {20*log10([figure $output out_${name}_0]/$pin)}] \
+            far_gain_db [expr {20*log10([figure $output far_out_${name}_0]/[figure $output far_pin_${name}_0])}] \
+            lna_gain [expr {[figure $output tank_${name}_0]/$pin}] \
+            mixer_gain [expr {[figure $output mix_${name}_0]/[figure $output tank_${name}_0]}] \
+            pma_gain [expr {[figure $output out_${name}_0]/[figure $output mix_${name}_0]}] \
+            power_mw [figure $output power_${name}_0]]
+        if {$with_q} {
+            dict set result $name q_gain_db [expr {20*log10([figure $output out_q_${name}_0]/$pin)}]
         }
     }
     return $result

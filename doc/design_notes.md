@@ -203,3 +203,16 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 **I/Q phase read during the Q path's start-up.** The first `iq` bench sent the q_en frame at 110 ns and read its window from 258 ns after the frame's rising csb, as planned, and gave an I/Q phase error of 0.277 deg at tt (`signoff sim signoff/bentune.toml iq --corner tt` on commit 73606d1). A copy of the bench that read the phase over single IF periods up to 990 ns showed the Q path still settling: the error was -1.37 deg 108 ns after csb, -0.42 deg at 258 ns, -0.04 deg at 458 ns and -0.002 to +0.011 deg from 558 ns on at tt, with -0.45 deg 308 ns after csb and -0.03 deg at 558 ns at ss_cold. The phase settles with a time constant of 80 to 100 ns, as the Q path's bias does (268 ns after csb, vbn_pma_q and vb_gm_q were still 4.9 mV and 1.2 mV from their final levels at tt). Read that early, the start-up tail adds to every mismatch sample's error. The bench now starts its window 478 ns after csb and reads 0.015 deg at tt and 0.056 deg at ss_cold (commit 68579b3), at 137 s of CPU time at tt against 111 s. A faster start-up of the Q path's bias would let the window move back.
 
 **Steps too long for the I/Q phase.** In a copy of the channel with a second mixer and PMA on the I path's own bias lines (commit 15b6a36, before q_bias existed), 20 ps steps read 0.06 to 0.16 deg of phase error between the two identical paths from one IF period to the next, and a Q gain 0.29 dB under the figure at 10 ps. At 15 ps and at 10 ps the error read 0.002 deg. On commit 73606d1 with the Q path in place, 15 ps and 10 ps steps gave the same phase and gain errors at tt and Q gains 0.05 dB apart, in 111 s against 156 s of CPU time. The `iq` bench runs on 15 ps steps.
+
+**Model fitted in the wrong q_en state.** The rows model_gain and iip3 hold with q_en low, the state in which you run the part in the radio, but the `model` bench fitted the LNA and ran the transistor chain with q_en high, as the tester procedure does. The Q mixer's input loads the tank differently in the two states (see Tank shift between the q_en states near a code, above), so those rows judged a tank about 0.9 dB lower in gain and most of a code lower in frequency than the radio's. The LNA's benches and the chain's first window now run with q_en low, and every figure of those rows comes from that model. For the row model_gain_q, an AC run of the LNA with q_en high gives that state's tank peak, Q and input impedance and the ratio of the tank transfers at 2360 MHz, and a second model line takes them, with a1 scaled by the ratio's magnitude and k3, k5 and the Q mixer's fit unchanged. In the same transient of the whole channel, a frame sets q_en as the first window ends, and the Q gain is read 450 ns after its csb rises, because the Q gain is still 0.1 dB low 250 ns after q_en rises at the ss corners. A second, short run would have needed its own 250 ns of LO settling beside the Q path's start-up, so it would have simulated about 640 ns against the 560 ns that the single run adds.
+
+In `signoff sim signoff/bentune.toml model --corner tt,ss_hot --samples 0` the tank moves from 2377.5 to 2335.0 MHz at tt (2395.0 to 2352.5 MHz at ss_hot) and its transfer at the tone falls by 0.83 dB (0.52 dB) when q_en rises. The results are below.
+
+| Row | tt | ss_hot |
+| --- | --- | --- |
+| model_gain (dB) | 0.309 | 0.366 |
+| iip3 (dBm) | -21.94 | -20.12 |
+| iip3_slope | 2.996 | 2.996 |
+| model_gain_q (dB) | 0.188 | 0.168 |
+
+The bench took about 8.2 minutes of CPU time at tt, against 5.5 minutes before, and the chain's transient accounts for most of the increase (221 s against 85 s).
