@@ -12,11 +12,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 CONFIG := signoff/bentune.toml
 
-.PHONY: all build netlists layout pex rtl frames model main flow test plots datasheet-plots twotone crossings mismatch clean
+.PHONY: all build netlists layout pex rtl model main flow test plots datasheet-plots twotone crossings mismatch clean
 
 all: main
 
-build: netlists layout pex rtl frames model
+build: netlists layout pex rtl model
 
 netlists: $(NETLISTS)
 
@@ -55,15 +55,6 @@ build/rtl/test_register_cosim.vvp: rtl/test_register.sv rtl/test_register_cosim.
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s test_register_cosim $^
 
-# write the serial port sources of the benches that send frames
-FRAMED := chain
-
-frames: $(FRAMED:%=build/frames/%.inc)
-
-build/frames/%.inc: benches/%.sp benches/serial_frames.tcl
-	@mkdir -p build/frames
-	tclsh benches/serial_frames.tcl $< $@
-
 # compile the chain model for ngspice
 model: build/model/bentune_chain.osdi
 
@@ -80,11 +71,11 @@ flow:
 	SIGNOFF_DIR=build/flow tclsh flow/logic_flow.tcl
 
 # Each planted fault reruns its rows on an even share of -j. With seven
-# faults, four times the core count gives each fault four, so that the
-# model bench's four corners run at once under its fault. Every ngspice run
-# is single-threaded, so the specification's runs only share the cores more
-# finely.
-SIGNOFF_JOBS ?= $(shell echo $$(( 4 * $$(nproc) )))
+# faults, three and a half times the core count gives each fault four, so
+# that the model bench's four corners run at once under its fault. Four
+# times the cores slowed every run so much that signoff's 30-minute limit on
+# one run was reached. Every ngspice run is single-threaded.
+SIGNOFF_JOBS ?= $(shell echo $$(( 7 * $$(nproc) / 2 )))
 
 # own tests, then the open rows, then every sign-off configuration whole
 test: build

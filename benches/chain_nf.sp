@@ -161,209 +161,190 @@ alter vrf_p ac = 0.5
 alter vrf_n ac = -0.5
 echo "chain_nf: LO coupling to the gates $&lo_coupling"
 
-* run every gain mode, high first for the locked row
-* Mid and low modes are printed beside it and judged by no row.
-let mode = 0
-while mode lt 3
-  let shunt_level = vdd_value * (mode gt 0)
-  let low_level = vdd_value * (mode gt 1)
-  alter vshunt dc = shunt_level
-  alter vlow dc = low_level
+* high mode, the state of the locked row
+* Mid and low modes would triple the run and are judged by no row, so CI
+* leaves them out.
 
-  * RF-side noise factor at the Gm gates, in a switched phase
-  * Every source ahead of the Gm pair reaches the quad through the same Gm
-  * current, so this ratio holds in every phase.
-  let temp_k = @rsp[temp] + 273.15
-  alter vgate_p dc = vb_lo - lo_coupling * lo_amplitude
-  alter vgate_n dc = vb_lo + lo_coupling * lo_amplitude
-  noise v(xmix.gp, xmix.gn) vrf_p lin 1 2350meg 2350meg 1
+* RF-side noise factor at the Gm gates, in a switched phase
+* Every source ahead of the Gm pair reaches the quad through the same Gm
+* current, so this ratio holds in every phase.
+let temp_k = @rsp[temp] + 273.15
+alter vgate_p dc = vb_lo - lo_coupling * lo_amplitude
+alter vgate_n dc = vb_lo + lo_coupling * lo_amplitude
+noise v(xmix.gp, xmix.gn) vrf_p lin 1 2350meg 2350meg 1
+set last = $curplot
+setplot const
+let total_rf = {$last}.onoise_spectrum^2
+let source_rf = {$last}.onoise_rsp^2 + {$last}.onoise_rsn^2
+let f_rf = 1 + (total_rf - source_rf) / source_rf * temp_k / tref
+destroy all
+
+* measure the pin voltage for the conversion gain
+ac lin 1 2350meg 2350meg
+set last = $curplot
+setplot const
+let pins = mag({$last}.v(rf_p) - {$last}.v(rf_n))
+destroy all
+
+* flicker vectors of the mixer devices, in the order of the injections
+set mixer_devices = ( mq1 mq2 mq3 mq4 m1p m1n mtp mtn mfp mfn mbr mgr )
+set mixer_flicker = ( onoise.m.xmix.xmq1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq3.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq4.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xm1p.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xm1n.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmtp.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmtn.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmfp.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmfn.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmbr.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmgr.msky130_fd_pr__nfet_01v8.1overf )
+let nmixer = 12
+
+* flicker vectors of the PMA devices
+* The PMA follows the quad, so each of its devices reaches the IF with one
+* sign in every phase and needs no injection.
+set pma_flicker = ( onoise.m.xpma.xm1p.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm1n.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm3p.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm3n.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm5.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm6p.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm6n.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm8p.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm8n.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xme1.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xme2.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xml1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xml2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xmet.msky130_fd_pr__nfet_01v8.1overf )
+let npma = 14
+
+* per-phase records for the reduction
+* A complex value written into one element of a real vector becomes zero
+* without a warning, so the transfers are kept as real and imaginary parts.
+let quad_min = 1e3
+let phase_weight = vector(nphase) * 0
+let phase_angle = vector(nphase) * 0
+let rf_transfer_re = vector(nphase) * 0
+let rf_transfer_im = vector(nphase) * 0
+let if_transfer_re = vector(nphase) * 0
+let if_transfer_im = vector(nphase) * 0
+let output_noise = vector(nphase) * 0
+let rf_noise = vector(nphase) * 0
+let mixer_noise = vector(nphase * nmixer) * 0
+let mixer_transfer_re = vector(nphase * nmixer) * 0
+let mixer_transfer_im = vector(nphase * nmixer) * 0
+let pma_noise = vector(nphase * npma) * 0
+let mixer_count = nmixer
+let pma_count = npma
+
+* step through one LO period, lo_p rising first
+let k = 0
+while k lt nphase
+  if k lt nramp
+    let t = (k + 0.5) * dt_ramp
+    let w = dt_ramp / lo_period
+  else
+    if k lt nramp + nflat
+      let t = lo_ramp + (k - nramp + 0.5) * dt_flat
+      let w = dt_flat / lo_period
+    else
+      if k lt 2 * nramp + nflat
+        let t = lo_period / 2 + (k - nramp - nflat + 0.5) * dt_ramp
+        let w = dt_ramp / lo_period
+      else
+        let t = lo_period / 2 + lo_ramp + (k - 2 * nramp - nflat + 0.5) * dt_flat
+        let w = dt_flat / lo_period
+      end
+    end
+  end
+  let lo = lo_amplitude * tanh(lo_edge_gain * sin(2 * pi * (t - lo_ramp / 2) / lo_period)) / tanh(lo_edge_gain)
+  let phase_weight[k] = w
+  let phase_angle[k] = 2 * pi * t / lo_period
+  alter vgate_p dc = vb_lo + lo_coupling * lo
+  alter vgate_n dc = vb_lo - lo_coupling * lo
+
+  * report the quad currents of this phase
+  op
   set last = $curplot
   setplot const
-  let total_rf = {$last}.onoise_spectrum^2
-  let source_rf = {$last}.onoise_rsp^2 + {$last}.onoise_rsn^2
-  let f_rf = 1 + (total_rf - source_rf) / source_rf * temp_k / tref
+  let x_v = {$last}.v(xmix.xp)
   destroy all
+  let q1 = @m.xmix.xmq1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
+  let q2 = @m.xmix.xmq2.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
+  let q3 = @m.xmix.xmq3.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
+  let q4 = @m.xmix.xmq4.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
+  let quad = q1 + q2 + q3 + q4
+  if quad lt quad_min
+    let quad_min = quad
+  end
+  let t_ps = t * 1e12
+  echo "chain_nf: phase $&k at $&t_ps ps, quad mA $&q1 $&q2 $&q3 $&q4, xp $&x_v V"
 
-  * measure the pin voltage for the conversion gain
+  * RF transfer from the source EMF to the quad sources
   ac lin 1 2350meg 2350meg
   set last = $curplot
   setplot const
-  let pins = mag({$last}.v(rf_p) - {$last}.v(rf_n))
+  let ax = {$last}.v(xmix.xp) - {$last}.v(xmix.xn)
+  let rf_transfer_re[k] = real(ax)
+  let rf_transfer_im[k] = imag(ax)
   destroy all
 
-  * flicker vectors of the mixer devices, in the order of the injections
-  set mixer_devices = ( mq1 mq2 mq3 mq4 m1p m1n mtp mtn mfp mfn mbr mgr )
-  set mixer_flicker = ( onoise.m.xmix.xmq1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq3.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmq4.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xm1p.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xm1n.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmtp.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmtn.msky130_fd_pr__nfet_01v8.1overf onoise.m.xmix.xmfp.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmfn.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmbr.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xmix.xmgr.msky130_fd_pr__nfet_01v8.1overf )
-  let nmixer = 12
+  * IF transfer from the quad sources
+  alter vrf_p ac = 0
+  alter vrf_n ac = 0
+  alter iinj_x acmag = 1
+  ac lin 1 1meg 1meg
+  set last = $curplot
+  setplot const
+  let gv = ({$last}.v(if_p) - {$last}.v(if_n)) / ({$last}.v(xmix.xp) - {$last}.v(xmix.xn))
+  let if_transfer_re[k] = real(gv)
+  let if_transfer_im[k] = imag(gv)
+  destroy all
+  alter iinj_x acmag = 0
 
-  * flicker vectors of the PMA devices
-  * The PMA follows the quad, so each of its devices reaches the IF with one
-  * sign in every phase and needs no injection.
-  set pma_flicker = ( onoise.m.xpma.xm1p.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm1n.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm3p.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm3n.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm5.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm6p.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm6n.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xm8p.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xm8n.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xme1.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xme2.msky130_fd_pr__nfet_01v8_lvt.1overf onoise.m.xpma.xml1.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xml2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xpma.xmet.msky130_fd_pr__nfet_01v8.1overf )
-  let npma = 14
-
-  * per-phase records for the reduction
-  * A complex value written into one element of a real vector becomes zero
-  * without a warning, so the transfers are kept as real and imaginary parts.
-  let quad_min = 1e3
-  let phase_weight = vector(nphase) * 0
-  let phase_angle = vector(nphase) * 0
-  let rf_transfer_re = vector(nphase) * 0
-  let rf_transfer_im = vector(nphase) * 0
-  let if_transfer_re = vector(nphase) * 0
-  let if_transfer_im = vector(nphase) * 0
-  let output_noise = vector(nphase) * 0
-  let rf_noise = vector(nphase) * 0
-  let mixer_noise = vector(nphase * nmixer) * 0
-  let mixer_transfer_re = vector(nphase * nmixer) * 0
-  let mixer_transfer_im = vector(nphase * nmixer) * 0
-  let pma_noise = vector(nphase * npma) * 0
-  let mixer_count = nmixer
-  let pma_count = npma
-
-  * step through one LO period, lo_p rising first
-  let k = 0
-  while k lt nphase
-    if k lt nramp
-      let t = (k + 0.5) * dt_ramp
-      let w = dt_ramp / lo_period
-    else
-      if k lt nramp + nflat
-        let t = lo_ramp + (k - nramp + 0.5) * dt_flat
-        let w = dt_flat / lo_period
-      else
-        if k lt 2 * nramp + nflat
-          let t = lo_period / 2 + (k - nramp - nflat + 0.5) * dt_ramp
-          let w = dt_ramp / lo_period
-        else
-          let t = lo_period / 2 + lo_ramp + (k - 2 * nramp - nflat + 0.5) * dt_flat
-          let w = dt_flat / lo_period
-        end
-      end
-    end
-    let lo = lo_amplitude * tanh(lo_edge_gain * sin(2 * pi * (t - lo_ramp / 2) / lo_period)) / tanh(lo_edge_gain)
-    let phase_weight[k] = w
-    let phase_angle[k] = 2 * pi * t / lo_period
-    alter vgate_p dc = vb_lo + lo_coupling * lo
-    alter vgate_n dc = vb_lo - lo_coupling * lo
-
-    * report the quad currents of this phase
-    op
-    set last = $curplot
-    setplot const
-    let x_v = {$last}.v(xmix.xp)
-    destroy all
-    let q1 = @m.xmix.xmq1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
-    let q2 = @m.xmix.xmq2.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
-    let q3 = @m.xmix.xmq3.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
-    let q4 = @m.xmix.xmq4.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
-    let quad = q1 + q2 + q3 + q4
-    if quad lt quad_min
-      let quad_min = quad
-    end
-    let t_ps = t * 1e12
-    echo "chain_nf: phase $&k at $&t_ps ps, quad mA $&q1 $&q2 $&q3 $&q4, xp $&x_v V"
-
-    * RF transfer from the source EMF to the quad sources
-    ac lin 1 2350meg 2350meg
-    set last = $curplot
-    setplot const
-    let ax = {$last}.v(xmix.xp) - {$last}.v(xmix.xn)
-    let rf_transfer_re[k] = real(ax)
-    let rf_transfer_im[k] = imag(ax)
-    destroy all
-
-    * IF transfer from the quad sources
-    alter vrf_p ac = 0
-    alter vrf_n ac = 0
-    alter iinj_x acmag = 1
+  * record each mixer device's transfer to the IF
+  let i = 0
+  foreach dev $mixer_devices
+    alter iinj_$dev acmag = 1
     ac lin 1 1meg 1meg
     set last = $curplot
     setplot const
-    let gv = ({$last}.v(if_p) - {$last}.v(if_n)) / ({$last}.v(xmix.xp) - {$last}.v(xmix.xn))
-    let if_transfer_re[k] = real(gv)
-    let if_transfer_im[k] = imag(gv)
+    let h = {$last}.v(if_p) - {$last}.v(if_n)
+    let mixer_transfer_re[k * nmixer + i] = real(h)
+    let mixer_transfer_im[k * nmixer + i] = imag(h)
     destroy all
-    alter iinj_x acmag = 0
-
-    * record each mixer device's transfer to the IF
-    let i = 0
-    foreach dev $mixer_devices
-      alter iinj_$dev acmag = 1
-      ac lin 1 1meg 1meg
-      set last = $curplot
-      setplot const
-      let h = {$last}.v(if_p) - {$last}.v(if_n)
-      let mixer_transfer_re[k * nmixer + i] = real(h)
-      let mixer_transfer_im[k * nmixer + i] = imag(h)
-      destroy all
-      alter iinj_$dev acmag = 0
-      let i = i + 1
-    end
-    alter vrf_p ac = 0.5
-    alter vrf_n ac = -0.5
-
-    * record the 1 MHz output noise and its flicker parts
-    * The source and the Gm gate resistors of both mixers are left out here
-    * because they act at RF, where the RF-side factor above counts them.
-    noise v(if_p, if_n) vrf_p lin 1 1meg 1meg 1
-    set last = $curplot
-    setplot const
-    let output_noise[k] = {$last}.onoise_spectrum^2
-    let rf_side = {$last}.onoise_rsp^2 + {$last}.onoise_rsn^2
-    let rf_side = rf_side + {$last}.onoise_r.xmix.xrbp.rbody^2 + {$last}.onoise_r.xmix.xrbp.rhead^2
-    let rf_side = rf_side + {$last}.onoise_r.xmix.xrbn.rbody^2 + {$last}.onoise_r.xmix.xrbn.rhead^2
-    let rf_side = rf_side + {$last}.onoise_r.xmix_q.xrbp.rbody^2 + {$last}.onoise_r.xmix_q.xrbp.rhead^2
-    let rf_side = rf_side + {$last}.onoise_r.xmix_q.xrbn.rbody^2 + {$last}.onoise_r.xmix_q.xrbn.rhead^2
-    let rf_noise[k] = rf_side
-    let i = 0
-    foreach name $mixer_flicker
-      let mixer_noise[k * nmixer + i] = {$last}.$name
-      let i = i + 1
-    end
-    let i = 0
-    foreach name $pma_flicker
-      let pma_noise[k * npma + i] = {$last}.$name
-      let i = i + 1
-    end
-    destroy all
-
-    let k = k + 1
+    alter iinj_$dev acmag = 0
+    let i = i + 1
   end
+  alter vrf_p ac = 0.5
+  alter vrf_n ac = -0.5
 
-  * reduce the phases, with both sidebands of the source at 290 K as reference
-  let rf_noise_factor = f_rf
-  let source_ohm = rsource
-  .include measure/frozen_phase_noise.inc
-  let nf_rf_db = 10 * log10(f_rf)
-  let conv_gain_db = db(c1_mag / pins)
-  let quad_min_ma = quad_min
-  let vb_lo_v = vb_lo
-  let noise_source_nv = sqrt(source_out) * 1e9
-  let noise_rf_nv = sqrt(rf_out) * 1e9
-  let noise_white_nv = sqrt(white) * 1e9
-  let noise_flicker_nv = sqrt(flicker) * 1e9
-  let noise_flicker_mixer_nv = sqrt(mixer_flicker) * 1e9
-  let noise_flicker_pma_nv = sqrt(pma_flicker) * 1e9
-  let noise_flicker_power_average_nv = sqrt(mixer_flicker_average) * 1e9
+  * record the 1 MHz output noise and its flicker parts
+  * The source and the Gm gate resistors of both mixers are left out here
+  * because they act at RF, where the RF-side factor above counts them.
+  noise v(if_p, if_n) vrf_p lin 1 1meg 1meg 1
+  set last = $curplot
+  setplot const
+  let output_noise[k] = {$last}.onoise_spectrum^2
+  let rf_side = {$last}.onoise_rsp^2 + {$last}.onoise_rsn^2
+  let rf_side = rf_side + {$last}.onoise_r.xmix.xrbp.rbody^2 + {$last}.onoise_r.xmix.xrbp.rhead^2
+  let rf_side = rf_side + {$last}.onoise_r.xmix.xrbn.rbody^2 + {$last}.onoise_r.xmix.xrbn.rhead^2
+  let rf_side = rf_side + {$last}.onoise_r.xmix_q.xrbp.rbody^2 + {$last}.onoise_r.xmix_q.xrbp.rhead^2
+  let rf_side = rf_side + {$last}.onoise_r.xmix_q.xrbn.rbody^2 + {$last}.onoise_r.xmix_q.xrbn.rhead^2
+  let rf_noise[k] = rf_side
+  let i = 0
+  foreach name $mixer_flicker
+    let mixer_noise[k * nmixer + i] = {$last}.$name
+    let i = i + 1
+  end
+  let i = 0
+  foreach name $pma_flicker
+    let pma_noise[k * npma + i] = {$last}.$name
+    let i = i + 1
+  end
+  destroy all
 
-  if mode eq 0
-    echo "chain_nf: estimates from .noise at frozen LO phases on the schematic mixer"
-    print nf_dsb_db nf_white_db nf_flicker_db nf_rf_db conv_gain_db best_code quad_min_ma vb_lo_v lo_coupling
-    print noise_source_nv noise_rf_nv noise_white_nv noise_flicker_nv noise_flicker_mixer_nv noise_flicker_pma_nv noise_flicker_power_average_nv
-  end
-  if mode eq 1
-    let nf_dsb_mid_db = nf_dsb_db
-    let conv_gain_mid_db = conv_gain_db
-    print nf_dsb_mid_db conv_gain_mid_db
-  end
-  if mode eq 2
-    let nf_dsb_low_db = nf_dsb_db
-    let conv_gain_low_db = conv_gain_db
-    print nf_dsb_low_db conv_gain_low_db
-  end
-  let mode = mode + 1
+  let k = k + 1
 end
+
+* reduce the phases, with both sidebands of the source at 290 K as reference
+let rf_noise_factor = f_rf
+let source_ohm = rsource
+.include measure/frozen_phase_noise.inc
+let nf_rf_db = 10 * log10(f_rf)
+let conv_gain_db = db(c1_mag / pins)
+let quad_min_ma = quad_min
+let vb_lo_v = vb_lo
+let noise_source_nv = sqrt(source_out) * 1e9
+let noise_rf_nv = sqrt(rf_out) * 1e9
+let noise_white_nv = sqrt(white) * 1e9
+let noise_flicker_nv = sqrt(flicker) * 1e9
+let noise_flicker_mixer_nv = sqrt(mixer_flicker) * 1e9
+let noise_flicker_pma_nv = sqrt(pma_flicker) * 1e9
+let noise_flicker_power_average_nv = sqrt(mixer_flicker_average) * 1e9
+
+echo "chain_nf: estimates from .noise at frozen LO phases on the schematic mixer"
+print nf_dsb_db nf_white_db nf_flicker_db nf_rf_db conv_gain_db best_code quad_min_ma vb_lo_v lo_coupling
+print noise_source_nv noise_rf_nv noise_white_nv noise_flicker_nv noise_flicker_mixer_nv noise_flicker_pma_nv noise_flicker_power_average_nv
 .endc
 
 .end

@@ -28,13 +28,13 @@ set other [format %03b [expr {$code ^ 7}]]
 # at 70 ns and its csb rises at 142 ns. The window starts 478 ns later,
 # because the I/Q phase settles with a time constant of 80 to 100 ns as the
 # Q path's bias comes up, and is still 0.25 to 0.45 degrees from its final
-# value 300 ns after csb. The window holds two IF periods, 470 LO periods
-# and 472 tone periods.
+# value 300 ns after csb. The window holds one IF period, 235 LO periods
+# and 236 tone periods.
 set off_from 25
 set off_to 65
 set frame_at 70
 set window_from 620
-set window_to 820
+set window_to 720
 set port [serial_frames::sources [list [list $frame_at 0 1 00 $other]]]
 
 # whole channel with both paths, one tone at -50 dBm

@@ -22,35 +22,18 @@ copy_levels
 puts stderr "$bench: $corner, searching the tank code"
 set code [search_code]
 
-# block fits in high mode, the LNA with q_en low as the part runs in the
-# radio, and both mixers
+# block fits in high mode, the LNA with q_en low as every row of this
+# bench is taken
 set lna [fit_lna $code high 0]
 set mixer [fit_mixer high]
-set mixer_q [fit_mixer high q]
 
-# LNA with q_en high, from its small signal
-# The Q mixer's input loads the tank, so that state's tank has its own peak,
-# Q and gain at the tone.
-set lna_q [lna_in_state $lna [lna_small_signal $code high 1]]
-
-# transistor chain with q_en low, then with q_en set by a frame
-set chain_run [chain_gains $code high 0 1]
-set chain [dict get $chain_run high]
-set chain_q [dict get $chain_run high_q]
-
-# one model line for each q_en state
+# transistor chain with q_en low
+set chain [dict get [chain_gains $code high 0] high]
 set model [model_line $lna $mixer]
-set model_q [model_line $lna_q $mixer $mixer_q]
 
 # model gain at both IFs, its compression and its two-tone
 puts stderr "$bench: $corner, model gain, compression and two-tone"
 lassign [model_gains $model model_gains] model_gain_db model_far_gain_db
-
-# Q gain of the model with q_en high
-puts stderr "$bench: $corner, q_en high, model Q gain"
-lassign [model_gains $model_q model_gains_q] - - model_q_gain_db
-set model_p1db_dbm [model_compression $model model_sweep]
-lassign [model_two_tone $model model_two_tone $chain_levels] model_iip3 model_slope
 
 # model two-tone over a wider range, for the datasheet
 set plot_levels {-60 -50 -40 -32 -24}
@@ -123,18 +106,3 @@ show gain_error_db [expr {max($error_10, $error_100)}] %.3f
 show p1db_dbm $model_p1db_dbm %.2f
 show im3_slope $model_slope %.3f
 show iip3_dbm $model_iip3 %.3f
-show tank_f0_q_mhz [expr {[dict get $lna_q tank_f0]/1e6}] %.1f
-show tank_q_q [dict get $lna_q tank_q] %.3f
-show zin_real_q_ohm [dict get $lna_q zin_real] %.2f
-show zin_imag_q_ohm [dict get $lna_q zin_imag] %.2f
-lassign [dict get $lna_q tank_ratio] ratio_re ratio_im
-show tank_ratio_q_db [expr {20*log10(hypot($ratio_re, $ratio_im))}] %.3f
-show tank_ratio_q_deg [expr {atan2($ratio_im, $ratio_re)*180/acos(-1)}] %.2f
-show lna_a1_q [dict get $lna_q a1]
-show mixer_q_a1 [dict get $mixer_q mixer_a1]
-show mixer_q_pole_mhz [expr {[dict get $mixer_q mixer_pole]/1e6}] %.1f
-show mixer_q_switching_ratio [dict get $mixer_q mixer_switching_ratio] %.4f
-show chain_gain_i_q_on_db [dict get $chain_q gain_db] %.3f
-show chain_gain_q_db [dict get $chain_q q_gain_db] %.3f
-show gain_q_db $model_q_gain_db %.3f
-show gain_error_q_db [expr {abs($model_q_gain_db - [dict get $chain_q q_gain_db])}] %.3f

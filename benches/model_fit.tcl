@@ -220,22 +220,6 @@ tran 20p @STOP@ 0 20p
     return $fit
 }
 
-# LNA fit carried to another q_en state by that state's small signal
-# The tank's peak, Q and input impedance become the other state's, and a1 is
-# scaled by the ratio of the two tank transfers at the tone, while k3 and k5
-# are kept. Only the ratio's magnitude enters a1, because the model's tank
-# sets its own phase at the tone from its peak and Q.
-proc lna_in_state {lna small} {
-    set ratio [complex_divide [dict get $small tank_at_tone] [dict get $lna tank_at_tone]]
-    set state $lna
-    foreach name {tank_f0 tank_q zin_real zin_imag tank_at_tone} {
-        dict set state $name [dict get $small $name]
-    }
-    dict set state a1 [expr {[dict get $lna a1]*hypot([lindex $ratio 0], [lindex $ratio 1])}]
-    dict set state tank_ratio $ratio
-    return $state
-}
-
 # LNA two-tone at the tank in one mode, on even 10 ps steps
 # Gives a dict of the relative third order k3 ({re im}), the IM3 slope
 # between the two levels and the IIP3 that k3 sets.
@@ -476,10 +460,7 @@ tran 10p @STOP@ 0 10p
 # after reset, and the Q output's gain at the near IF is read too. High
 # mode's window then starts 158 ns after the frame's rising csb, where the Q
 # gain is still about 0.02 dB under its settled value at tt.
-# With q_on 1, a frame that sets q_en in the last mode follows the last
-# window, and the figures of one more window in that mode, Q gain included,
-# come under the mode's name with _q added.
-proc chain_gains {code modes_run {q_en 0} {q_on 0}} {
+proc chain_gains {code modes_run {q_en 0}} {
     global corner bench vdd tone_hz far_tone_hz lo_hz if_hz far_if_hz modes
     set window 100
     set from 250
@@ -501,20 +482,6 @@ proc chain_gains {code modes_run {q_en 0} {q_on 0}} {
         set from [expr {$from + $window}]
     }
 
-    # Start the q_en frame 70 ns before the last window ends, so that csb
-    # rises 2 ns after it. The register's outputs hold until csb rises. The
-    # Q path then gets 450 ns to settle, as in the iq bench, because its
-    # gain is still 0.1 dB low 250 ns after q_en rises at the ss corners.
-    if {$q_on} {
-        set mode [lindex $modes_run end]
-        lassign [dict get $modes $mode] low shunt gain1 gain0
-        set frame_at [expr {$from - 70}]
-        lappend frames [list $frame_at 0 1 $gain1$gain0 $other]
-        set from [expr {$frame_at + 72 + 450}]
-        set from [expr {$from + (10 - $from % 10) % 10}]
-        lappend runs [list ${mode}_q $from 1]
-        set from [expr {$from + $window}]
-    }
     set stop [expr {$from + 1}]
     set port [expr {[llength $frames] ? [serial_frames::sources $frames] : ""}]
     set readings ""

@@ -26,6 +26,7 @@ set code [search_code]
 # Mid and low modes close the same shunt, so one mixer fit serves both. The
 # LNA is fitted in each, since low mode steers its current.
 set mixer [fit_mixer mid]
+set mixer_q [fit_mixer mid q]
 foreach mode {mid low} {
     set lna($mode) [fit_lna $code $mode]
 }
@@ -44,6 +45,15 @@ foreach mode {mid low} {
     set error_10($mode) [expr {abs($model_gain($mode) - [dict get $chain $mode gain_db])}]
     set error_100($mode) [expr {abs($model_far_gain($mode) - [dict get $chain $mode far_gain_db])}]
 }
+
+# Q gain of the model in low mode, the later window, where the Q path has
+# settled since its q_en frame
+# The model bench keeps to q_en low, so that the planted fault on its rows
+# reruns no Q path.
+set model_q [model_line $lna(low) $mixer $mixer_q]
+puts stderr "$bench: $corner, low mode, model Q gain"
+lassign [model_gains $model_q model_gains_q] - - model_q_gain
+set chain_q_gain [dict get $chain low q_gain_db]
 
 # figures
 show best_code $code %d
@@ -72,3 +82,7 @@ foreach mode {mid low} {
     show iip3_${mode}_dbm $iip3($mode) %.3f
 }
 show gain_error_modes_db [expr {max($error_10(mid), $error_100(mid), $error_10(low), $error_100(low))}] %.3f
+show mixer_q_a1 [dict get $mixer_q mixer_a1]
+show chain_gain_q_low_db $chain_q_gain %.3f
+show gain_q_low_db $model_q_gain %.3f
+show gain_error_q_db [expr {abs($model_q_gain - $chain_q_gain)}] %.3f

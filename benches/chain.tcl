@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# bentune modes: conversion gain and power in each gain mode
+# bentune chain: conversion gain and power of the whole channel in each gain mode
 
-set bench modes
+set bench chain
 set root [pwd]
 set measure [file join $root benches measure]
 source [file join $root benches command.tcl]
@@ -60,15 +60,23 @@ let power_${mode}_mw = supply_$mode*1000
 print gain_${mode}_db power_${mode}_mw
 "
 }
-set output [simulate modes [deck "bentune $bench: conversion gain in every gain mode\n[channel {* one tone, 100 ohm differential
+set output [simulate chain [deck "bentune $bench: conversion gain in every gain mode\n[channel {* one tone, 100 ohm differential
 vrf_p rf_src_p 0 sin(0 @HALF@ 2360e6)
 vrf_n rf_src_n 0 sin(0 -@HALF@ 2360e6)
 } $port]
 .control
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vdd) v(xrx.code2) v(xrx.code1) v(xrx.code0) v(xrx.gain1) v(xrx.gain0)
+save @m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt\[id\] @m.xrx.xdet.xmhf.msky130_fd_pr__pfet_01v8_lvt\[id\]
+save @m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt\[id\]
 tran 20p @STOP@n 0 20p
 let supply_w = -v(vdd)*i(vdd)
 @READINGS@
+
+* detector supply current in high mode, through its three devices on vdd
+let detector_supply = abs(@m.xrx.xdet.xmip.msky130_fd_pr__pfet_01v8_lvt\[id\]) + abs(@m.xrx.xdet.xmhf.msky130_fd_pr__pfet_01v8_lvt\[id\]) + abs(@m.xrx.xdet.xmhb.msky130_fd_pr__pfet_01v8_lvt\[id\])
+meas tran detector_avg avg detector_supply from=@HIGH_FROM@n to=@HIGH_TO@n
+let detector_normal_ua = detector_avg*1e6
+print detector_normal_ua
 
 * array code and gain bits at the end, from the register's drivers
 meas tran code2_v find v(xrx.code2) at=@END@n
@@ -82,7 +90,8 @@ print final_code final_gain
 .endc
 .end
 " @F2@ [expr {$bit2*$vdd}] @F1@ [expr {$bit1*$vdd}] @F0@ [expr {$bit0*$vdd}] \
-    @HALF@ [expr {[emf -50]/2}] @LO@ 2.35e9 @STOP@ [expr {$stop + 1}] @END@ $stop @READINGS@ $readings]]
+    @HALF@ [expr {[emf -50]/2}] @LO@ 2.35e9 @STOP@ [expr {$stop + 1}] @END@ $stop @READINGS@ $readings \
+    @HIGH_FROM@ $high_from @HIGH_TO@ [expr {$high_from + $window}]]]
 
 # the array must still hold the fused code, and the register low mode
 set final_code [figure $output final_code]
@@ -98,6 +107,9 @@ foreach mode {high mid low} {
     set power($mode) [figure $output power_${mode}_mw]
 }
 puts "best_code = $code"
+puts "gain_db = [format %.4f $gain(high)]"
+puts "power_mw = [format %.4f $power(high)]"
+puts "detector_normal_ua = [format %.4f [figure $output detector_normal_ua]]"
 foreach mode {high mid low} {
     puts "gain_${mode}_db = [format %.3f $gain($mode)]"
 }

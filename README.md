@@ -114,7 +114,7 @@ The model reads within 0.39 dB of the transistors in high mode and within 0.42 d
 
 `model/bentune_chain.va` is a Verilog-A model of the channel that OpenVAF compiles in `make model`. Its input is the LNA's input admittance at the tone. The LNA drives a parallel RLC tank at the corner's tuned frequency and Q, the mixer multiplies the tank voltage by the LO's fundamental into a first-order output pole, and the PMA drives 1 pF a side through the output resistance that sets its closed-loop pole. The LNA and the mixer each carry an odd polynomial to the fifth order, with quadrature parts for AM-PM, and the PMA a real one. Each stage holds its input at the first turning point of its polynomial, so that it compresses and never folds back.
 
-The `model` bench fits it at each corner from transistor block benches and then compares. It finds the tank code by the test-mode search, which picks the tester procedure's code (rows search and search_mismatch). It reads the LNA's small signal (tank response and input impedance), its third order from a two-tone test at -50 and -45 dBm a tone, and its compression from one tone at 2360 MHz, with the mixer held in one switching state and the detector as load. It reads the mixer and PMA's passband, input high-pass and poles with the quad held, and sweeps them with the LO running from a 50 ohm source into the mixer's 1 dB point. It runs the whole transistor channel at the same code, set on the fuse pins, for its conversion gain at -50 dBm at 10 and 100 MHz of IF. The LNA's benches and the channel's first window run with q_en low, the state in which the rows model_gain and iip3 are judged. For the row model_gain_q, a frame then sets q_en, and a second window 450 ns later gives the transistors' Q gain. The model for that row takes the tank's peak, Q and input impedance from an AC run of the LNA with q_en high, and scales the LNA's gain by the change in the tank's transfer at the tone. Then it simulates the model for its gain at both IFs, its compression and a two-tone test at -50 and -45 dBm. The `model_modes` bench does the same in mid and low mode, with the LNA's low-mode two-tone at -40 and -35 dBm.
+The `model` bench fits it at each corner from transistor block benches and then compares. It finds the tank code by the test-mode search, which picks the tester procedure's code (rows search and search_mismatch). It reads the LNA's small signal (tank response and input impedance), its third order from a two-tone test at -50 and -45 dBm a tone, and its compression from one tone at 2360 MHz, with the mixer held in one switching state and the detector as load. It reads the mixer and PMA's passband, input high-pass and poles with the quad held, and sweeps them with the LO running from a 50 ohm source into the mixer's 1 dB point. It runs the whole transistor channel at the same code, set on the fuse pins, for its conversion gain at -50 dBm at 10 and 100 MHz of IF. The LNA's benches and the channel run with q_en low, the state in which the rows model_gain and iip3 are judged. Then it simulates the model for its gain at both IFs, its compression and a two-tone test at -50 and -45 dBm. The `model_modes` bench does the same in mid and low mode with q_en set, with the LNA's low-mode two-tone at -40 and -35 dBm. The model's Q output multiplies the mixer's polynomial by the quadrature LO with its own gain, which `model_modes` fits from a block bench of the Q mixer and PMA on their q_bias taps, and compares with the transistors' Q gain in low mode (row model_gain_q).
 
 | Fitted figure (`model`) | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |

@@ -208,7 +208,7 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Steps too long for the I/Q phase.** In a copy of the channel with a second mixer and PMA on the I path's own bias lines (commit 15b6a36, before q_bias existed), 20 ps steps read 0.06 to 0.16 deg of phase error between the two identical paths from one IF period to the next, and a Q gain 0.29 dB under the figure at 10 ps. At 15 ps and at 10 ps the error read 0.002 deg. On commit 73606d1 with the Q path in place, 15 ps and 10 ps steps gave the same phase and gain errors at tt and Q gains 0.05 dB apart, in 111 s against 156 s of CPU time. The `iq` bench runs on 15 ps steps.
 
-**Model fitted in the wrong q_en state.** The rows model_gain and iip3 hold with q_en low, the state in which you run the part in the radio, but the `model` bench fitted the LNA and ran the transistor chain with q_en high, as the tester procedure does. The Q mixer's input loads the tank differently in the two states (see Tank shift between the q_en states near a code, above), so those rows judged a tank about 0.9 dB lower in gain and most of a code lower in frequency than the radio's. The LNA's benches and the chain's first window now run with q_en low, and every figure of those rows comes from that model. For the row model_gain_q, an AC run of the LNA with q_en high gives that state's tank peak, Q and input impedance and the ratio of the tank transfers at 2360 MHz, and a second model line takes them, with a1 scaled by the ratio's magnitude and k3, k5 and the Q mixer's fit unchanged. In the same transient of the whole channel, a frame sets q_en as the first window ends, and the Q gain is read 450 ns after its csb rises, because the Q gain is still 0.1 dB low 250 ns after q_en rises at the ss corners. A second, short run would have needed its own 250 ns of LO settling beside the Q path's start-up, so it would have simulated about 640 ns against the 560 ns that the single run adds.
+**Model fitted in the wrong q_en state.** The rows model_gain and iip3 hold with q_en low, the state in which you run the part in the radio, but the `model` bench fitted the LNA and ran the transistor chain with q_en high, as the tester procedure does. The Q mixer's input loads the tank differently in the two states (see the tank one code higher with q_en low, above), so those rows judged a tank about 0.9 dB lower in gain and most of a code lower in frequency than the radio's. The `model` bench now fits the LNA and runs the chain with q_en low. A version that also compared the Q gain in the same bench, with a second model line for the q_en-high tank and a second window 450 ns after a q_en frame, took 8.2 CPU-minutes at tt against about 4.5, and under its planted fault the bench's four corners then ran past signoff's 30-minute limit for one run. The Q comparison (row model_gain_q) is made in `model_modes` instead, whose fits and chain already run with q_en high. It fits the Q mixer in the shunted modes from a block bench of the Q path on its q_bias taps and compares the Q gain in low mode, whose window opens 488 ns after the q_en frame.
 
 In `signoff sim signoff/bentune.toml model --corner tt,ss_hot --samples 0` the tank moves from 2377.5 to 2335.0 MHz at tt (2395.0 to 2352.5 MHz at ss_hot) and its transfer at the tone falls by 0.83 dB (0.52 dB) when q_en rises. The results are below.
 
