@@ -34,6 +34,8 @@ set model [model_line $lna $mixer]
 # model gain at both IFs, its compression and its two-tone
 puts stderr "$bench: $corner, model gain, compression and two-tone"
 lassign [model_gains $model model_gains] model_gain_db model_far_gain_db
+set model_p1db_dbm [model_compression $model model_sweep]
+lassign [model_two_tone $model model_two_tone $chain_levels] model_iip3 model_slope
 
 # model two-tone over a wider range, for the datasheet
 set plot_levels {-60 -50 -40 -32 -24}
