@@ -62,7 +62,7 @@ build/model/bentune_chain.osdi: model/bentune_chain.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# whole channel at tt, tester procedure then normal mode
+# whole channel at tt, at the searched code in each gain mode
 main: build
 	signoff sim $(CONFIG) chain --corner tt --out build/main -j 1
 

@@ -52,6 +52,23 @@ The lowest conversion gain, 32.4 dB at ff_hot_lv, sits 1.4 dB above the 31 dB ta
 
 At ss_hot_rclow the peak of code 7 lies at 2350 MHz, so the array has no range left above the band centre there. Silicon moves the peak down, into the range.
 
-At ss_hot_rclow the `chain` bench, which reads the codes from 7 down to 0, picks 6 where `detector` and the search pick 7. Its dummy frame loads code 0, so its first reading, at code 7, follows a step from code 0's level, and it lies 0.47 mV above code 6's, inside the 0.5 mV within which readings count as equal. The dummy frame should load the first code read. That change is listed in `signoff/pending` and has not been made or run. The conversion gain at code 6 is the one in the table.
+At ss_hot_rclow the old `chain` bench, which read the codes from 7 down to 0, picked 6 where `detector` and the search picked 7. Its dummy frame loaded code 0, so its first reading, at code 7, followed a step from code 0's level, and it lay 0.47 mV above code 6's, inside the 0.5 mV within which readings count as equal. The conversion gain at code 6 is the one in the table. The `chain` bench no longer runs the procedure, so this case is gone, and `detector`, which does, loads the first code read with its dummy frame.
+
+## Q channel
+
+The table above is the channel before the Q path, and the sweep has not been run whole since. The `iq` bench, the shortest bench of the Q path's bias cell `q_bias`, ran at the six crossings with `signoff sim sweeps/crossings.toml iq --samples 0`, on the commit of the README's CI run. Every I/Q row was met, and the Q-off current was not.
+
+| Figure (`iq`) | Limit | ss_cold_hv | ff_hot_lv | ss_hot_rclow | ff_cold_rchigh | sf_hot | fs_cold |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| code from the test-mode search | | 2 | 6 | 6 | 2 | 4 | 3 |
+| Q conversion gain, dB | at least 28 | 36.65 | 31.29 | 32.11 | 37.54 | 32.29 | 36.02 |
+| I/Q gain error, dB | at most 0.3 | 0.007 | 0.014 | 0.003 | 0.033 | 0.005 | 0.003 |
+| I/Q phase error, deg | at most 2 | 0.123 | 0.227 | 0.009 | 0.143 | 0.012 | 0.016 |
+| image rejection, dB | at least 30 | 58.8 | 53.4 | 74.8 | 53.0 | 71.0 | 73.4 |
+| Q IF common mode after q_en rises, V | 0.8 to 1.0 | 0.9902 | 0.8106 | 0.8100 | 0.9907 | 0.8104 | 0.8103 |
+| Q path's current with q_en low, uA | at most 10 | 0.08 | 14.00 | 0.65 | 0.32 | 0.53 | 0.34 |
+| supply power with q_en high, mW | | 36.76 | 30.83 | 29.12 | 38.56 | 27.78 | 30.71 |
+
+At ff_hot_lv the Q path draws 14.0 uA with q_en low, above its 10 uA budget, while it draws at most 0.65 uA at every other crossing and corner. Its cause has not been analysed. The case is listed in `signoff/pending`.
 
 The CMFB tail keeps its smallest margin at fs_cold, with the slow PMOS raising the error amplifier's mirror level. No block stopped working at any crossing.
