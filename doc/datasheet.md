@@ -34,7 +34,7 @@ The supply is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every log
 | if_p, if_n | output | differential I IF, common mode vdd/2 | 1 pF a side | |
 | lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees | Q quad gates through 1.6 pF a side | Needed only with q_en at 1 |
 | if_q_p, if_q_n | output | differential Q IF, common mode vdd/2 with q_en at 1, at vss with q_en at 0 | 1 pF a side | For a tone above the LO the Q IF leads the I IF by 90 degrees |
-| test_out | output | buffered detector voltage, 0.842 to 1.331 V at the picked code over the CI corners | 10 pF tester load | Pulled to vss while test_en is low |
+| test_out | output | buffered detector voltage, 0.837 to 1.321 V at the picked code over the CI corners | 10 pF tester load | Pulled to vss while test_en is low |
 | ibias | input | 20 uA pushed into the pin from a bench source with 1 Mohm in parallel | | Biases every block |
 | sck | input | CMOS | buf_2 input | Shifts sdi on its rising edge while csb is low |
 | sdi | input | CMOS | buf_2 input | Frame data, MSB first |
@@ -70,7 +70,7 @@ sdo is the MSB of the shift register. Before the first sck edge of a frame it sh
 
 The benches run sck at 100 MHz with 1 ns edges, free-running. Each bit has a 10 ns slot in which sdi changes 2 ns into the slot and sck rises 7 ns into it. csb falls at the start of the first slot and rises 2 ns into the slot after the seventh bit, 72 ns after it fell. With one idle slot between frames, a frame can be loaded every 80 ns.
 
-The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/logic_flow.tcl`) and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, each on its own parasitic extraction. Its constraints clock sck at 100 MHz and load a frame every 80 ns, with sdi valid 2 ns after the falling sck and csb rising 5 ns after the last rising sck. @@FLOW@@
+The register is routed by the stock OpenROAD flow on the sky130hd cells (`flow/logic_flow.tcl`) and timed at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) corners with a 5 % derate, each on its own parasitic extraction. Its constraints clock sck at 100 MHz and load a frame every 80 ns, with sdi valid 2 ns after the falling sck and csb rising 5 ns after the last rising sck. In the CI run at commit f6f0387 it routed with no DRC, antenna or routing violation, and its worst slacks were 1.540 ns for setup (slow corner) and 0.167 ns for hold (fast corner).
 
 ## Test procedure
 
@@ -90,11 +90,11 @@ The tester finds the tank code on the part itself, because extraction gives capa
 | code n, n from 0 to 7 | 280 + 190·n ns | {1, 1, 00, n} | 352 + 190·n ns | 523 + 190·n to 533 + 190·n ns |
 | last reading | 1610 ns | {1, 1, 00, 111} | 1682 ns | 1853 to 1863 ns |
 
-rst_n rises at 20 to 21 ns. The `chain` bench uses the same frame times with the codes from 7 down to 0 (its dummy frame loads 111, the first code it reads), averages test_out from 163 to 183 ns after each rising csb, loads {1, 1, 00, pick} with csb rising at 1902 ns and the mode frame {0, 0, 00, code} carrying another code with csb rising at 1982 ns, and starts both LOs at 1980 ns. Its conversion gain is read from 2280 to 2380 ns, with q_en low.
+rst_n rises at 20 to 21 ns. Only the `detector` bench runs this procedure, and its run ends with the last reading. Every other bench takes the code from a test-mode search, which the search row holds to the procedure's pick, and puts it on the fuse pins with no test frame after reset. The `chain` bench then runs one transient with q_en low and the LO running from the start. It reads high mode from 150 to 250 ns, starts the frame {0, 0, 01, x} at 250 ns and {0, 0, 10, x} at 530 ns, and reads mid mode from 430 to 530 ns and low mode from 710 to 810 ns. The code x in these frames is the complement of the fused code, which the array must ignore because test_en is 0. The `iq` bench reads the Q path's off current from 25 to 65 ns, starts the frame {0, 1, 00, x} at 70 ns, with csb rising at 142 ns, and reads both IF outputs from 620 to 720 ns.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 MHz at 1.2 V peak-to-peak a side, the IF pins carry 1 pF a side, ibias is 20 uA and the tank is at the code that the tester procedure picks at that corner. "Extracted core" means that the LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. The CI corners are these:
+Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 MHz at 1.2 V peak-to-peak a side, the IF pins carry 1 pF a side, ibias is 20 uA, q_en is low and the tank is at the code that the tester procedure picks at that corner. "Extracted core" means that the LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only, and every other block from its schematic with junction areas and estimated wire loads. The CI corners are these:
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -103,55 +103,84 @@ Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode rows. Min and max are taken over the four CI corners, with the corner in parentheses. A blank cell is a figure that the run does not record. The crossings column gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 17c5094, with `chain`, `detector` and `chain_nf` run again at every crossing on commit 7cd0ed0. Every other figure comes from the CI run at commit 7cd0ed0, which ended SIGNOFF PASS with every row met. Figures are in high mode unless a row names another.
+The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode and Q channel rows. Min and max are taken over the four CI corners, with the corner in parentheses. Rows over mismatch give the least and greatest of ten fixed-seed samples at tt. A blank cell is a figure that the run does not record. Every figure outside the crossings column comes from the CI run at commit f6f0387, in which all 41 specification rows were met. Figures are in high mode unless a row names another.
+
+The crossings column was taken before the Q path was added, so its ranges belong to the earlier channel, without the Q mixer's load on the tank and with the larger fixed capacitor. It gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 17c5094, with `chain`, `detector` and `chain_nf` run again at every crossing on commit 7cd0ed0 (Crossings, Results). Its mode rows come from the `modes` bench, which the `chain` bench has since replaced.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Bench |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Conversion gain, -50 dBm at 2360 MHz to a 10 MHz IF, pins to pins, after the procedure, dB | 33.85 (ss_hot) | 35.76 | 37.86 (ff_cold) | at least 28 | @@XGAIN@@ | extracted core | `chain` |
-| Conversion gain in high, mid and low mode, dB | 33.75, 21.76, 9.55 (ss_hot) | 35.72, 23.43, 11.10 | 37.85, 25.37, 12.85 (ff_cold) | | 32.35 to 38.50, 20.34 to 26.19, 7.84 to 13.69 | extracted core | `modes` |
-| Gain step from high to mid mode, dB | 11.98 (ss_hot) | 12.29 | 12.48 (ff_cold) | 10 to 14 | 12.02 to 12.38 | extracted core | `modes` |
-| Gain step from high to low mode, dB | 24.19 (ss_hot) | 24.62 | 25.00 (ff_cold) | 21 to 27 | 24.41 to 24.82 | extracted core | `modes` |
-| S11, worst from 2300 to 2400 MHz, high and mid mode, dB | | -18.47 | -13.62 (ss_hot) | at most -7, stretch -10 | -19.29 to -14.55 | extracted core | `s11` |
-| S11, worst from 2300 to 2400 MHz, low mode, dB | | -21.05 | -14.35 (ss_hot) | at most -7 | | extracted core | `s11` |
-| LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | 1.87 (ff_cold) | 2.63 | 3.47 (ss_hot) | at most 4.5, stretch 3.5 | 2.01 to 3.25 | extracted core | `lna_nf` |
-| Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | 2.41 (ff_cold) | 3.77 | 5.49 (ss_hot) | at most 9 | @@XNF@@ | extracted core, schematic mixer | `chain_nf` |
-| Chain DSB noise figure, mid and low mode, same estimate, dB | 6.87, 18.06 (ff_cold) | 10.13, 21.86 | 13.08, 24.98 (ss_hot) | | | extracted core, schematic mixer | `chain_nf` |
-| Supply power in normal mode, LO running, mW | 17.68 (ss_cold) | 21.43 | 24.87 (ff_cold) | at most 28 at tt | @@XPOWER@@ | extracted core | `chain` |
-| Supply power in mid and low mode, mW | 17.70, 17.72 (ss_cold) | 21.44, 21.48 | 24.87, 24.98 (ff_cold) | | | extracted core | `modes` |
-| Detector pick against the tank gain peak, codes | 0 | 0 | 1 (ss_hot) | at most 1 | @@XTUNE@@ | extracted core | `detector` |
-| Detector pick against the tank gain peak, ten mismatch samples at tt, codes | 0 | 0 | 0 | at most 1 | | extracted core | `detector` |
-| Test-mode search against the procedure's pick, at the corners and over ten samples at tt, codes | 0 | 0 | 0 | 0 | @@XSEARCH@@ | extracted core | `detector` |
-| test_out at the picked code, V | 0.842 (ss_cold) | 1.171 | 1.331 (ff_cold) | | @@XDETV@@ | extracted core | `detector` |
-| test_out at the picked code, ten mismatch samples at tt, V | 1.167 | | 1.180 | | | extracted core | `detector` |
-| Detector supply current in normal mode, uA | 0.0005 (ss_cold) | 0.015 | 0.032 (ss_hot) | | | extracted core | `chain` |
-| PMA differential phase margin, 1 pF a side, deg | 62.4 (ff_cold) | 65.1 | | at least 45 | 63.0 to 68.0 | extracted core | `stability` |
-| CMFB phase margin, 1 pF a side, deg | 61.2 (ff_cold) | 64.8 | | at least 45 | 63.5 to 67.1 | extracted core | `stability` |
-| Least PMA margin in mid and low mode, shunt closed, deg | 61.2 (ff_cold) | 64.8 | | at least 45 | 63.5 to 67.1 | extracted core | `stability` |
+| Conversion gain, -50 dBm at 2360 MHz to a 10 MHz IF, pins to pins, at the fused code, dB | 33.39 (ss_hot) | 35.58 | 37.82 (ff_cold) | at least 28 | 32.38 to 38.61 | extracted core | `chain` |
+| Conversion gain in high, mid and low mode, dB | 33.39, 21.41, 9.15 (ss_hot) | 35.58, 23.29, 10.90 | 37.82, 25.33, 12.63 (ff_cold) | | 32.35 to 38.50, 20.34 to 26.19, 7.84 to 13.69 | extracted core | `chain` |
+| Gain step from high to mid mode, dB | 11.98 (ss_hot) | 12.29 | 12.49 (ff_cold) | 10 to 14 | 12.02 to 12.38 | extracted core | `chain` |
+| Gain step from high to low mode, dB | 24.24 (ss_hot) | 24.69 | 25.19 (ff_cold) | 21 to 27 | 24.41 to 24.82 | extracted core | `chain` |
+| S11, worst from 2300 to 2400 MHz, high and mid mode, dB | -18.55 (tt) | -18.55 | -13.63 (ss_hot) | at most -7, stretch -10 | -19.29 to -14.55 | extracted core | `s11` |
+| S11, worst from 2300 to 2400 MHz, low mode, dB | -21.07 (tt) | -21.07 | -14.36 (ss_hot) | at most -7 | | extracted core | `s11` |
+| LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | 1.88 (ff_cold) | 2.63 | 3.47 (ss_hot) | at most 4.5, stretch 3.5 | 2.01 to 3.25 | extracted core | `lna_nf` |
+| Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | 2.47 (ff_cold) | 3.85 | 5.72 (ss_hot) | at most 9 | 2.67 to 5.82 | extracted core, schematic mixer | `chain_nf` |
+| Chain DSB noise figure, mid and low mode, same estimate, last computed on commit 7cd0ed0 before the Q path, dB | 6.87, 18.06 (ff_cold) | 10.13, 21.86 | 13.08, 24.98 (ss_hot) | | | extracted core, schematic mixer | `chain_nf` on commit 7cd0ed0 |
+| Supply power, LO running, mW | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) | at most 28 at tt | 17.47 to 24.48 | extracted core | `chain` |
+| Supply power in mid and low mode, mW | 17.70, 17.72 (ss_cold) | 21.44, 21.47 | 24.87, 24.98 (ff_cold) | | | extracted core | `chain` |
+| Detector pick against the tank gain peak, both with q_en high, codes | 0 | 0 | 1 (ss_hot) | at most 1 | 0 to 1 | extracted core | `detector` |
+| Detector pick against the tank gain peak, ten mismatch samples at tt, codes | 0 | | 0 | at most 1 | | extracted core | `detector` |
+| Test-mode search against the procedure's pick, at the corners and over ten samples at tt, codes | 0 | 0 | 0 | 0 | 0 at every crossing | extracted core | `detector` |
+| test_out at the picked code, V | 0.837 (ss_cold) | 1.165 | 1.321 (ff_cold) | | 0.834 to 1.315 | extracted core | `detector` |
+| test_out at the picked code, ten mismatch samples at tt, V | 1.154 | | 1.172 | | | extracted core | `detector` |
+| Detector supply current in normal mode, uA | 0.0003 (ss_cold) | 0.017 | 0.035 (ss_hot) | | | extracted core | `chain` |
+| PMA differential phase margin, 1 pF a side, deg | 62.4 (ff_cold) | 65.1 | 67.3 (ss_hot) | at least 45 | 63.0 to 68.0 | extracted core | `stability` |
+| CMFB phase margin, 1 pF a side, deg | 61.2 (ff_cold) | 64.8 | 68.9 (ss_hot) | at least 45 | 63.5 to 67.1 | extracted core | `stability` |
+| Least PMA margin in mid and low mode, shunt closed, deg | 61.2 (ff_cold) | 64.8 | 68.9 (ss_hot) | at least 45 | 63.5 to 67.1 | extracted core | `stability` |
 | IF common mode after a supply ramp from zero, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) | 0.8 to 1.0 | 0.8100 to 0.9907 | extracted core | `startup` |
 | IF common-mode error from vcm after start-up, mV | 0.04 (ss_hot) | 0.38 | 0.60 (ff_cold) | | | extracted core | `startup` |
 | Tank code after reset with code 6 on the fuse pins and no frame | 6 | 6 | 6 | 6 | 6 at every crossing | extracted core | `startup` |
 
+### Q channel
+
+The `iq` bench sets q_en with a frame 70 ns into the run, runs both LOs in quadrature and reads the I and Q outputs together over one IF period, 478 ns after the frame's rising csb, with a -50 dBm tone at 2360 MHz. The I/Q phase error is the distance of the Q output's phase from 90 degrees ahead of the I output's. The crossings run holds no Q row.
+
+| Parameter | Min | Typ (tt) | Max | Limit | From | Bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| I conversion gain with q_en set, dB | 32.90 (ss_hot) | 34.66 | 36.72 (ff_cold) | | extracted core | `iq` |
+| Q conversion gain, dB | 32.89 (ss_hot) | 34.66 | 36.73 (ff_cold) | at least 28 | extracted core | `iq` |
+| I/Q gain error, dB | 0.000 (tt) | 0.000 | 0.012 (ss_cold) | at most 0.3, stretch 0.2 | extracted core | `iq` |
+| I/Q gain error, ten mismatch samples at tt, dB | 0.009 | | 0.276 | at most 0.3, stretch 0.2 | extracted core | `iq` |
+| I/Q phase error, deg | 0.018 (ff_cold) | 0.030 | 0.090 (ss_cold) | at most 2, stretch 1 | extracted core | `iq` |
+| I/Q phase error, ten mismatch samples at tt, deg | 0.023 | | 0.422 | at most 2, stretch 1 | extracted core | `iq` |
+| Image rejection, dB | 59.61 (ss_cold) | 71.67 | 72.20 (ff_cold) | at least 30, stretch 35 | extracted core | `iq` |
+| Image rejection, ten mismatch samples at tt, dB | 35.97 | | 51.52 | at least 30, stretch 35 | extracted core | `iq` |
+| Q IF common mode after q_en rises, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) | 0.8 to 1.0 | extracted core | `iq` |
+| Q path supply current with q_en low, after reset, uA | 0.085 (ss_cold) | 0.434 | 0.649 (ss_hot) | at most 10 | extracted core | `iq` |
+| Supply power with q_en set, both LOs running, mW | 27.51 (ss_cold) | 33.81 | 39.21 (ff_cold) | at most 40 at tt | extracted core | `iq` |
+| Supply power with q_en low, LO running, mW | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) | at most 28 at tt | extracted core | `chain` |
+| Detector pick, with q_en high, against the tank gain peak with q_en low, codes | 1 | 1 | 1 | at most 1 | extracted core | `detector` |
+| The same, ten mismatch samples at tt, codes | 1 | | 1 | at most 1 | extracted core | `detector` |
+
+Three of the ten mismatch samples miss the 0.2 dB stretch limit on the I/Q gain error, at 0.246, 0.270 and 0.276 dB. Every other Q row, binding or stretch, was met at every corner and sample. With q_en low the tank's gain peak lies one code above the procedure's pick at every corner and sample, which is the full margin of its row.
+
 ### Linearity
 
-The specification judges IIP3 on the chain model. The `model` and `model_modes` benches fit the model at each corner to transistor block benches in each mode and simulate its two-tone test at -50 and -45 dBm a tone, 2360 and 2362 MHz. The `twotone` bench drives the same tones through the whole transistor channel, at -50 and -45 dBm in high mode and at -40 and -35 dBm in low mode, and the LNA alone. Both benches put each corner's code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. `twotone` runs outside CI, and its figures come from `make twotone` on commit 02d1b54, which differs from the CI run's commit only in the bench's printout for the plot and in documents. The model rows come from the CI run at commit 7cd0ed0.
+The specification judges IIP3 on the chain model. The `model` and `model_modes` benches fit the model at each corner to transistor block benches and simulate its two-tone test at -50 and -45 dBm a tone, 2360 and 2362 MHz. `model` fits high mode with q_en low. `model_modes` fits mid and low mode with q_en high and compares the model's Q gain in low mode with that of the transistor channel. Both benches put each corner's code on the fuse pins with no frame after reset. Tone levels are the available power of each tone from 100 ohm. The model rows come from the CI run at commit f6f0387.
+
+The `twotone` bench drives the same tones through the whole transistor channel, at -50 and -45 dBm in high mode and at -40 and -35 dBm in low mode, and the LNA alone. It runs outside CI, and its figures come from `make twotone` on commit 02d1b54. That commit predates the Q path and the smaller fixed capacitor, and the bench has not been run since, so its rows describe the earlier channel.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Crossings | From | Run |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| IIP3 of the chain model, high and mid mode, dBm | -24.95, -25.02 (ff_cold) | -22.11, -22.14 | -20.50, -20.50 (ss_hot) | at least -30 in high mode | -23.31 to -20.54 | model | `model`, `model_modes` |
-| IIP3 of the chain model, low mode, dBm | -12.96 (ff_cold) | -10.17 | -8.67 (ss_hot) | at least -21 | -11.26 to -8.96 | model | `model_modes` |
-| Model gain against the transistor chain at 10 and 100 MHz IF, worst absolute difference, dB | 0.11 (ss_cold) | 0.36 | 0.37 (ss_hot) | at most 1 | 0.11 to 0.67 | model, extracted core | `model` |
-| The same in mid and low mode, dB | 0.05 (ss_hot) | 0.11 | 0.19 (ff_cold) | at most 1 | 0.10 to 0.38 | model, extracted core | `model_modes` |
-| Input 1 dB compression point of the chain model, high, mid and low mode, dBm | -34.24, -34.28, -21.96 (ff_cold) | -31.69, -31.71, -19.52 | -29.92, -29.91, -18.09 (ss_hot) | | | model | `model`, `model_modes` |
+| IIP3 of the chain model, high and mid mode, dBm | -24.94, -23.85 (ff_cold) | -21.94, -20.78 | -20.12, -19.23 (ss_hot) | at least -30 in high mode | -23.31 to -20.54 | model | `model`, `model_modes` |
+| IIP3 of the chain model, low mode, dBm | -11.79 (ff_cold) | -8.73 | -7.39 (ss_hot) | at least -21 | -11.26 to -8.96 | model | `model_modes` |
+| IM3 slope of the chain model between the two levels, high and low mode | 2.996 (tt, ss_hot), 2.937 (ss_hot) | 2.996, 2.994 | 3.009, 3.032 (ss_cold) | 2.8 to 3.2 | | model | `model`, `model_modes` |
+| Model gain against the transistor chain at 10 and 100 MHz IF, worst absolute difference, dB | 0.12 (ss_cold) | 0.31 | 0.37 (ss_hot) | at most 1 | 0.11 to 0.67 | model, extracted core | `model` |
+| The same in mid and low mode, dB | 0.10 (ss_cold) | 0.18 | 0.31 (ss_hot) | at most 1 | 0.10 to 0.38 | model, extracted core | `model_modes` |
+| Model Q gain against the transistor channel, low mode with q_en set, 10 MHz IF, dB | 0.02 (ss_hot) | 0.02 | 0.19 (ff_cold) | at most 1 | | model, extracted core | `model_modes` |
+| Input 1 dB compression point of the chain model, high, mid and low mode, dBm | -34.27, -33.05, -20.83 (ff_cold) | -31.54, -30.26, -18.17 | -29.62, -28.84, -16.90 (ss_hot) | | | model | `model`, `model_modes` |
 | IIP3 of the transistor chain at the IF pins, high mode, mean of both levels, dBm | -25.01 (ff_cold) | -22.24 | -20.89 (ss_hot) | design target at least -27 | -23.51 to -20.55 | extracted core | `make twotone`, commit 02d1b54 |
 | IIP3 of the transistor chain at the IF pins, low mode, dBm | -12.89 (ff_cold) | -10.43 | -9.01 (ss_hot) | design target at least -21 | -11.63 to -9.42 | extracted core | `make twotone`, commit 02d1b54 |
 | IIP3 of the LNA alone, at the tank, high and low mode, dBm | -12.91, -1.72 (ff_cold) | -10.30, 0.79 | -6.13 (ss_cold), 2.39 (ss_hot) | | | extracted core | `make twotone`, commit 02d1b54 |
 | IM3 slope of the transistor chain between the two levels, high and low mode | 2.96 (ss_hot), 3.09 (tt) | 2.98, 3.09 | 2.98 (tt), 3.16 (ss_hot) | 2.8 to 3.2 | 2.95 to 3.00 in high mode | extracted core | `make twotone`, commit 02d1b54 |
 
-The crossings column of the linearity table comes from the crossings run on commit 17c5094, whose codes equal those of the CI run's commit at every crossing.
+The crossings column of the linearity table comes from the crossings run on commit 17c5094, before the Q path, whose codes equal those of commit 7cd0ed0 at every crossing.
 
 ### Mismatch at the supply ends
 
-The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` bench at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI, on the extracted core. The bench and its blocks are the same at the CI run's commit. Both start-up rows were met.
+The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` bench at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI, on the extracted core. Both start-up rows were met. The run predates the Q path, and it has not been repeated since the PMA gained its common-mode feedback port for the Q channel.
 
 | Parameter | ss_hot | ff_cold | Limit |
 | --- | --- | --- | --- |
@@ -162,7 +191,7 @@ The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` be
 
 ### Drawn cells
 
-The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which ended SIGNOFF PASS in the CI run at commit 7cd0ed0. The array's row was taken again outside CI after its fixed capacitor was made smaller for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at the same three corners.
+The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold. The lna_core row comes from the CI run at commit 7cd0ed0, which ended SIGNOFF PASS, and the core's layout has not changed since. The array's row was taken outside CI after its fixed capacitor was made smaller for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at the same three corners. Both cells also pass LVS inside the CI run at commit f6f0387, where the channel's benches simulate them from their extractions.
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
@@ -171,21 +200,21 @@ The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_col
 
 ## Chain model
 
-For long records, use the Verilog-A model `model/bentune_chain.va`, compiled by `make model` into `build/model/bentune_chain.osdi`. It has the ports rf_p, rf_n, if_p and if_n, presents the LNA's input admittance at the tone, and drives the IF pins about vcm through the PMA's output resistance, so you load it with 1 pF a side as the IP. It runs with a fixed internal LO at lo_freq, and ngspice loads it with `pre_osdi` or the `osdi` command. The `model` bench fits its parameters at every corner and writes them as the `.model` line of its model decks (`model_sweep.sp` in each corner's run folder). These are the parameters of the CI run at commit 7cd0ed0 at tt, in high mode:
+For long records, use the Verilog-A model `model/bentune_chain.va`, compiled by `make model` into `build/model/bentune_chain.osdi`. It has the ports rf_p, rf_n, if_p, if_n, if_q_p and if_q_n, presents the LNA's input admittance at the tone, and drives each IF pair about vcm through the PMA's output resistance, so you load it with 1 pF a side as the IP. It runs with a fixed internal LO at lo_freq, and its Q mixer takes the LO a quarter period later, so that for a tone above the LO the Q IF leads the I IF by 90 degrees, as on the IP. ngspice loads it with `pre_osdi` or the `osdi` command. The `model` bench fits its parameters at every corner and writes them as the `.model` line of its model decks (`model_sweep.sp` in each corner's run folder). These are the parameters of the CI run at commit f6f0387 at tt, in high mode with q_en low:
 
 ```
-.model chain_model bentune_chain rin=104.013 cin=0 inverse_lin=2.08241e+07 tone_freq=2.36e+09
-+ lna_gm=0.0217319 lna_k3=24.5856 lna_k5=-990.463 lna_q3=66.9638 lna_q5=-2133.73
-+ tank_f0=2.3575e+09 tank_q=6.62876 tank_r=1000 lo_freq=2.35e+09
+.model chain_model bentune_chain rin=103.291 cin=0 inverse_lin=2.04134e+07 tone_freq=2.36e+09
++ lna_gm=0.0213858 lna_k3=18.4985 lna_k5=-737.006 lna_q3=57.3578 lna_q5=-1756.76
++ tank_f0=2.3775e+09 tank_q=6.45201 tank_r=1000 lo_freq=2.35e+09
 + mix_gain=0.997716 mix_k3=-2.23218 mix_k5=0.807688 mix_q3=-0.506186 mix_q5=2.18224 mix_pole=3.76909e+08
-+ pma_gain=2.88505 pma_k3=-0.00752622 pma_k5=-0.0615949 pma_rout=692.16 vcm=0.9
++ mix_gain_q=0.997716 pma_gain=2.88505 pma_k3=-0.00752622 pma_k5=-0.0615949 pma_rout=692.16 vcm=0.9
 ```
 
-The model's figures hold for tones near 2360 MHz, where its input admittance and AM-PM were fitted, and for an IF within the PMA's pole. It has no noise, no memory and no LO feedthrough. The `model_modes` bench writes the mid and low mode parameters the same way.
+The model's figures hold for tones near 2360 MHz, where its input admittance and AM-PM were fitted, and for an IF within the PMA's pole. It has no noise, no memory and no LO feedthrough, and its I and Q outputs are exactly balanced unless you set mix_gain_q apart from mix_gain. The `model_modes` bench writes the mid and low mode parameters the same way, with the Q mixer fitted from its own block bench.
 
 ## Plots
 
-Each plot names in its caption the run that made it, here the CI run at commit 7cd0ed0 and `make twotone` at commit 02d1b54. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
+Each plot names in its caption the run that made it, here the CI run at commit 7cd0ed0 and, for the transistor two-tone points, `make twotone` at commit 02d1b54. Both runs predate the Q path, and the plots have not yet been drawn from the CI run at commit f6f0387. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
 
 ![Tank gain against code](plots/tank_gain.png)
 
@@ -221,27 +250,30 @@ Layout of the tank array, with each unit's switch on the differential axis.
 
 ## Known limits
 
-Both noise figures are estimates from .noise. ngspice has no periodic noise analysis, so the chain figure is taken at frozen LO phases on the schematic mixer, with each mixer device's flicker noise weighted by its phase-averaged transfer to the IF. The PMA's flicker is summed in amplitude over the phases, which bounds it from above.
+Both noise figures are estimates from .noise. ngspice has no periodic noise analysis, so the chain figure is taken at frozen LO phases on the schematic mixer, with each mixer device's flicker noise weighted by its phase-averaged transfer to the IF. The PMA's flicker is summed in amplitude over the phases, which bounds it from above. The chain figure is computed in high mode only.
 
 Only the LNA core and the tank array are extracted, and with capacitance only. Every other block is simulated from its schematic, the wiring between the drawn cells and the inductors is an estimate, and every inductor is a lumped model with a Q of 8.
 
-Silicon is expected to move the tank's peak down. The codes below the pick absorb that shift, and the array can follow a downward shift of at least 185 MHz at every CI corner, about three codes. At ff_cold the peak of code 7 lies 5 MHz above 2350 MHz, so the array cannot tune higher there.
+Silicon is expected to move the tank's peak down. The codes below the pick absorb that shift, and the array can follow a downward shift of at least 175 MHz at every CI corner, about three codes. At ff_cold the peak of code 7 lies 45 MHz below 2350 MHz, which is all the range left above the pick there.
 
 | Tuning on the extracted core | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| code picked by the tester procedure (`chain`, `detector`) and by the search | 4 | 2 | 2 | 7 |
-| tank gain peak of the same channel in normal mode (`detector`) | 4 | 2 | 3 | 7 |
-| downward shift that code 0 can still bring back, MHz (`s11`) | 300 | 185 | 195 | 425 |
-| upward shift that code 7 can still bring back, MHz (`s11`) | 130 | 250 | 245 | 5 |
+| code picked by the tester procedure (`detector`) and by the search | 4 | 2 | 2 | 6 |
+| tank gain peak of the same channel in normal mode, q_en high (`detector`) | 4 | 2 | 3 | 6 |
+| tank gain peak with q_en low (`detector`) | 5 | 3 | 3 | 7 |
+| downward shift that code 0 can still bring back, MHz (`s11`) | 265 | 175 | 190 | 350 |
+| upward shift that code 7 can still bring back, MHz (`s11`) | 150 | 255 | 245 | 45 |
 
-These figures come from the CI run at commit 7cd0ed0. Near the band centre two adjacent codes can read almost the same. At ss_hot codes 2 and 3 lie 0.09 % apart in normal-mode gain, and the procedure reads code 2 1.3 mV above code 3 and picks it, within the tuning row's one code of the peak at 3. Readings within 0.5 mV of the highest count as equal, and the lowest of their codes is fused, so that the pick does not hang on the order in which the codes are read.
+These figures come from the CI run at commit f6f0387. Near the band centre two adjacent codes can read almost the same. At ss_hot codes 2 and 3 lie 0.19 % apart in normal-mode gain, and the procedure reads code 2 1.7 mV above code 3 and picks it, within the tuning row's one code of the peak at 3. Readings within 0.5 mV of the highest count as equal, and the lowest of their codes is fused, so that the pick does not hang on the order in which the codes are read.
 
-On transistors, conversion gain is measured at one RF tone in each mode (2360 MHz, a 10 MHz IF), and at 2450 MHz (a 100 MHz IF) in the `model` and `model_modes` benches. The gain against IF frequency in the plots comes from the chain model. Transients of the channel with the LO running take 10 ps steps in the model benches and 20 ps in `chain`, where the conversion gain reads about 0.08 dB under its value at 5 ps.
+The procedure runs with q_en high, and the Q mixer's input loads the tank. With q_en low the tank's gain peak lies one code above the fused code at every CI corner and mismatch sample. The rows taken with q_en low, the conversion gain among them, are read at the fused code.
+
+On transistors, conversion gain is measured at one RF tone in each mode (2360 MHz, a 10 MHz IF), and at 2450 MHz (a 100 MHz IF) in the `model` and `model_modes` benches. The gain against IF frequency in the plots comes from the chain model. Transients of the channel with the LO running take 10 ps steps in the model benches, 15 ps in `iq` and 20 ps in `chain`, where the conversion gain reads about 0.08 dB under its value at 5 ps.
 
 The chain's transistor IIP3 comes from transient two-tone runs on even 10 ps steps at the simulator's default tolerances.
 
-The register's read-back on sdo is checked bit by bit in its Icarus testbench (`logic_bench`), not in the ngspice benches. The tuning and search rows over mismatch run at tt only, and the start-up row over mismatch runs at ss_hot and ff_cold outside CI. The IF differential offset, up to 33.4 mV over 30 mismatch samples, is held by no row.
+The register's read-back on sdo is checked bit by bit in its Icarus testbench (`logic_bench`), not in the ngspice benches. The rows over mismatch run at tt only, and the start-up row over mismatch runs at ss_hot and ff_cold outside CI. The IF differential offset, up to 33.4 mV over 30 mismatch samples, is held by no row.
 
-The chain model reads its IIP3 within 0.39 dB of the transistor chain's two-tone figure in high mode and within 0.42 dB in low mode (see the linearity table). It carries the LNA's and the mixer's AM-PM, and holds every stage at the turning point of its polynomial, but it has no memory, so any bias modulation at the tones' difference frequency is not in it.
+The transistor two-tone figures predate the Q path, and the model's IIP3 has not been compared with the transistor channel since. On commit 7cd0ed0 the model read its IIP3 within 0.39 dB of the transistor chain's two-tone figure in high mode and within 0.42 dB in low mode. It carries the LNA's and the mixer's AM-PM, and holds every stage at the turning point of its polynomial, but it has no memory, so any bias modulation at the tones' difference frequency is not in it.
 
-Every stretch row was met at every CI corner, and the transistor chain met its two-tone design targets of -27 dBm in high mode and -21 dBm in low mode (`make twotone`). The worst LNA noise figure (3.47 dB at ss_hot) lies 0.03 dB inside its 3.5 dB stretch limit.
+Every binding row was met at every CI corner and mismatch sample. Every stretch row was met except the I/Q gain error over mismatch, which three of the ten samples miss (see the Q channel table). The worst LNA noise figure (3.47 dB at ss_hot) lies 0.03 dB inside its 3.5 dB stretch limit, and the least image rejection over mismatch (35.97 dB) lies 0.97 dB inside its 35 dB stretch limit. On commit 02d1b54, before the Q path, the transistor chain met its two-tone design targets of -27 dBm in high mode and -21 dBm in low mode (`make twotone`).
