@@ -118,7 +118,7 @@ The crossings column was taken before the Q path was added, so its ranges belong
 | LNA noise figure at 2350 MHz, source at 290 K, estimate from .noise, dB | 1.88 (ff_cold) | 2.63 | 3.47 (ss_hot) | at most 4.5, stretch 3.5 | 2.01 to 3.25 | extracted core | `lna_nf` |
 | Chain DSB noise figure at a 1 MHz IF, estimate from .noise at frozen LO phases, dB | 2.47 (ff_cold) | 3.85 | 5.72 (ss_hot) | at most 9 | 2.67 to 5.82 | extracted core, schematic mixer | `chain_nf` |
 | Chain DSB noise figure, mid and low mode, same estimate, last computed on commit 7cd0ed0 before the Q path, dB | 6.87, 18.06 (ff_cold) | 10.13, 21.86 | 13.08, 24.98 (ss_hot) | | | extracted core, schematic mixer | `chain_nf` on commit 7cd0ed0 |
-| Supply power, LO running, mW | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) | at most 28 at tt | 17.47 to 24.48 | extracted core | `chain` |
+| Supply power with q_en low, LO running, mW | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) | at most 28 at tt | 17.47 to 24.48 | extracted core | `chain` |
 | Supply power in mid and low mode, mW | 17.70, 17.72 (ss_cold) | 21.44, 21.47 | 24.87, 24.98 (ff_cold) | | | extracted core | `chain` |
 | Detector pick against the tank gain peak, both with q_en high, codes | 0 | 0 | 1 (ss_hot) | at most 1 | 0 to 1 | extracted core | `detector` |
 | Detector pick against the tank gain peak, ten mismatch samples at tt, codes | 0 | | 0 | at most 1 | | extracted core | `detector` |
@@ -150,11 +150,10 @@ The `iq` bench sets q_en with a frame 70 ns into the run, runs both LOs in quadr
 | Q IF common mode after q_en rises, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) | 0.8 to 1.0 | extracted core | `iq` |
 | Q path supply current with q_en low, after reset, uA | 0.085 (ss_cold) | 0.434 | 0.649 (ss_hot) | at most 10 | extracted core | `iq` |
 | Supply power with q_en set, both LOs running, mW | 27.51 (ss_cold) | 33.81 | 39.21 (ff_cold) | at most 40 at tt | extracted core | `iq` |
-| Supply power with q_en low, LO running, mW | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) | at most 28 at tt | extracted core | `chain` |
 | Detector pick, with q_en high, against the tank gain peak with q_en low, codes | 1 | 1 | 1 | at most 1 | extracted core | `detector` |
 | The same, ten mismatch samples at tt, codes | 1 | | 1 | at most 1 | extracted core | `detector` |
 
-Three of the ten mismatch samples miss the 0.2 dB stretch limit on the I/Q gain error, at 0.246, 0.270 and 0.276 dB. Every other Q row, binding or stretch, was met at every corner and sample. With q_en low the tank's gain peak lies one code above the procedure's pick at every corner and sample, which is the full margin of its row.
+Three of the ten mismatch samples miss the 0.2 dB stretch limit on the I/Q gain error, at 0.246, 0.270 and 0.276 dB. Every other Q row, binding or stretch, was met at every corner and sample.
 
 ### Linearity
 
@@ -266,7 +265,7 @@ Silicon is expected to move the tank's peak down. The codes below the pick absor
 
 These figures come from the CI run at commit f6f0387. Near the band centre two adjacent codes can read almost the same. At ss_hot codes 2 and 3 lie 0.19 % apart in normal-mode gain, and the procedure reads code 2 1.7 mV above code 3 and picks it, within the tuning row's one code of the peak at 3. Readings within 0.5 mV of the highest count as equal, and the lowest of their codes is fused, so that the pick does not hang on the order in which the codes are read.
 
-The procedure runs with q_en high, and the Q mixer's input loads the tank. With q_en low the tank's gain peak lies one code above the fused code at every CI corner and mismatch sample. The rows taken with q_en low, the conversion gain among them, are read at the fused code.
+The procedure runs with q_en high, and the Q mixer's input loads the tank. With q_en low the tank's gain peak lies one code above the fused code at every CI corner and mismatch sample, which uses the full margin of the tuning_q_off row. The rows taken with q_en low, the conversion gain among them, are read at the fused code.
 
 On transistors, conversion gain is measured at one RF tone in each mode (2360 MHz, a 10 MHz IF), and at 2450 MHz (a 100 MHz IF) in the `model` and `model_modes` benches. The gain against IF frequency in the plots comes from the chain model. Transients of the channel with the LO running take 10 ps steps in the model benches, 15 ps in `iq` and 20 ps in `chain`, where the conversion gain reads about 0.08 dB under its value at 5 ps.
 
