@@ -103,7 +103,7 @@ Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode and Q channel rows. Min and max are taken over the four CI corners, with the corner in parentheses. Rows over mismatch give the least and greatest of ten fixed-seed samples at tt. A blank cell is a figure that the run does not record. Every figure outside the crossings column comes from the CI run at commit f6f0387, in which all 41 specification rows were met. Figures are in high mode unless a row names another.
+The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode and Q channel rows. Min and max are taken over the four CI corners, with the corner in parentheses. Rows over mismatch give the least and greatest of ten fixed-seed samples at tt. A blank cell is a figure that the run does not record. Every figure outside the crossings column comes from the CI run at commit f6f0387, in which all 41 specification rows were met. That run ended SIGNOFF FAIL on its planted faults, because the patches of shunt_on_gain0 and q_lo_swapped no longer apply to the channel's netlist, so neither fault was run. The other five faults were caught. Figures are in high mode unless a row names another.
 
 The crossings column was taken before the Q path was added, so its ranges belong to the earlier channel, without the Q mixer's load on the tank and with the larger fixed capacitor. It gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 17c5094, with `chain`, `detector` and `chain_nf` run again at every crossing on commit 7cd0ed0 (Crossings, Results). Its mode rows come from the `modes` bench, which the `chain` bench has since replaced.
 
@@ -190,7 +190,7 @@ The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` be
 
 ### Drawn cells
 
-The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold. The lna_core row comes from the CI run at commit 7cd0ed0, which ended SIGNOFF PASS, and the core's layout has not changed since. The array's row was taken outside CI after its fixed capacitor was made smaller for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at the same three corners. Both cells also pass LVS inside the CI run at commit f6f0387, where the channel's benches simulate them from their extractions.
+The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold. The CI run at commit f6f0387 stopped after the channel's failed fault check, before either cell's own sign-off. The lna_core row comes from the CI run at commit 7cd0ed0, which ended SIGNOFF PASS, and the core's layout has not changed since. The array's row was taken outside CI after its fixed capacitor was made smaller for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at the same three corners. Both cells also pass LVS inside the CI run at commit f6f0387, where the channel's benches simulate them from their extractions.
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
@@ -213,7 +213,7 @@ The model's figures hold for tones near 2360 MHz, where its input admittance and
 
 ## Plots
 
-Each plot names in its caption the run that made it, here the CI run at commit 7cd0ed0 and, for the transistor two-tone points, `make twotone` at commit 02d1b54. Both runs predate the Q path, and the plots have not yet been drawn from the CI run at commit f6f0387. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
+Each plot names in its caption the run that made it, here the CI run at commit f6f0387 and, for the transistor two-tone points, `make twotone` at commit 02d1b54, before the Q path. `make datasheet-plots` draws them from the last `signoff run signoff/bentune.toml`, with the transistor two-tone points from `make twotone`.
 
 ![Tank gain against code](plots/tank_gain.png)
 
@@ -237,7 +237,7 @@ Conversion gain against IF frequency from the chain model, with the transistor c
 
 ![Two-tone response](plots/model_two_tone.png)
 
-IF fundamental and IM3 product of the chain model against tone level at tt, with the transistor chain's two readings and the intercept.
+IF fundamental and IM3 product of the chain model against tone level at tt, with the transistor chain's two readings and the intercept from `make twotone` at commit 02d1b54, before the Q path.
 
 ![lna_core layout](plots/lna_core.png)
 
