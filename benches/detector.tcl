@@ -15,8 +15,9 @@ copy_levels
 # Procedure frames start every 190 ns from 90 ns: a dummy, then a test
 # frame for each code from 0 up to 7, each read 171 to 181 ns after its
 # rising csb, while the next frame is shifted in and before it is applied.
-# The procedure runs with q_en high, as the radio does. The run ends with the last reading, because the `chain` bench
-# fuses the pick and the `modes` bench holds the array through mode frames.
+# The procedure runs with q_en high, as the radio does. The run ends with
+# the last reading, because the `chain` bench holds a fused code through
+# mode frames.
 set frames {{90 1 1 00 000}}
 for {set code 0} {$code < 8} {incr code} {
     lappend frames [list [expr {280 + 190*$code}] 1 1 00 [format %03b $code]]
