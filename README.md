@@ -14,95 +14,146 @@ The LNA is a differential cascode with inductive source degeneration and a tank 
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit 7cd0ed0, unless a section names another run. It ended SIGNOFF PASS on all three configurations, with `signoff/pending` empty at that commit, and took 28.2 minutes on 8 cores (the specification's runs 20.8 minutes, the planted faults 7.0 minutes). The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks. Rows are taken in high mode, at the code that the tester procedure picks at each corner.
+Every figure below comes from one clean-clone `.ci/run` at commit f6f0387, unless a section names another run. It ended SIGNOFF FAIL on `signoff/bentune.toml`, with `signoff/pending` empty. The specification's stage passed all 41 of its items, but two of the seven planted faults could not be applied, as the table of faults below gives. `make test` stops at the first configuration that fails, so `signoff/lna_core.toml` and `signoff/tune_array.toml` were not run. The specification's runs took 33.6 minutes on 8 cores and the planted faults 6.3 minutes. The whole run, from the clean clone to the verdict, took 40.3 minutes, which is over the 30 minutes that CI is meant to take.
+
+The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks. Rows are taken in high mode with q_en low, at the code that the test-mode search gives at each corner, and the search row holds that code to the tester procedure's pick. The procedure and the search run with q_en high, as the radio does, and so do the rows of the `iq` bench.
 
 | Row | Limit | tt | Worst corner | From | Run |
 | --- | --- | --- | --- | --- | --- |
-| function_tt (whole channel works) | at least 28 dB | 35.76 dB | tt only | extracted core | `chain` |
-| conversion_gain at 10 MHz IF | at least 28 dB | 35.76 dB | 33.85 dB (ss_hot) | extracted core | `chain` |
-| s11, 2300 to 2400 MHz | at most -7 dB | -18.47 dB | -13.62 dB (ss_hot) | extracted core | `s11` |
-| s11_stretch | at most -10 dB | -18.47 dB | -13.62 dB (ss_hot) | extracted core | `s11` |
+| function_tt (whole channel works) | at least 28 dB | 35.58 dB | tt only | extracted core | `chain` |
+| conversion_gain at 10 MHz IF | at least 28 dB | 35.58 dB | 33.39 dB (ss_hot) | extracted core | `chain` |
+| s11, 2300 to 2400 MHz | at most -7 dB | -18.55 dB | -13.63 dB (ss_hot) | extracted core | `s11` |
+| s11_stretch | at most -10 dB | -18.55 dB | -13.63 dB (ss_hot) | extracted core | `s11` |
 | lna_nf at 2350 MHz | at most 4.5 dB | 2.63 dB | 3.47 dB (ss_hot) | extracted core | `lna_nf` |
 | lna_nf_stretch | at most 3.5 dB | 2.63 dB | 3.47 dB (ss_hot) | extracted core | `lna_nf` |
-| chain_nf, DSB at 1 MHz IF (an estimate from .noise at frozen LO phases) | at most 9 dB | 3.77 dB | 5.49 dB (ss_hot) | extracted core, schematic mixer | `chain_nf` |
-| power | at most 28 mW | 21.43 mW | tt only | extracted core | `chain` |
-| tuning, detector code against the tank gain peak | at most 1 code | 0 | 1 (ss_hot) | extracted core | `detector` |
+| chain_nf, DSB at 1 MHz IF (an estimate from .noise at frozen LO phases) | at most 9 dB | 3.85 dB | 5.72 dB (ss_hot) | extracted core, schematic mixer | `chain_nf` |
+| power | at most 28 mW | 21.44 mW | tt only | extracted core | `chain` |
+| tuning, procedure's code against the tank gain peak, both with q_en high | at most 1 code | 0 | 1 (ss_hot) | extracted core | `detector` |
 | tuning_mismatch, ten samples at tt | at most 1 code | | 0 (every sample) | extracted core | `detector` |
 | pma_stability, differential phase margin | at least 45 deg | 65.1 deg | 62.4 deg (ff_cold) | extracted core | `stability` |
 | cmfb_stability, CM phase margin | at least 45 deg | 64.8 deg | 61.2 deg (ff_cold) | extracted core | `stability` |
 | startup, IF common mode after a supply ramp | 0.8 to 1.0 V | 0.9004 V | 0.9906 V (ff_cold), 0.8100 V (ss_hot) | extracted core | `startup` |
-| iip3, chain model | at least -30 dBm | -22.11 dBm | -24.95 dBm (ff_cold) | model | `model` |
-| model_gain, model against the transistor chain at 10 and 100 MHz IF | at most 1 dB | 0.36 dB | 0.37 dB (ss_hot) | model, extracted core | `model` |
-| logic_bench, failures of the register's testbench | 0 | 0 of 56746 checks | no corners | RTL | `logic_bench` |
-| logic_reset, unknown outputs after reset | 0 | 0 of 7168 output bits | no corners | RTL | `logic_reset` |
+| iip3, chain model | at least -30 dBm | -21.94 dBm | -24.94 dBm (ff_cold) | model | `model` |
+| model_gain, model against the transistor chain at 10 and 100 MHz IF | at most 1 dB | 0.31 dB | 0.37 dB (ss_hot) | model, extracted core | `model` |
+| logic_bench, failures of the register's testbench | 0 | 0 of 95421 checks | no corners | RTL | `logic_bench` |
+| logic_reset, unknown outputs after reset | 0 | 0 of 8192 output bits, in reset and after it | no corners | RTL | `logic_reset` |
 | logic_route, DRC, antenna and routing violations | 0 | 0 | no corners | routed layout | `logic_flow` |
-| logic_setup, worst setup slack, 5 % derate | at least 0 ns | | 1.635 ns (slow) | routed layout | `logic_flow` |
-| logic_hold, worst hold slack, 5 % derate | at least 0 ns | | 0.115 ns (fast) | routed layout | `logic_flow` |
+| logic_setup, worst setup slack, 5 % derate | at least 0 ns | | 1.540 ns (slow) | routed layout | `logic_flow` |
+| logic_hold, worst hold slack, 5 % derate | at least 0 ns | | 0.167 ns (fast) | routed layout | `logic_flow` |
 
-The project adds rows of its own in `signoff/bentune.toml`, all met:
+The project adds rows of its own in `signoff/bentune.toml`. Every one is met except the stretch row iq_gain_error_mismatch_stretch, which three of the ten samples miss:
 
 | Row | Limit | tt | Worst corner | From | Run |
 | --- | --- | --- | --- | --- | --- |
-| gain_step_mid, high minus mid mode | 10 to 14 dB | 12.29 dB | 11.98 dB (ss_hot), 12.48 dB (ff_cold) | extracted core | `modes` |
-| gain_step_low, high minus low mode | 21 to 27 dB | 24.62 dB | 24.19 dB (ss_hot), 25.00 dB (ff_cold) | extracted core | `modes` |
-| s11_modes, mid and low modes | at most -7 dB | -18.47 dB | -13.62 dB (ss_hot) | extracted core | `s11` |
+| gain_step_mid, high minus mid mode | 10 to 14 dB | 12.29 dB | 11.98 dB (ss_hot), 12.49 dB (ff_cold) | extracted core | `chain` |
+| gain_step_low, high minus low mode | 21 to 27 dB | 24.69 dB | 24.24 dB (ss_hot), 25.19 dB (ff_cold) | extracted core | `chain` |
+| s11_modes, mid and low modes | at most -7 dB | -18.56 dB | -13.63 dB (ss_hot) | extracted core | `s11` |
 | stability_modes, least PMA margin in mid and low modes | at least 45 deg | 64.8 deg | 61.2 deg (ff_cold) | extracted core | `stability` |
-| iip3_low, chain model in low mode | at least -21 dBm | -10.17 dBm | -12.96 dBm (ff_cold) | model | `model_modes` |
-| model_gain_modes, mid and low modes at 10 and 100 MHz IF | at most 1 dB | 0.11 dB | 0.19 dB (ff_cold) | model, extracted core | `model_modes` |
-| iip3_slope, IM3 slope beside iip3 | 2.8 to 3.2 | 3.00 | 2.995 to 3.009 | model | `model` |
-| iip3_low_slope, IM3 slope beside iip3_low | 2.8 to 3.2 | 3.03 | 3.012 to 3.040 | model | `model_modes` |
+| iip3_low, chain model in low mode | at least -21 dBm | -8.73 dBm | -11.79 dBm (ff_cold) | model | `model_modes` |
+| model_gain_modes, mid and low modes at 10 and 100 MHz IF | at most 1 dB | 0.18 dB | 0.31 dB (ss_hot) | model, extracted core | `model_modes` |
+| iip3_slope, IM3 slope beside iip3 | 2.8 to 3.2 | 3.00 | 2.996 to 3.009 | model | `model` |
+| iip3_low_slope, IM3 slope beside iip3_low | 2.8 to 3.2 | 2.99 | 2.937 to 3.032 | model | `model_modes` |
 | search, test-mode search against the procedure's pick | 0 codes | 0 | 0 at every corner | extracted core | `detector` |
 | search_mismatch, ten samples at tt | 0 codes | | 0 (every sample) | extracted core | `detector` |
 | startup_code, tank code after reset with code 6 fused | 6 | 6 | 6 at every corner | RTL in the channel | `startup` |
+| tuning_q_off, procedure's code against the tank gain peak with q_en low | at most 1 code | 1 | 1 at every corner | extracted core | `detector` |
+| q_gain, Q conversion gain at 10 MHz IF | at least 28 dB | 34.66 dB | 32.89 dB (ss_hot) | extracted core | `iq` |
+| iq_gain_error | at most 0.3 dB | 0.000 dB | 0.012 dB (ss_cold) | extracted core | `iq` |
+| iq_gain_error_mismatch, ten samples at tt | at most 0.3 dB | | 0.276 dB (sample 8) | extracted core | `iq` |
+| iq_gain_error_stretch | at most 0.2 dB | 0.000 dB | 0.012 dB (ss_cold) | extracted core | `iq` |
+| iq_gain_error_mismatch_stretch | at most 0.2 dB | | 0.276 dB (sample 8), missed by samples 5, 8 and 9 | extracted core | `iq` |
+| iq_phase_error | at most 2 deg | 0.030 deg | 0.090 deg (ss_cold) | extracted core | `iq` |
+| iq_phase_error_mismatch, ten samples at tt | at most 2 deg | | 0.422 deg (sample 9) | extracted core | `iq` |
+| iq_phase_error_stretch | at most 1 deg | 0.030 deg | 0.090 deg (ss_cold) | extracted core | `iq` |
+| iq_phase_error_mismatch_stretch | at most 1 deg | | 0.422 deg (sample 9) | extracted core | `iq` |
+| image_rejection | at least 30 dB | 71.67 dB | 59.61 dB (ss_cold) | extracted core | `iq` |
+| image_rejection_mismatch, ten samples at tt | at least 30 dB | | 35.97 dB (sample 8) | extracted core | `iq` |
+| image_rejection_stretch | at least 35 dB | 71.67 dB | 59.61 dB (ss_cold) | extracted core | `iq` |
+| image_rejection_mismatch_stretch | at least 35 dB | | 35.97 dB (sample 8) | extracted core | `iq` |
+| power_iq, q_en high | at most 40 mW | 33.81 mW | tt only | extracted core | `iq` |
+| q_startup, Q IF common mode after q_en rises | 0.8 to 1.0 V | 0.9004 V | 0.9906 V (ff_cold), 0.8100 V (ss_hot) | extracted core | `iq` |
+| q_off_current, Q path with q_en low | at most 10 uA | 0.434 uA | 0.649 uA (ss_hot) | extracted core | `iq` |
+| model_gain_q, model's Q gain against the transistors in low mode | at most 1 dB | 0.02 dB | 0.19 dB (ff_cold) | model, extracted core | `model_modes` |
 
-The six planted faults are caught, each by a row at every corner where a corner applies:
+Five of the seven planted faults are caught, each by a row at every corner where a corner applies. The patches of the other two no longer apply to `spice/bentune_rx.spice`, whose mixer instances gained a port for clearing the Gm bias, so those faults were not tried and the faults stage ended in error:
 
 | Planted fault (`tests/faults/`) | Caught by | Figure with the fault |
 | --- | --- | --- |
 | PMA Miller capacitors drawn 4 um square | pma_stability | 11.3 to 12.5 deg |
-| PMA feedback resistors drawn 246 um long | iip3, on the model | -32.1 to -35.3 dBm |
-| PMA feedback resistors drawn 2.46 um long | the PMA's 60 deg design target at ff_cold (`tests/faults/pma_margin_target.tcl`) | below the target |
-| frame loaded on the falling edge of csb | logic_bench | 3858 failures |
-| code loaded by every frame, test_en or not | logic_bench | 5386 failures |
-| mixer shunt switched by gain0 alone | gain_step_low | 12.1 to 12.5 dB |
+| PMA feedback resistors drawn 246 um long | iip3, on the model | -31.7 to -35.2 dBm |
+| PMA feedback resistors drawn 2.46 um long | the PMA's 60 deg design target at ff_cold (`tests/faults/pma_margin_target.tcl`) | 46.22 deg |
+| frame loaded on the falling edge of csb | logic_bench | 7525 failures |
+| code loaded by every frame, test_en or not | logic_bench | 8048 failures |
+| mixer shunt switched by gain0 alone | gain_step_low, rerunning `chain` | not tried, the patch does not apply |
+| Q LO pair swapped at the top level | iq_phase_error, rerunning `iq` | not tried, the patch does not apply |
 
-An open gate in the tank array's layout is caught by the LVS of `signoff/tune_array.toml` in the same run.
+An open gate in the tank array's layout was caught by the LVS of `signoff/tune_array.toml` in the CI run at commit 7cd0ed0. The run at commit f6f0387 did not reach that configuration.
 
 ### Gain modes
 
 | Figure, by mode | Min | Typ (tt) | Max | Run |
 | --- | --- | --- | --- | --- |
-| conversion gain, high, dB | 33.75 (ss_hot) | 35.72 | 37.85 (ff_cold) | `modes` |
-| conversion gain, mid, dB | 21.76 (ss_hot) | 23.43 | 25.37 (ff_cold) | `modes` |
-| conversion gain, low, dB | 9.55 (ss_hot) | 11.10 | 12.85 (ff_cold) | `modes` |
-| worst S11, high and mid, dB | -18.47 (tt) | -18.47 | -13.62 (ss_hot) | `s11` |
-| worst S11, low, dB | -21.05 (tt) | -21.05 | -14.35 (ss_hot) | `s11` |
-| chain DSB noise figure at 1 MHz IF, high, dB (estimate) | 2.41 (ff_cold) | 3.77 | 5.49 (ss_hot) | `chain_nf` |
-| chain DSB noise figure at 1 MHz IF, mid, dB (estimate) | 6.87 (ff_cold) | 10.13 | 13.08 (ss_hot) | `chain_nf` |
-| chain DSB noise figure at 1 MHz IF, low, dB (estimate) | 18.06 (ff_cold) | 21.86 | 24.98 (ss_hot) | `chain_nf` |
-| IIP3 of the chain model, high, dBm | -24.95 (ff_cold) | -22.11 | -20.50 (ss_hot) | `model` |
-| IIP3 of the chain model, mid, dBm | -25.02 (ff_cold) | -22.14 | -20.50 (ss_hot) | `model_modes` |
-| IIP3 of the chain model, low, dBm | -12.96 (ff_cold) | -10.17 | -8.67 (ss_hot) | `model_modes` |
-| input 1 dB compression of the chain model, high, dBm | -34.24 (ff_cold) | -31.69 | -29.92 (ss_hot) | `model` |
-| input 1 dB compression of the chain model, mid, dBm | -34.28 (ff_cold) | -31.71 | -29.91 (ss_hot) | `model_modes` |
-| input 1 dB compression of the chain model, low, dBm | -21.96 (ff_cold) | -19.52 | -18.09 (ss_hot) | `model_modes` |
-| supply power, high, mW | 17.71 (ss_cold) | 21.45 | 24.87 (ff_cold) | `modes` |
-| supply power, mid, mW | 17.70 (ss_cold) | 21.44 | 24.87 (ff_cold) | `modes` |
-| supply power, low, mW | 17.72 (ss_cold) | 21.48 | 24.98 (ff_cold) | `modes` |
+| conversion gain, high, dB | 33.39 (ss_hot) | 35.58 | 37.82 (ff_cold) | `chain` |
+| conversion gain, mid, dB | 21.41 (ss_hot) | 23.29 | 25.33 (ff_cold) | `chain` |
+| conversion gain, low, dB | 9.15 (ss_hot) | 10.90 | 12.63 (ff_cold) | `chain` |
+| worst S11, high and mid, dB | -18.55 (tt) | -18.55 | -13.63 (ss_hot) | `s11` |
+| worst S11, low, dB | -21.07 (tt) | -21.07 | -14.36 (ss_hot) | `s11` |
+| chain DSB noise figure at 1 MHz IF, high, dB (estimate) | 2.47 (ff_cold) | 3.85 | 5.72 (ss_hot) | `chain_nf` |
+| IIP3 of the chain model, high, dBm | -24.94 (ff_cold) | -21.94 | -20.12 (ss_hot) | `model` |
+| IIP3 of the chain model, mid, dBm | -23.85 (ff_cold) | -20.78 | -19.23 (ss_hot) | `model_modes` |
+| IIP3 of the chain model, low, dBm | -11.79 (ff_cold) | -8.73 | -7.39 (ss_hot) | `model_modes` |
+| input 1 dB compression of the chain model, high, dBm | -34.27 (ff_cold) | -31.54 | -29.62 (ss_hot) | `model` |
+| input 1 dB compression of the chain model, mid, dBm | -33.05 (ff_cold) | -30.26 | -28.84 (ss_hot) | `model_modes` |
+| input 1 dB compression of the chain model, low, dBm | -20.83 (ff_cold) | -18.17 | -16.90 (ss_hot) | `model_modes` |
+| supply power, high, mW | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) | `chain` |
+| supply power, mid, mW | 17.70 (ss_cold) | 21.44 | 24.87 (ff_cold) | `chain` |
+| supply power, low, mW | 17.72 (ss_cold) | 21.47 | 24.98 (ff_cold) | `chain` |
 
-Mid mode loads the mixer's output and leaves the LNA and the mixer's transconductor as in high mode, so its input compression and IIP3 stay at high mode's, and its noise figure rises by 4.5 to 7.6 dB, as the PMA's noise counts for more. Low mode also steers three quarters of the LNA's current away from the tank, which moves the chain's IIP3 and compression up by about 12 dB. The current is steered, not switched off, so the power is the same in every mode. The noise figures of mid and low mode are estimates from .noise at frozen LO phases, as the high-mode row.
+The `chain` bench reads the three modes in one transient at the searched code, with a 100 ns window in each mode set by a frame. Mid mode loads the mixer's output and leaves the LNA and the mixer's transconductor as in high mode. Its IIP3 and compression on the model still read 0.7 to 1.3 dB above high mode's, because `model_modes` fits the LNA with q_en high, where its gain to the tank is 0.7 to 1.0 dB lower than with q_en low, as `model` fits it. Low mode also steers three quarters of the LNA's current away from the tank, which moves the chain's IIP3 and compression up by about 12 dB from mid mode's. The current is steered, not switched off, so the power is the same in every mode. CI computes the chain noise figure in high mode only. The mid and low mode figures were last computed in the CI run at commit 7cd0ed0, before the Q path, at 6.87 to 13.08 dB (10.13 dB at tt) in mid mode and 18.06 to 24.98 dB (21.86 dB at tt) in low mode, and have not been taken on the channel with the Q path.
+
+### Q channel
+
+The `iq` bench finds the corner's code with the test-mode search, puts it on the fuse pins, and drives one tone at -50 dBm and 2360 MHz through the whole channel with both LOs running in quadrature. Reset leaves q_en low, and the Q path's current is read from 25 to 65 ns. A frame with test_en at 0 then sets q_en, and both IF outputs are read over one IF period that starts 478 ns after its rising csb, in high mode.
+
+| Figure (`iq`, high mode) | Min | Typ (tt) | Max |
+| --- | --- | --- | --- |
+| Q conversion gain at 10 MHz IF, dB | 32.89 (ss_hot) | 34.66 | 36.73 (ff_cold) |
+| I conversion gain in the same window, dB | 32.90 (ss_hot) | 34.66 | 36.72 (ff_cold) |
+| I/Q gain error, dB | 0.000 (tt) | 0.000 | 0.012 (ss_cold) |
+| I/Q phase error, deg | 0.018 (ff_cold) | 0.030 | 0.090 (ss_cold) |
+| image rejection, dB | 59.61 (ss_cold) | 71.67 | 72.20 (ff_cold) |
+| Q IF common mode after q_en rises, V | 0.8100 (ss_hot) | 0.9004 | 0.9906 (ff_cold) |
+| Q path current with q_en low, uA | 0.085 (ss_cold) | 0.434 | 0.649 (ss_hot) |
+| supply power with q_en high, mW | 27.51 (ss_cold) | 33.81 | 39.21 (ff_cold) |
+| supply power with q_en low, mW (`chain`) | 17.71 (ss_cold) | 21.44 | 24.87 (ff_cold) |
+
+The reading holds image rejection within 100 dB, so a pair in exact quadrature would read 100 dB. With q_en high the I gain is 0.5 to 1.1 dB below the q_en-low gain that `chain` reads at the same code. The power_iq row is held at tt only, and at ff_cold the channel draws 39.21 mW with both paths on, 0.79 mW under its limit.
+
+Over the ten mismatch samples at tt the search picked code 4 every time, and the Q path's figures spread as follows:
+
+| Figure (`iq`, ten samples at tt) | Least | Greatest | Samples that miss the stretch row |
+| --- | --- | --- | --- |
+| Q conversion gain, dB | 34.33 | 34.95 | |
+| I/Q gain error, dB | 0.009 | 0.276 (sample 8) | 3 (samples 5, 8 and 9, above 0.2 dB) |
+| I/Q phase error, deg | 0.023 | 0.422 (sample 9) | none |
+| image rejection, dB | 35.97 (sample 8) | 51.52 | none |
+| Q IF common mode after q_en rises, V | 0.8979 | 0.9020 | |
+| Q path current with q_en low, uA | 0.432 | 0.437 | |
+| supply power with q_en high, mW | 32.47 | 35.12 | |
+
+Mismatch sets the balance far more than the corners do. The gain error of the worst sample is more than 20 times the worst corner's, and the lowest image rejection, 35.97 dB, is 0.97 dB above its stretch row.
 
 ### Linearity
 
-The specification judges IIP3 on the chain model, and `make twotone` (`signoff run sweeps/twotone.toml`) holds the transistor chain itself to a design target of -27 dBm in high mode and -21 dBm in low mode. The `twotone` bench finds the corner's code with the test-mode search, puts it on the fuse pins, and drives two tones 2 MHz apart at 2360 and 2362 MHz through the whole channel, at -50 and -45 dBm each in high mode and at -40 and -35 dBm in low mode. It also drives the LNA alone in each mode, on even 10 ps steps. Its figures below come from `make twotone` on commit 02d1b54 (SIGNOFF PASS, 16.5 minutes on 4 cores), which differs from the CI run's commit only in the bench's printout for the datasheet's plot and in documents. The IIP3 at the mixer output equals the one at the IF pins, so the PMA does not limit. The mixer's transconductor, degenerated by 50 ohm across its split tail, sets the chain's IIP3.
+The specification judges IIP3 on the chain model, and `make twotone` (`signoff run sweeps/twotone.toml`) holds the transistor chain itself to a design target of -27 dBm in high mode and -21 dBm in low mode. The `twotone` bench finds the corner's code with the test-mode search, puts it on the fuse pins, and drives two tones 2 MHz apart at 2360 and 2362 MHz through the whole channel, at -50 and -45 dBm each in high mode and at -40 and -35 dBm in low mode. It also drives the LNA alone in each mode, on even 10 ps steps. Its figures below come from `make twotone` on commit 02d1b54 (SIGNOFF PASS, 16.5 minutes on 4 cores), on the channel before the Q path, and have not been taken again since the Q mixer came onto the tank. The IIP3 at the mixer output equals the one at the IF pins, so the PMA does not limit. The mixer's transconductor, degenerated by 50 ohm across its split tail, sets the chain's IIP3.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
 | code on the fuse pins | 4 | 2 | 2 | 7 |
-| IIP3 of the chain model, high mode, dBm (`model`, CI) | -22.11 | -22.80 | -20.50 | -24.95 |
+| IIP3 of the chain model, high mode, dBm (`model`, CI at 7cd0ed0) | -22.11 | -22.80 | -20.50 | -24.95 |
 | IIP3 of the transistor chain, high mode, mean of both levels, dBm (`twotone`) | -22.24 | -23.07 | -20.89 | -25.01 |
 | IM3 slope of the transistor chain, high mode | 2.98 | 2.97 | 2.96 | 2.98 |
-| IIP3 of the chain model, low mode, dBm (`model_modes`, CI) | -10.17 | -10.79 | -8.67 | -12.96 |
+| IIP3 of the chain model, low mode, dBm (`model_modes`, CI at 7cd0ed0) | -10.17 | -10.79 | -8.67 | -12.96 |
 | IIP3 of the transistor chain, low mode, dBm (`twotone`) | -10.43 | -11.21 | -9.01 | -12.89 |
 | IM3 slope of the transistor chain, low mode | 3.09 | 3.10 | 3.16 | 3.14 |
 | IIP3 of the LNA alone at the tank, high and low mode, dBm (`twotone`) | -10.30, 0.79 | -6.13, 0.10 | -7.99, 2.39 | -12.91, -1.72 |
@@ -118,43 +169,46 @@ The `model` bench fits it at each corner from transistor block benches and then 
 
 | Fitted figure (`model`) | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| tank peak, MHz, and Q | 2357.5, 6.63 | 2360.0, 6.25 | 2362.5, 6.26 | 2345.0, 7.14 |
-| input impedance at 2360 MHz, ohm | 101.8 + j14.9 | 104.0 + j30.8 | 93.5 + j31.9 | 111.4 - j9.6 |
-| LNA gain, pins to tank, V/V, and its 1 dB point, dBm | 21.73, -9.05 | 21.17, -10.18 | 19.03, -9.92 | 25.03, -8.90 |
-| LNA IIP3 from its two-tone, dBm | -10.29 | -6.13 | -8.00 | -12.91 |
+| tank peak, MHz, and Q | 2377.5, 6.45 | 2395.0, 5.99 | 2395.0, 5.94 | 2397.5, 6.96 |
+| input impedance at 2360 MHz, ohm | 101.2 + j14.4 | 103.4 + j30.2 | 93.1 + j31.5 | 109.1 - j11.2 |
+| LNA gain, pins to tank, V/V, and its 1 dB point, dBm | 21.29, -8.40 | 20.35, -9.04 | 18.15, -8.78 | 24.92, -8.82 |
+| LNA IIP3 from its two-tone, dBm | -9.56 | -4.45 | -6.82 | -12.50 |
 | mixer passband gain with the quad held, input high-pass and output pole, MHz | 2.04, 4.63, 377 | 2.37, 3.76, 318 | 2.10, 3.60, 292 | 1.99, 6.13, 507 |
 | mixer switching gain, tank to mixer output, V/V, and its share of the held passband gain | 0.997, 0.489 | 1.141, 0.482 | 0.913, 0.435 | 1.107, 0.557 |
 | mixer 1 dB point, V at the tank | 0.257 | 0.234 | 0.265 | 0.213 |
 | PMA gain, V/V, and closed-loop pole, MHz | 2.882, 230 | 2.892, 227 | 2.887, 174 | 2.877, 321 |
-| conversion gain of the transistor chain at 10 and 100 MHz IF, dB | 35.80, 34.17 | 36.77, 34.90 | 33.88, 31.81 | 37.92, 36.28 |
-| conversion gain of the model at 10 and 100 MHz IF, dB | 35.88, 33.81 | 36.84, 34.78 | 33.98, 31.44 | 37.96, 35.97 |
+| conversion gain of the transistor chain at 10 and 100 MHz IF, dB | 35.60, 34.38 | 36.39, 35.18 | 33.44, 32.06 | 37.70, 37.16 |
+| conversion gain of the model at 10 and 100 MHz IF, dB | 35.70, 34.07 | 36.50, 35.14 | 33.58, 31.69 | 37.93, 37.17 |
 
-The model's gain is within 0.11 dB of the transistors' at 10 MHz and up to 0.37 dB low at 100 MHz. The bench also writes the model's two-tone over -60 to -24 dBm and its gain from 1 to 200 MHz of IF, which the datasheet plots.
+The LNA's benches run with q_en low at the procedure's code, so the tank peaks 27.5 to 47.5 MHz above 2350 MHz. The model's gain is 0.11 to 0.23 dB above the transistors' at 10 MHz, and at 100 MHz it reads between 0.37 dB below and 0.01 dB above them. The bench also writes the model's two-tone over -60 to -24 dBm and its gain from 1 to 200 MHz of IF, which the datasheet plots.
+
+In `model_modes` the model's gain is within 0.31 dB of the transistors' in mid and low mode at both IFs, the largest at ss_hot in mid mode at 100 MHz. Its Q gain in low mode reads 0.02 to 0.19 dB above the transistors' Q gain, which is 10.08 dB at tt.
 
 ### Test register
 
 | Figure | Value | Run |
 | --- | --- | --- |
-| testbench checks: fused codes, every frame and gain value, sdo read-back, short, exact and long frames, reset in mid-frame and with sck running and csb moving, a mode frame after a fused code, seeded random frames | 56746, 0 failures | `logic_bench` |
-| output bits driven through reset, x or z after it | 7168, 0 | `logic_reset` |
+| testbench checks: fused codes, every frame after a reset and every frame in turn, mode frames that keep the code, sdo read-back, short, exact and long frames, reset in mid-frame and with sck running and csb moving, seeded random frames | 95421, 0 failures | `logic_bench` |
+| output bits over 1024 input patterns with reset asserted and after its release, x or z | 8192 and 8192, 0 | `logic_reset` |
 | routed violations: detailed-route DRC, antenna, unrouted nets | 0, 0, 0 | `logic_flow` |
-| setup slack at the slow and fast corners, ns | 1.635, 2.350 | `logic_flow` |
-| hold slack at the slow and fast corners, ns | 0.276, 0.115 | `logic_flow` |
+| setup slack at the slow and fast corners, ns | 1.540, 2.321 | `logic_flow` |
+| hold slack at the slow and fast corners, ns | 0.438, 0.167 | `logic_flow` |
 
-The flow is the stock OpenROAD flow on sky130hd, with sck clocked at 100 MHz and csb loading a frame every 70 ns. Each corner (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C) is timed alone on its own parasitic extraction with a 5 % derate.
+The testbench runs the seven-bit frame with sck at a 20 ns period and a fixed random seed. The flow is the stock OpenROAD flow on sky130hd, with sck clocked at 100 MHz and csb loading a frame every 80 ns. Each corner (ss at 1.60 V and 100 C, ff at 1.95 V and -40 C) is timed alone on its own parasitic extraction with a 5 % derate.
 
 ### Tuning on the extracted core
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| code picked by the tester procedure (`chain`, `detector`) and by the search | 4 | 2 | 2 | 7 |
-| tank gain peak of the same channel in normal mode (`detector`) | 4 | 2 | 3 | 7 |
-| codes left below and above the pick (`detector`) | 4, 3 | 2, 5 | 2, 5 | 7, 0 |
-| detector reading at the pick, V (`detector`) | 1.171 | 0.842 | 1.017 | 1.331 |
-| downward shift of the tank that code 0 can still bring back, MHz (`s11`) | 300 | 185 | 195 | 425 |
-| upward shift that code 7 can still bring back, MHz (`s11`) | 130 | 250 | 245 | 5 |
+| code picked by the tester procedure (`detector`) and by the search (`detector`, `chain`, `iq`) | 4 | 2 | 2 | 6 |
+| tank gain peak of the same channel in normal mode with q_en high (`detector`) | 4 | 2 | 3 | 6 |
+| tank gain peak with q_en low (`detector`) | 5 | 3 | 3 | 7 |
+| codes left below and above the pick (`detector`) | 4, 3 | 2, 5 | 2, 5 | 6, 1 |
+| detector reading at the pick, V (`detector`) | 1.165 | 0.837 | 1.012 | 1.321 |
+| downward shift of the tank that code 0 can still bring back, MHz (`s11`) | 265 | 175 | 190 | 350 |
+| upward shift that code 7 can still bring back, MHz (`s11`) | 150 | 255 | 245 | 45 |
 
-Silicon is expected to move the tank's peak down, and the array can follow a downward shift of at least 185 MHz at every corner, about three codes. At ff_cold the peak of code 7 lies 5 MHz above the band centre, so the array reaches no higher there, but every downward shift is covered. At ss_hot codes 2 and 3 lie 0.09 % apart in normal-mode gain, and the procedure picks 2, within the tuning row's one code of the peak at 3. The test-mode search, which every bench that does not run the procedure uses, reads such a near tie at the procedure's tone and picks 2 too. Over the ten mismatch samples at tt the procedure and the search picked code 4 every time, with the detector reading between 1.167 and 1.180 V.
+Silicon is expected to move the tank's peak down, and the array can follow a downward shift of at least 175 MHz at every corner, about three codes. At ff_cold code 7 can still follow an upward shift of 45 MHz, the least of the four corners. At ss_hot codes 2 and 3 lie 0.19 % apart in normal-mode gain with q_en high, and the procedure picks 2, within the tuning row's one code of the peak at 3. With q_en low the tank's peak lies one code above the procedure's pick at every corner and in every mismatch sample, so the tuning_q_off row is met with no code to spare. Over the ten mismatch samples at tt the procedure and the search picked code 4 every time, with the detector reading between 1.154 and 1.172 V.
 
 ### Other figures
 
@@ -162,13 +216,13 @@ The benches also print figures that no row judges. These come from the same CI r
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| detector supply current in normal mode, uA (`chain`) | 0.015 | 0.0005 | 0.032 | 0.003 |
-| IF common-mode error from vcm after start-up, mV (`startup`) | 0.38 | 0.19 | 0.04 | 0.60 |
-| chain_nf white, flicker and RF-side parts, dB (`chain_nf`) | 3.62, 0.33, 2.57 | 2.97, 0.25, 2.22 | 5.31, 0.57, 3.42 | 2.30, 0.18, 1.84 |
+| detector supply current in normal mode, uA (`chain`) | 0.017 | 0.0003 | 0.035 | 0.003 |
+| IF common-mode error from vcm after start-up, mV (`startup`) | 0.38 | 0.18 | 0.04 | 0.60 |
+| chain_nf white, flicker and RF-side parts, dB (`chain_nf`) | 3.70, 0.36, 2.57 | 3.06, 0.28, 2.22 | 5.53, 0.65, 3.43 | 2.35, 0.20, 1.84 |
 
 ### Mismatch at the supply ends
 
-`make mismatch` runs `signoff run sweeps/mismatch.toml`, 30 fixed-seed samples of `startup` at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI. Both rows met their window on commit 4ef167a (SIGNOFF PASS, 12.4 minutes on 4 cores). The `startup` bench and the blocks that it simulates are the same at the commit of the CI run.
+`make mismatch` runs `signoff run sweeps/mismatch.toml`, 30 fixed-seed samples of `startup` at ss_hot (1.62 V) and at ff_cold (1.98 V), outside CI. Both rows met their window on commit 4ef167a (SIGNOFF PASS, 12.4 minutes on 4 cores), on the channel before the Q path. The sweep has not been run again with the Q path, which is off during start-up.
 
 | Figure (`startup`, 30 samples) | ss_hot | ff_cold |
 | --- | --- | --- |
@@ -183,7 +237,7 @@ The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The
 
 ### Crossings
 
-`make crossings` runs every bench at six crossings of process, supply, temperature and passives, outside CI. Its run on commit 17c5094 missed the search row at ff_hot_lv, where two codes read 0.05 mV apart, and lost `chain_nf` at four crossings to a bug of the search's near-tie readings. Both were fixed, and `detector`, `chain` and `chain_nf` ran again at every crossing on the CI run's commit. With those runs every row was met at every crossing, and the lowest conversion gain was 32.4 dB (ff_hot_lv). At ss_hot_rclow the `chain` bench, whose dummy frame loads code 0 before it reads code 7, picks 6 where `detector` and the search pick 7. That item is open in `signoff/pending`. The figures are in `doc/crossings.md`.
+`make crossings` runs every bench at six crossings of process, supply, temperature and passives, outside CI. Its last full run, on the channel before the Q path, is recorded in `doc/crossings.md`: after two fixes, every row was met at every crossing, and the lowest conversion gain was 32.4 dB (ff_hot_lv). The channel with the Q path has not been run through the whole sweep. Of its benches, `iq` ran at the six crossings with `signoff sim sweeps/crossings.toml iq` on commit f6f0387, where the Q gain read 31.29 (ff_hot_lv) to 37.54 dB, the I/Q gain error 0.003 to 0.033 dB, the phase error 0.009 to 0.227 deg, the image rejection 52.95 to 74.77 dB and the Q IF common mode 0.810 to 0.991 V, all within their rows. The Q path's current with q_en low read 0.083 to 0.652 uA at five crossings but 14.0 uA at ff_hot_lv (ff, 1.62 V, 85 C), which misses the q_off_current row's limit of 10 uA. `signoff/pending` does not list that miss.
 
 ### Drawn cells
 
@@ -192,7 +246,7 @@ The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The
 | lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
 | tune_array | 2653.9 um2 | no error (KLayout and Magic) | match | 194.7 fF | worst array Q over the codes, at least 20: 28.2 extracted (ff_cold) |
 
-These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the same CI run, both SIGNOFF PASS. The tune_array row was taken again outside CI after its fixed capacitor was redrawn for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at tt, ss_hot and ff_cold. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
+The CI run at commit f6f0387 stopped before these configurations, so the figures come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the CI run at commit 7cd0ed0, both SIGNOFF PASS. The tune_array row was taken again outside CI after its fixed capacitor was redrawn for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at tt, ss_hot and ff_cold. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
 
 ![lna_core layout](doc/plots/lna_core.png)
 
@@ -237,7 +291,7 @@ Each step is about 12 dB. The LNA's input stage, and so its input match, is the 
 
 ## Tuning procedure
 
-The tester holds both LOs off and drives a -30 dBm tone at 2350 MHz, with q_en at 1 as the radio runs. It loads one dummy frame {1, 1, 00, 000}, then {1, 1, 00, code} for each of the eight codes, one frame every 190 ns, and averages test_out from 171 to 181 ns after each rising csb, before the next frame is applied. The code with the highest reading is fused, the lowest code among readings within 0.5 mV of the highest, and a frame with test_en at 0 returns the part to normal mode. The `detector` bench runs this with the codes ascending and the `chain` bench with the codes descending, both through the register in one transient. The datasheet gives the steps and their times.
+The tester holds both LOs off and drives a -30 dBm tone at 2350 MHz, with q_en at 1 as the radio runs. It loads one dummy frame {1, 1, 00, 000}, then {1, 1, 00, code} for each of the eight codes, one frame every 190 ns, and averages test_out from 171 to 181 ns after each rising csb, before the next frame is applied. The code with the highest reading is fused, the lowest code among readings within 0.5 mV of the highest, and a frame with test_en at 0 returns the part to normal mode. The `detector` bench runs this through the register in one transient, with the codes ascending. The datasheet gives the steps and their times.
 
 ## Building and testing
 
@@ -251,15 +305,15 @@ The tests run the measurement tests and then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`, each with `-j` at twice the core count (`SIGNOFF_JOBS`). Each planted fault reruns its rows on an even share of `-j`, and twice the cores gives each of the six faults two, so that the `model` bench's four corners under its fault run two at a time. Every ngspice run is single-threaded.
+`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`, each with `-j` at three and a half times the core count (`SIGNOFF_JOBS`). Each planted fault reruns its rows on an even share of `-j`, which gives each of the seven faults four runs at once, so that the `model` bench's four corners under its fault run together. The long benches get 60 minutes a run (`minutes` in `signoff/bentune.toml`), because each runs on a share of a core. Every ngspice run is single-threaded.
 
 Longer runs are make targets outside CI, and their results are recorded above and in `doc/crossings.md`:
 
 | Target | What it runs |
 | --- | --- |
-| `make twotone` | the transistor chain's two-tone in high and low mode at the four sign-off corners (`sweeps/twotone.toml`), 53 CPU minutes |
-| `make crossings` | every bench at six crossings (`sweeps/crossings.toml`), 220 CPU minutes |
-| `make mismatch` | 30 mismatch samples of `startup` at each end of the supply (`sweeps/mismatch.toml`), 44 CPU minutes |
+| `make twotone` | the transistor chain's two-tone in high and low mode at the four sign-off corners (`sweeps/twotone.toml`), 53 CPU minutes before the Q path |
+| `make crossings` | every bench at six crossings (`sweeps/crossings.toml`), 220 CPU minutes before the Q path |
+| `make mismatch` | 30 mismatch samples of `startup` at each end of the supply (`sweeps/mismatch.toml`), 44 CPU minutes before the Q path |
 | `make plots` | the layout pictures in `doc/plots/`, which need `xvfb-run` |
 | `make datasheet-plots` | the datasheet's plots in `doc/plots/`, from the last `signoff run signoff/bentune.toml` in `build/signoff/bentune` |
 | `make pex` | the LNA core's flat extraction with its fingers merged, which the sign-off simulates |
@@ -277,7 +331,7 @@ Longer runs are make targets outside CI, and their results are recorded above an
 | `tb/` | the register's self-checking Icarus testbench, its reset test and the scripts that run them |
 | `flow/` | the register's OpenROAD flow configuration, constraints and script |
 | `model/` | the Verilog-A chain model |
-| `benches/` | one ngspice deck per bench, the command benches `detector`, `modes`, `iq`, `model`, `model_modes` and `twotone` with their Tcl helpers, and the shared measurement code in `benches/measure/` |
+| `benches/` | one ngspice deck per bench, the command benches `detector`, `chain`, `iq`, `model`, `model_modes` and `twotone` with their Tcl helpers, and the shared measurement code in `benches/measure/` |
 | `signoff/` | the configurations of the channel and of the drawn cells, the copied limits and the pending list |
 | `sweeps/` | the two-tone, crossing and mismatch configurations, outside CI |
 | `tests/` | measurement, model-fit, finger-merge, plot-reading and flow-report tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
