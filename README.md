@@ -14,7 +14,7 @@ The LNA is a differential cascode with inductive source degeneration and a tank 
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` at commit f6f0387, unless a section names another run. It ended SIGNOFF FAIL on `signoff/bentune.toml`, with `signoff/pending` empty. The specification's stage passed all 41 of its items, but two of the seven planted faults could not be applied, as the table of faults below gives. `make test` stops at the first configuration that fails, so `signoff/lna_core.toml` and `signoff/tune_array.toml` were not run. The specification's runs took 33.6 minutes on 8 cores and the planted faults 6.3 minutes. The whole run, from the clean clone to the verdict, took 40.3 minutes, which is over the 30 minutes that CI is meant to take.
+Every figure below comes from the clean-clone `.ci/run` at commit f6f0387, unless a section names another run. Its specification stage passed all 41 items, but two planted faults whose patches no longer applied stopped it, with SIGNOFF FAIL. The patches were rebased, and the clean-clone `.ci/run` at commit 2edd30f ended SIGNOFF PASS on all three configurations, with every planted fault caught and only a crossing case (below) in `signoff/pending`. It reproduced every figure of the specification's rows within 0.01 of the run at f6f0387, which differs from it only in the two patches, the pending list and documents. That run took 45.9 minutes on 8 cores, 37.0 of them for the specification's runs and 8.3 for the planted faults. This is over the 30 minutes that CI is meant to take, as the design notes explain.
 
 The LNA core and the tank array are simulated from their drawn layouts, extracted with capacitance only. The core's netlist is Magic's flat extraction with its parallel fingers merged (`make pex`), which `signoff/lna_core.toml` matches to the schematic and simulates. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and the wiring between the drawn cells and the inductors is an estimate in `spice/lna.spice`. So every row below that names the extracted core is judged there, as the specification asks. Rows are taken in high mode with q_en low, at the code that the test-mode search gives at each corner, and the search row holds that code to the tester procedure's pick. The procedure and the search run with q_en high, as the radio does, and so do the rows of the `iq` bench.
 
@@ -75,7 +75,7 @@ The project adds rows of its own in `signoff/bentune.toml`. Every one is met exc
 | q_off_current, Q path with q_en low | at most 10 uA | 0.434 uA | 0.649 uA (ss_hot) | extracted core | `iq` |
 | model_gain_q, model's Q gain against the transistors in low mode | at most 1 dB | 0.02 dB | 0.19 dB (ff_cold) | model, extracted core | `model_modes` |
 
-Five of the seven planted faults are caught, each by a row at every corner where a corner applies. The patches of the other two no longer apply to `spice/bentune_rx.spice`, whose mixer instances gained a port for clearing the Gm bias, so those faults were not tried and the faults stage ended in error:
+The seven planted faults are caught in the run at commit 2edd30f, each by a row at every corner where a corner applies.
 
 | Planted fault (`tests/faults/`) | Caught by | Figure with the fault |
 | --- | --- | --- |
@@ -84,10 +84,10 @@ Five of the seven planted faults are caught, each by a row at every corner where
 | PMA feedback resistors drawn 2.46 um long | the PMA's 60 deg design target at ff_cold (`tests/faults/pma_margin_target.tcl`) | 46.22 deg |
 | frame loaded on the falling edge of csb | logic_bench | 7525 failures |
 | code loaded by every frame, test_en or not | logic_bench | 8048 failures |
-| mixer shunt switched by gain0 alone | gain_step_low, rerunning `chain` | not tried, the patch does not apply |
-| Q LO pair swapped at the top level | iq_phase_error, rerunning `iq` | not tried, the patch does not apply |
+| mixer shunt switched by gain0 alone | gain_step_low, rerunning `chain` | 12.14 to 12.69 dB |
+| Q LO pair swapped at the top level | iq_phase_error, rerunning `iq` | 179.91 to 179.98 deg |
 
-An open gate in the tank array's layout was caught by the LVS of `signoff/tune_array.toml` in the CI run at commit 7cd0ed0. The run at commit f6f0387 did not reach that configuration.
+An open gate in the tank array's layout is caught by the LVS of `signoff/tune_array.toml` in the same run.
 
 ### Gain modes
 
@@ -246,7 +246,7 @@ The worst sample keeps 7.4 mV to the window at ss_hot and 5.4 mV at ff_cold. The
 | lna_core | 1092.4 um2 | no error (KLayout and Magic) | match | 255.9 fF | worst S11 of the core alone, at most -10 dB: -14.66 dB extracted (ff_cold) |
 | tune_array | 2653.9 um2 | no error (KLayout and Magic) | match | 194.7 fF | worst array Q over the codes, at least 20: 28.2 extracted (ff_cold) |
 
-The CI run at commit f6f0387 stopped before these configurations, so the figures come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the CI run at commit 7cd0ed0, both SIGNOFF PASS. The tune_array row was taken again outside CI after its fixed capacitor was redrawn for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at tt, ss_hot and ff_cold. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
+These come from `signoff run signoff/lna_core.toml` and `signoff run signoff/tune_array.toml` in the CI run at commit 2edd30f, both SIGNOFF PASS. The pictures are made by `make plots` (`doc/plots/layout_png.tcl`, under a virtual display). Both cells are mirrored about the vertical differential axis, with dummy fingers at every row end of the core and each array unit's switch on the axis.
 
 ![lna_core layout](doc/plots/lna_core.png)
 

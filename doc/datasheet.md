@@ -103,7 +103,7 @@ Unless a row says otherwise, the source is 100 ohm differential, the LO is 2350 
 | ss_hot | ss | 1.62 V | 85 C | high |
 | ff_cold | ff | 1.98 V | -40 C | low |
 
-The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode and Q channel rows. Min and max are taken over the four CI corners, with the corner in parentheses. Rows over mismatch give the least and greatest of ten fixed-seed samples at tt. A blank cell is a figure that the run does not record. Every figure outside the crossings column comes from the CI run at commit f6f0387, in which all 41 specification rows were met. That run ended SIGNOFF FAIL on its planted faults, because the patches of shunt_on_gain0 and q_lo_swapped no longer apply to the channel's netlist, so neither fault was run. The other five faults were caught. Figures are in high mode unless a row names another.
+The limits are those of the bentune specification, its binding and stretch rows, and of the project's own mode and Q channel rows. Min and max are taken over the four CI corners, with the corner in parentheses. Rows over mismatch give the least and greatest of ten fixed-seed samples at tt. A blank cell is a figure that the run does not record. Every figure outside the crossings column comes from the CI run at commit f6f0387, in which all 41 specification rows were met. That run ended SIGNOFF FAIL on two planted faults whose patches no longer applied. With the patches rebased, the CI run at commit 2edd30f ended SIGNOFF PASS on every configuration, caught all seven faults, and reproduced every row's figure within 0.01. Figures are in high mode unless a row names another.
 
 The crossings column was taken before the Q path was added, so its ranges belong to the earlier channel, without the Q mixer's load on the tank and with the larger fixed capacitor. It gives the range over the six crossings of process, supply, temperature and passives in the crossings run on commit 17c5094, with `chain`, `detector` and `chain_nf` run again at every crossing on commit 7cd0ed0 (Crossings, Results). Its mode rows come from the `modes` bench, which the `chain` bench has since replaced.
 
@@ -190,7 +190,7 @@ The mismatch run on commit 4ef167a ran 30 fixed-seed samples of the `startup` be
 
 ### Drawn cells
 
-The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold. The CI run at commit f6f0387 stopped after the channel's failed fault check, before either cell's own sign-off. The lna_core row comes from the CI run at commit 7cd0ed0, which ended SIGNOFF PASS, and the core's layout has not changed since. The array's row was taken outside CI after its fixed capacitor was made smaller for the Q channel, with `signoff run signoff/tune_array.toml --only drc,lvs,pex,faults` and `signoff sim signoff/tune_array.toml tune_array` at the same three corners. Both cells also pass LVS inside the CI run at commit f6f0387, where the channel's benches simulate them from their extractions.
+The LNA core and the tank array have their own sign-off at tt, ss_hot and ff_cold, which the CI run at commit 2edd30f passed (`signoff/lna_core.toml` and `signoff/tune_array.toml`), with DRC clean, LVS matched and the open-gate fault of the array caught by LVS.
 
 | Cell | Area | DRC | LVS | Wiring capacitance | Own row |
 | --- | --- | --- | --- | --- | --- |
