@@ -51,7 +51,7 @@ let supply_w = -v(vdd)*i(vdd)
 
 * Q path off, after reset
 meas tran q_off_a avg i(v.xrx.vsense_q) from=@OFF_FROM@n to=@OFF_TO@n
-let q_off_current_ua = q_off_a*1e6
+let q_off_current_ua = abs(q_off_a)*1e6
 
 * both IF phasors over one window
 let window_from = @FROM@n

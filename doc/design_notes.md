@@ -164,6 +164,8 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **CI over 30 minutes with the gain modes.** With the mode benches and six planted faults, the clean-clone `.ci/run` on which the gain modes landed took 82 minutes. The tuning row's 14 runs of the procedure, each 2620 ns at 20 ps on the whole channel, made up 40 % of the specification's CPU time, and the faults ran on one core each, so the planted PMA fault ran the `model` bench's four corners in turn. Three causes were found in `signoff sim` runs at tt. The register's co-simulation made ngspice cut trtol from 7 to 1 for the whole circuit, a setting meant for analog code models. The pulse LO set four breakpoints a period, after each of which the step fell to a tenth of the edge. And 20 ps steps under trtol 7 were not enough for the LO's mixing products. On a 60 ns whole-channel run with the LO running, trtol 7 cut the time from 13.8 to 8.7 s and a tanh-edged LO to 4.8 s. Against 5 ps steps (35.81 dB at 10 MHz and 34.25 dB at 100 MHz), 20 ps steps read 35.74 and 34.02 dB at trtol 1 and 35.74 and 33.84 dB at trtol 7, and 10 ps steps at trtol 7 read 35.80 and 34.17 dB in 55 s against 89 s for the old deck. trtol stays at 7 (`set xtrtol=7` in `[spice] init`), every LO is tanh-edged with the same 49 ps edges and exact period (`chain_nf` uses the same waveform), and the model benches' mixer sweep and chain tones take 10 ps steps. The procedure's readings, with the LO off, moved by at most 0.2 mV with trtol 7, while 40 ps steps moved them by 8 to 11 mV, so the procedure keeps 20 ps. `chain` reads its gain over one IF period from 300 ns after the LO starts (0.003 dB from its settled value), `detector` ends its run with the last reading, and `make test` runs signoff with twice the core count, which gives each fault two cores. At tt `model` went from 216 to 198 s, `model_modes` from 362 to 330 s with its more accurate steps, `chain` from 377 to 275 s, `detector` from 247 to 200 s, `modes` from 184 to 80 s and `startup` from 126 to 51 s (`signoff sim` at tt, one core each, seven benches at once, on commits a655ebf and 4ef167a). The clean-clone `.ci/run` at commit 7cd0ed0 took 28.2 minutes, 20.8 of them for the specification's runs and 7.0 for the faults. The `model_modes` runs, which only the project's own rows ask for, are started last and set the tail of the specification's runs.
 
+**Planted faults stale after the mixer's new pin.** The mixer's gm_clear pin changed the mixer lines of `spice/bentune_rx.spice`, and the patches of shunt_on_gain0 and q_lo_swapped, written against the old lines, no longer applied. The clean-clone run at commit f6f0387 ended SIGNOFF FAIL on them with every specification row met. Both patches were rebuilt from the new netlist, and the run at commit 2edd30f caught all seven faults.
+
 **CI over 30 minutes with the Q path.** The Q path made every whole-channel transient about 1.5 times slower (the old `chain` bench at tt took 6.1 CPU-minutes against 3.9), because its mixer, PMA and q_bias are simulated in every state, and the Q channel added the `iq` bench at four corners and ten samples. The first clean-clone run with the Q path in every bench (commit 3c7e53c, with `-j` at four times the cores) took 38 minutes for the specification's runs alone, and under four runs a core the `model` and `chain_nf` runs hit signoff's 30-minute limit for one run. Four changes came out of it. The procedure sends a frame every 190 ns in place of 250 ns, with every code still read 171 to 181 ns after its rising csb, because the reading can overlap the next frame's shifting. That shortens `detector` by a fifth. A test with frames every 130 ns and readings 110 ns after csb moved the readings by up to 0.68 mV at ss_cold, more than the 0.5 mV within which two readings count as equal, so the settling was kept. The `chain` bench no longer runs the procedure, which `detector` already runs at every corner and sample, and takes its code from the test-mode search that the search rows hold to the procedure's pick. It now carries the mode windows of the former `modes` bench in the same short transient. `chain_nf` estimates high mode only, since mid and low were judged by no row. And the Q gain comparison moved from `model`, where it had made the bench 8.2 CPU-minutes at tt, to `model_modes`, whose fits already run with q_en high. With these, the clean-clone run at commit f6f0387 took 33.6 minutes for the specification's runs and 6.3 for the five faults that it could apply, 40.3 minutes in all, and the run at commit 2edd30f, with all seven faults, took 37.0 and 8.3 minutes, 45.9 in all. That is still over the 30 minutes that CI is meant to take. The 14 runs of the procedure make up about a third of the CPU time, and the ten mismatch samples of both the tuning row and the I/Q rows are required, so the remaining cost was not cut further.
 
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
