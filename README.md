@@ -260,7 +260,7 @@ The datasheet, `doc/datasheet.md`, gives the ports, the register, the test proce
 | --- | --- | --- |
 | rf_p, rf_n | input | RF from a 100 ohm differential source, DC-blocked on chip |
 | lo_p, lo_n | input | 2350 MHz square-wave LO, 1.2 V peak-to-peak a side from 50 ohm, AC-coupled on chip |
-| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees |
+| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees, held still while q_en is 0 |
 | if_p, if_n | output | differential I IF at vdd/2, for 1 pF a side |
 | if_q_p, if_q_n | output | differential Q IF at vdd/2 with q_en at 1, for 1 pF a side, at vss with q_en at 0 |
 | test_out | output | buffered detector voltage for a 10 pF tester load, held at vss while test_en is low |
@@ -276,7 +276,7 @@ A frame is seven bits, {test_en, q_en, gain[1:0], code[2:0]}, sent MSB first. Bi
 
 ## Q channel
 
-The Q path is a second `mixer` and `pma`, the same cells as the I path's, on the same tank through their own input couplings, driven by lo_q_p and lo_q_n. q_en at 1 turns it on. Both paths' folding, tail and PMA gates hang on the same diode node of each bias line, and the `q_bias` cell connects the Q path to RC taps of those lines through lvt transmission gates, which carry no DC, so that the two paths match as closely as their own devices do. When q_en rises, replicas of the bias diodes charge the taps for about 60 ns and boost the Q PMA's common-mode loop, and the Q path settles within about 450 ns. With q_en at 0 the taps sit at their off levels, the Q LO gate dividers are cut off, the Q PMA's cmfb line is held at vdd, the Q Gm gate bias is cleared, and the Q path draws under 1 uA with its IF pins at vss. For a tone above the LO, the Q IF leads the I IF by 90 degrees.
+The Q path is a second `mixer` and `pma`, the same cells as the I path's, on the same tank through their own input couplings, driven by lo_q_p and lo_q_n. q_en at 1 turns it on. Both paths' folding, tail and PMA gates hang on the same diode node of each bias line, and the `q_bias` cell connects the Q path to RC taps of those lines through lvt transmission gates, which carry no DC, so that the two paths match as closely as their own devices do. When q_en rises, replicas of the bias diodes charge the taps for about 60 ns and boost the Q PMA's common-mode loop, and the Q path settles within about 450 ns. With q_en at 0 the taps sit at their off levels, the Q LO gate dividers are cut off, the Q PMA's cmfb line is held at vdd, the Q Gm gate bias is cleared, and the Q path draws under 1 uA at the CI corners and more than 10 uA at fast process and 85 C (14.0 uA at the ff_hot_lv crossing, listed as pending), with its IF pins at vss. For a tone above the LO, the Q IF leads the I IF by 90 degrees.
 
 ## Gain modes
 

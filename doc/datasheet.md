@@ -32,7 +32,7 @@ The supply is 1.62 to 1.98 V and the temperature range is -40 to 85 C. Every log
 | rf_p, rf_n | input | 100 ohm differential source (50 ohm a side) | S11 at most -7 dB against 100 ohm from 2300 to 2400 MHz | DC-blocked on chip by 4 pF a side |
 | lo_p, lo_n | input | 2350 MHz square wave, 1.2 V peak-to-peak a side in antiphase from 50 ohm a side, about 50 ps edges (49 ps tanh-shaped edges in the benches) | quad gates through 1.6 pF a side | AC-coupled on chip. Hold the LO still while test_en is high. |
 | if_p, if_n | output | differential I IF, common mode vdd/2 | 1 pF a side | |
-| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees | Q quad gates through 1.6 pF a side | Needed only with q_en at 1 |
+| lo_q_p, lo_q_n | input | the Q LO, as lo_p and lo_n but lagging them by 90 degrees | Q quad gates through 1.6 pF a side | Needed only with q_en at 1. Hold it still while q_en is 0, because the Q quad's gates then sit at vdd. |
 | if_q_p, if_q_n | output | differential Q IF, common mode vdd/2 with q_en at 1, at vss with q_en at 0 | 1 pF a side | For a tone above the LO the Q IF leads the I IF by 90 degrees |
 | test_out | output | buffered detector voltage, 0.837 to 1.321 V at the picked code over the CI corners | 10 pF tester load | Pulled to vss while test_en is low |
 | ibias | input | 20 uA pushed into the pin from a bench source with 1 Mohm in parallel | | Biases every block |
@@ -51,7 +51,7 @@ A frame is seven bits, {test_en, q_en, gain[1:0], code[2:0]}, sent MSB first. sd
 | Bit, in order sent | Name | Function | After reset |
 | --- | --- | --- | --- |
 | 6 (first) | test_en | 1 turns the detector and its buffer on, holds both quads in one switching state (vb_lo_p at vss, vb_lo_n at vdd, and the same for the Q quad) and loads code[2:0] into the tank. 0 is normal mode, with test_out at vss, and leaves the tank's code alone. | 0 |
-| 5 | q_en | 1 turns the Q mixer, the Q PMA and their bias taps on. 0 leaves the Q path drawing under 10 uA, with if_q_p and if_q_n at vss. | 0 |
+| 5 | q_en | 1 turns the Q mixer, the Q PMA and their bias taps on. 0 leaves the Q path drawing under 10 uA at the CI corners (14.0 uA at the ff_hot_lv crossing), with if_q_p and if_q_n at vss. | 0 |
 | 4 | gain[1] | gain mode, see below | 0 |
 | 3 | gain[0] | gain mode, see below | 0 |
 | 2 | code[2] | tank code, 4 units | fuse2 |
