@@ -168,7 +168,7 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **CI over 30 minutes with the Q path.** The Q path made every whole-channel transient about 1.5 times slower (the old `chain` bench at tt took 6.1 CPU-minutes against 3.9), because its mixer, PMA and q_bias are simulated in every state, and the Q channel added the `iq` bench at four corners and ten samples. The first clean-clone run with the Q path in every bench (commit 3c7e53c, with `-j` at four times the cores) took 38 minutes for the specification's runs alone, and under four runs a core the `model` and `chain_nf` runs hit signoff's 30-minute limit for one run. Four changes came out of it. The procedure sends a frame every 190 ns in place of 250 ns, with every code still read 171 to 181 ns after its rising csb, because the reading can overlap the next frame's shifting. That shortens `detector` by a fifth. A test with frames every 130 ns and readings 110 ns after csb moved the readings by up to 0.68 mV at ss_cold, more than the 0.5 mV within which two readings count as equal, so the settling was kept. The `chain` bench no longer runs the procedure, which `detector` already runs at every corner and sample, and takes its code from the test-mode search that the search rows hold to the procedure's pick. It now carries the mode windows of the former `modes` bench in the same short transient. `chain_nf` estimates high mode only, since mid and low were judged by no row. And the Q gain comparison moved from `model`, where it had made the bench 8.2 CPU-minutes at tt, to `model_modes`, whose fits already run with q_en high. With these, the clean-clone run at commit f6f0387 took 33.6 minutes for the specification's runs and 6.3 for the five faults that it could apply, 40.3 minutes in all, and the run at commit 2edd30f, with all seven faults, took 37.0 and 8.3 minutes, 45.9 in all. That is still over the 30 minutes that CI is meant to take. The 14 runs of the procedure make up about a third of the CPU time, and the ten mismatch samples of both the tuning row and the I/Q rows are required, so the remaining cost was not cut further.
 
-**Runs timed out on a slower host.** The clean-clone `.ci/run` at commit 9c3e206, whose circuits and benches are those of the passing run at d90f9b3, took 86 minutes for the specification's runs against 40 and 102 minutes in all. Every `detector` procedure took 56 to 58 minutes, where signoff allows 60, and the `detector` and `model` runs at ss_cold were stopped at the limit, so six rows gave no value and the PMA fault, whose row `iip3` then failed without it too, could catch nothing. The same runs on the same eight cores and the same `-j` took about twice as long as before; the host's processors ran at 2.0 GHz, and the machine counted about 43,000 CPU-seconds of user time over the run. `patience = 2` in `signoff/bentune.toml` doubles every time-out, so that a run on such a host finishes and is judged; no limit of a row changed. With it, the clean-clone run at commit 39f805a on the same host ended SIGNOFF PASS on all three configurations, with all 41 rows and 7 faults, in 113 minutes (96 for the specification's runs, 17 for the faults). CI's time on such a host is far over the 30 minutes it aims at, for the reasons of the note above.
+**Runs timed out on a slower host.** The clean-clone `.ci/run` at commit 9c3e206, whose circuits and benches are those of the passing run at d90f9b3, took 86 minutes for the specification's runs, against 40 in the run at d90f9b3, and 102 minutes in all. Every `detector` procedure took 56 to 58 minutes, where signoff allows 60, and the `detector` and `model` runs at ss_cold were stopped at the limit, so six rows gave no value and the PMA fault, whose row `iip3` then failed without it too, could catch nothing. The same runs on the same eight cores and the same `-j` took about twice as long as before; the host's processors ran at 2.0 GHz, and the machine counted about 43,000 CPU-seconds of user time over the run. `patience = 2` in `signoff/bentune.toml` doubles every time-out, so that a run on such a host finishes and is judged; no limit of a row changed. With it, the clean-clone run at commit 39f805a on the same host ended SIGNOFF PASS on all three configurations, with all 41 rows and 7 faults, in 113 minutes (96 for the specification's runs, 17 for the faults). CI's time on such a host is far over the 30 minutes it aims at, for the reasons of the note above.
 
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
 
