@@ -84,6 +84,10 @@ iinj_mfn xmix.xn vdd dc 0 ac 0
 iinj_mbr xmix.vgm vdd dc 0 ac 0
 iinj_mgr xmix.vgm xmix.vrs dc 0 ac 0
 
+* ngspice's noise analysis runs on its Sparse solver only, not on KLU, which
+* signoff/bentune.toml sets for every other deck.
+.options sparse
+
 .control
 echo "chain_nf: the DSB noise figure is an estimate from .noise at frozen LO phases, since ngspice has no periodic noise analysis"
 

@@ -59,6 +59,10 @@ rrf_n rf_src_n rf_n 50 noisy=0
 * supply level for the code bits in .control
 .csparam supply = {vdd}
 
+* ngspice's noise analysis runs on its Sparse solver only, not on KLU, which
+* signoff/bentune.toml sets for every other deck.
+.options sparse
+
 .control
 save v(dp) v(dn) v(vbp_mix) v(vbp_mix_q)
 
