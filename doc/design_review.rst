@@ -148,7 +148,7 @@ A case is *covered now* where a bench of ``signoff/bentune.toml`` runs it at eve
      - Mode segments and a Q split in ``chain`` and whole-channel I/Q samples would take CI to about 40 minutes.
      - medium
      - Short benches: the mode steps in ``chain`` and the I/Q rows in ``iq``, each one transient from reset at the searched code, and the mode fits in ``model_modes``. The q_en-low tuning is read from the AC sweep of the ``detector`` bench and runs no transient of its own. The procedure sends a frame every 190 ns, reading each code before the next frame is applied, which shortens ``detector`` and ``chain`` by a fifth with the same settling before each reading.
-     - Not met in full: the clean-clone ``.ci/run`` with the Q channel took 45.9 minutes at commit 2edd30f, and 113 minutes at commit 39f805a on a host where the same runs took about twice as long (see the README's results and the design notes), over the 30 minutes that CI aims at.
+     - Not met in full: the clean-clone ``.ci/run`` with the Q channel took 45.9 minutes at commit 2edd30f, 113 minutes at commit 39f805a on a host where the same runs took about twice as long, and 84 minutes at commit eddd826 on that host after every deck was factored with KLU (see the README's results and the design notes), over the 30 minutes that CI aims at.
    * - P2-4
      - The phase row's sign convention decides between a pass and a reading 180 deg off.
      - medium

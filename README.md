@@ -305,7 +305,7 @@ The tests run the measurement tests and then `signoff run` on every configuratio
 
     make test
 
-`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`, each with `-j` at three and a half times the core count (`SIGNOFF_JOBS`). Each planted fault reruns its rows on an even share of `-j`, which gives each of the seven faults four runs at once, so that the `model` bench's four corners under its fault run together. The long benches get 60 minutes a run (`minutes` in `signoff/bentune.toml`), because each runs on a share of a core, and `patience = 2` in the same file doubles every time-out, so that they get 120 minutes and the others 60. The clean-clone run at commit 9c3e206, on a host where the same runs took about twice as long as before, stopped the `detector` and `model` runs at ss_cold at the 60-minute limit and ended SIGNOFF FAIL after 102 minutes, with no figure of the circuit in question. With the doubled time-outs, the clean-clone run at commit 39f805a, on the same host, ended SIGNOFF PASS on all three configurations after 113 minutes, 96 of them for the specification's runs and 17 for the planted faults. Every ngspice run is single-threaded.
+`.ci/run` installs what is missing and runs `make test` from a clean build. It runs `signoff/bentune.toml`, `signoff/lna_core.toml` and `signoff/tune_array.toml`, each with `-j` at three and a half times the core count (`SIGNOFF_JOBS`). Each planted fault reruns its rows on an even share of `-j`, which gives each of the seven faults four runs at once, so that the `model` bench's four corners under its fault run together. The long benches get 60 minutes a run (`minutes` in `signoff/bentune.toml`), because each runs on a share of a core, and `patience = 2` in the same file doubles every time-out, so that they get 120 minutes and the others 60. The clean-clone run at commit 9c3e206, on a host where the same runs took about twice as long as before, stopped the `detector` and `model` runs at ss_cold at the 60-minute limit and ended SIGNOFF FAIL after 102 minutes, with no figure of the circuit in question. With the doubled time-outs, the clean-clone run at commit 39f805a, on the same host, ended SIGNOFF PASS on all three configurations after 113 minutes, 96 of them for the specification's runs and 17 for the planted faults. CI is given 120 minutes, and a later clean-clone run of the same circuits and benches did not finish its planted faults within them. Every deck now factors its matrix with KLU (`options` in `[spice]` of `signoff/bentune.toml`), except `chain_nf` and `lna_nf`, whose noise analysis needs ngspice's Sparse solver. On the same host the clean-clone run at commit eddd826 then ended SIGNOFF PASS on all three configurations after 84 minutes, 70 of them for the specification's runs and 13 for the planted faults, and reproduced to the printed digit the worst figures of the 20 rows compared in the tables above. That is still over the 30 minutes that CI aims at, as `signoff/pending` says. Every ngspice run is single-threaded.
 
 Longer runs are make targets outside CI, and their results are recorded above and in `doc/crossings.md`:
 
