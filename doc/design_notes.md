@@ -170,7 +170,7 @@ The model in `model/bentune_chain.va` has four stages, each fitted by the `model
 
 **Runs timed out on a slower host.** The clean-clone `.ci/run` at commit 9c3e206, whose circuits and benches are those of the passing run at d90f9b3, took 86 minutes for the specification's runs, against 40 in the run at d90f9b3, and 102 minutes in all. Every `detector` procedure took 56 to 58 minutes, where signoff allows 60, and the `detector` and `model` runs at ss_cold were stopped at the limit, so six rows gave no value and the PMA fault, whose row `iip3` then failed without it too, could catch nothing. The same runs on the same eight cores and the same `-j` took about twice as long as before; the host's processors ran at 2.0 GHz, and the machine counted about 43,000 CPU-seconds of user time over the run. `patience = 2` in `signoff/bentune.toml` doubles every time-out, so that a run on such a host finishes and is judged; no limit of a row changed. With it, the clean-clone run at commit 39f805a on the same host ended SIGNOFF PASS on all three configurations, with all 41 rows and 7 faults, in 113 minutes (96 for the specification's runs, 17 for the faults). CI's time on such a host is far over the 30 minutes it aims at, for the reasons of the note above.
 
-**CI past its two-hour limit.** A later clean-clone `.ci/run` of the circuits and benches of the passing run at 39f805a, on a host of the same speed, had not finished its planted faults after 120 minutes, the time that CI is given. Every transistor run spends most of its time loading devices and factoring the matrix at each Newton step, and the step counts are held by the accuracy notes above (20 ps for the procedure, 15 ps for `iq`, 10 ps for the model's fits), so the solver was changed, not the steps. `.option klu`, set for every deck through `options` in `[spice]`, factors with KLU in place of Sparse 1.3. On 150 ns of the whole channel at ss_cold, with four runs at once, it took the transient from 92 to 75 s on the same 8330 time points. `signoff sim` of `chain` and `iq` at ss_cold gave every figure of their rows unchanged to the printed digit (conversion gain 36.366 dB, I/Q phase error 0.09 deg, image rejection 59.61 dB), as did `stability` at tt. ngspice's noise analysis has no KLU, so `chain_nf` and `lna_nf` set `.options sparse` in their decks. `.option bypass=1`, which skips a device whose terminal voltages moved less than the tolerances, took another quarter off the same run but moved the figures: at ss_cold the mid-mode gain step fell by 0.62 dB, the I/Q phase error rose from 0.09 to 0.62 deg and the Q-off current from 0.085 to 1.38 uA, so it is not used. The clean-clone `.ci/run` at commit eddd826, on the host of the 113-minute run at 39f805a, ended SIGNOFF PASS on all three configurations in 84 minutes, 70 of them for the specification's runs (4212 s against 5740 s) and 13 for the planted faults (783 s against 1014 s). The next clean-clone run, at commit 195e6f3, which adds only documents and the pending row for CI's time, also ended SIGNOFF PASS on all three configurations, in 91 minutes (4494 s for the specification's runs, 892 s for the faults), so the time varies by several minutes from run to run on that host. That is still far over the 30 minutes that CI aims at, which `signoff/pending` lists.
+**CI past its two-hour limit.** A later clean-clone `.ci/run` of the circuits and benches of the passing run at 39f805a, on a host of the same speed, had not finished its planted faults after 120 minutes, the time that CI is given. Every transistor run spends most of its time loading devices and factoring the matrix at each Newton step, and the step counts are held by the accuracy notes above (20 ps for the procedure, 15 ps for `iq`, 10 ps for the model's fits), so the solver was changed, not the steps. `.option klu`, set for every deck through `options` in `[spice]`, factors with KLU in place of Sparse 1.3. On 150 ns of the whole channel at ss_cold, with four runs at once, it took the transient from 92 to 75 s on the same 8330 time points. `signoff sim` of `chain` and `iq` at ss_cold gave every figure of their rows unchanged to the printed digit (conversion gain 36.366 dB, I/Q phase error 0.09 deg, image rejection 59.61 dB), as did `stability` at tt. ngspice's noise analysis has no KLU, so `chain_nf` and `lna_nf` set `.options sparse` in their decks. `.option bypass=1`, which skips a device whose terminal voltages moved less than the tolerances, took another quarter off the same run but moved the figures: at ss_cold the mid-mode gain step fell by 0.62 dB, the I/Q phase error rose from 0.09 to 0.62 deg and the Q-off current from 0.085 to 1.38 uA, so it is not used. `sweeps/crossings.toml`, `sweeps/mismatch.toml` and `sweeps/twotone.toml` set KLU too, but none of those sweeps has been run with it. The clean-clone `.ci/run` at commit eddd826, on the host of the 113-minute run at 39f805a, ended SIGNOFF PASS on all three configurations in 84 minutes, 70 of them for the specification's runs (4212 s against 5740 s) and 13 for the planted faults (783 s against 1014 s). The next clean-clone run, at commit 195e6f3, which adds only documents and the pending row for CI's time, also ended SIGNOFF PASS on all three configurations, in 91 minutes (4494 s for the specification's runs, 892 s for the faults), so the time varies by several minutes from run to run on that host. That is still far over the 30 minutes that CI aims at, which `signoff/pending` lists.
 
 **Fault slip too small to show.** A mixer degeneration resistor drawn a tenth of its length (5 ohm) was the first choice of planted model fault. At ff_cold it moved the model's IIP3 from -25.5 to -29.1 dBm (a development run), still inside the limit, because the split tails keep some degeneration. The planted fault is now the PMA feedback resistor drawn ten times long, which raises the PMA's gain about eightfold and puts the model at -37.4 dBm at ff_cold.
 
